@@ -1,0 +1,1 @@
+"""Flash quantizer with comparator offset DEM on IHP SG13G2."""

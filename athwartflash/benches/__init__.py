@@ -1,0 +1,1 @@
+"""Testbench writers and the measurements that read their waveforms."""

@@ -1,0 +1,254 @@
+"""Decision bench: deck writer and decision-time measurement."""
+
+import argparse
+import itertools
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from athwartflash.benches.ladder import ladder_lines, tap_node
+
+PERIOD = 2.5e-9
+EDGE = 50e-12
+CLOCK_TO_Q = 100e-12  # ri and rq flip-flops in the array's driver block
+FULL_SCALE = 0.4  # differential amplitude, half of 0.8 Vpp
+OVERDRIVE = 1e-3
+SOURCE_OHM = 300.0  # integrator output resistance
+SOURCE_CAP = 200e-15  # input bus and integrator load at the slice input
+WARMUP = 2
+STEP = 5e-12
+NO_DECISION_NS = 99.0
+WAVES = "decision.txt"
+
+
+class MeasureError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Trial:
+    overdrive: int  # +1 or -1: sign of the input less the threshold
+    previous: int   # sign of the full-scale input of the cycle before
+    r_before: int
+    r_now: int
+    edge: float     # nominal rising edge at which the slice decides
+
+    @property
+    def expected(self):
+        return 1 if self.overdrive > 0 else 0
+
+    def describe(self):
+        return (f"overdrive {self.overdrive:+d} mV after {'+' if self.previous > 0 else '-'}FS, "
+                f"r {self.r_before:+d} to {self.r_now:+d}")
+
+
+def trials():
+    """Every case once: both overdrive signs, both full-scale signs before, r held and r changed."""
+    cases = itertools.product((1, -1), (1, -1), ((1, 1), (-1, -1), (1, -1), (-1, 1)))
+    result = []
+    for index, (overdrive, previous, (before, now)) in enumerate(cases):
+        test_fall = (WARMUP + 2 * index + 1) * PERIOD
+        result.append(Trial(overdrive, previous, before, now, test_fall + PERIOD / 2))
+    return result
+
+
+def stop_time():
+    return trials()[-1].edge + PERIOD + PERIOD / 2
+
+
+def _pwl(points):
+    return " ".join(f"{t * 1e9:.4f}n {v:.6g}" for t, v in points)
+
+
+def _step(points, t, value):
+    points.append((t, points[-1][1]))
+    points.append((t + EDGE, value))
+
+
+def deck(slice_index=1, measure_trial=None):
+    """The decision bench as ngspice text; the slice sits at the taps of slice_index."""
+    pattern, select, r_in, r_out = [(0, -FULL_SCALE)], [(0, 0)], [(0, 0)], [(0, 0)]
+    for trial in trials():
+        prep_fall = trial.edge - PERIOD / 2 - PERIOD
+        test_fall = prep_fall + PERIOD
+        _step(pattern, prep_fall, trial.previous * FULL_SCALE)
+        _step(select, prep_fall, 0)
+        _step(pattern, test_fall, trial.overdrive * OVERDRIVE)
+        _step(select, test_fall, 1)
+        _step(r_in, prep_fall + CLOCK_TO_Q, 1 if trial.r_before > 0 else 0)
+        _step(r_in, test_fall + CLOCK_TO_Q, 1 if trial.r_now > 0 else 0)
+        _step(r_out, prep_fall + PERIOD / 2 + CLOCK_TO_Q, 1 if trial.r_before > 0 else 0)
+        _step(r_out, trial.edge + CLOCK_TO_Q, 1 if trial.r_now > 0 else 0)
+
+    tap_p, tap_n = tap_node("p", slice_index), tap_node("n", slice_index)
+    lines = [
+        f"* decision time of flash_slice at the taps of slice {slice_index}",
+        "* written by athwartflash bench decision; edit the generator, not this file",
+        "",
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        "",
+        *ladder_lines(),
+        "",
+        "* clock, rising edges sample; ri and rq as the driver's flip-flops make them",
+        f"vclk clk 0 pulse(0 {{vdd}} {PERIOD / 2 * 1e9:g}n {EDGE * 1e9:g}n {EDGE * 1e9:g}n "
+        f"{(PERIOD / 2 - EDGE) * 1e9:g}n {PERIOD * 1e9:g}n)",
+        f"vrin rin 0 pwl({_pwl(r_in)})",
+        f"vrout rout 0 pwl({_pwl(r_out)})",
+        "bri ri 0 v=v(rin)*v(vdd)",
+        "brq rq 0 v=v(rout)*v(vdd)",
+        "",
+        "* input: full scale in the cycle before, threshold plus overdrive in the test cycle",
+        "vthr thr 0 dc 0",
+        "vmid mid 0 dc 0.7",
+        f"vpattern pattern 0 pwl({_pwl(pattern)})",
+        f"vselect select 0 pwl({_pwl(select)})",
+        "bdiff diff 0 v=v(pattern)+v(select)*v(thr)",
+        "binp vinp_src 0 v=v(mid)+v(diff)/2",
+        "binn vinn_src 0 v=v(mid)-v(diff)/2",
+        f"rsrcp vinp_src vinp {SOURCE_OHM:g}",
+        f"rsrcn vinn_src vinn {SOURCE_OHM:g}",
+        f"cinp vinp 0 {SOURCE_CAP * 1e15:g}f",
+        f"cinn vinn 0 {SOURCE_CAP * 1e15:g}f",
+        "",
+        f"xdut vinp vinn {tap_p} {tap_n} clk ri rq y vdd vss flash_slice",
+        "cy y 0 5f",
+        "",
+        ".control",
+        "set num_threads=1",
+        "* thresholds come from the taps with the clock stopped",
+        "op",
+        f"let threshold = v({tap_p}) - v({tap_n})",
+        "let midpoint = v(lp16)",
+        "alter vthr dc = threshold",
+        "alter vmid dc = midpoint",
+        "echo bench threshold at slice taps $&threshold V, midpoint $&midpoint V",
+        f"tran {STEP * 1e12:g}p {stop_time() * 1e9:.4f}n",
+        f"wrdata {WAVES} v(clk) v(y) v(vdd)",
+    ]
+    if measure_trial is not None:
+        trial = trials()[measure_trial]
+        start, end = trial.edge - PERIOD / 4, trial.edge + PERIOD - 0.05e-9
+        lines += [
+            f"meas tran clock_edge when v(clk)=0.5*v(vdd) rise=1 from={start * 1e9:.4f}n to={end * 1e9:.4f}n",
+            f"meas tran output_edge when v(y)=0.5*v(vdd) cross=last from={trial.edge * 1e9:.4f}n "
+            f"to={(trial.edge + PERIOD) * 1e9:.4f}n",
+            "let crosscheck_ns = (output_edge - clock_edge) * 1e9",
+            "echo crosscheck $&crosscheck_ns",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# measurement
+def read_waves(path):
+    """Columns time, clk, y and vdd from ngspice wrdata output."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no waveform file")
+    time, clk, y, vdd = [], [], [], []
+    with path.open() as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 6:
+                raise MeasureError(f"{path}:{number}: expected 6 columns, found {len(fields)}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number") from None
+            if any(math.isnan(v) or math.isinf(v) for v in values):
+                raise MeasureError(f"{path}:{number}: not a finite number")
+            time.append(values[0])
+            clk.append(values[1])
+            y.append(values[3])
+            vdd.append(values[5])
+    if len(time) < 2:
+        raise MeasureError(f"{path}: no waveform data")
+    if any(b <= a for a, b in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time does not increase")
+    return time, clk, y, vdd
+
+
+def _crossings(time, values, level, start, end):
+    """Times at which values cross level inside (start, end], by linear interpolation."""
+    found = []
+    for i in range(1, len(time)):
+        if time[i] <= start or time[i - 1] > end:
+            continue
+        a, b = values[i - 1] - level, values[i] - level
+        if (a < 0) != (b < 0) and a != b:
+            t = time[i - 1] + (time[i] - time[i - 1]) * (-a) / (b - a)
+            if start < t <= end:
+                found.append(t)
+    return found
+
+
+def _value_at(time, values, t):
+    for i in range(1, len(time)):
+        if time[i] >= t:
+            span = time[i] - time[i - 1]
+            return values[i - 1] + (values[i] - values[i - 1]) * (t - time[i - 1]) / span
+    raise MeasureError(f"the waveform ends at {time[-1] * 1e9:.3f} ns, before {t * 1e9:.3f} ns")
+
+
+def decision_time(time, clk, y, vdd, trial):
+    """Decision time of one trial in ns, or NO_DECISION_NS if y is not right at the next edge."""
+    supply = _value_at(time, vdd, trial.edge)
+    half = supply / 2
+    edges = _crossings(time, clk, half, trial.edge - PERIOD / 4, trial.edge + PERIOD / 4)
+    edges = [t for t in edges if _value_at(time, clk, t + EDGE) > half]
+    if len(edges) != 1:
+        raise MeasureError(f"no single rising clock edge near {trial.edge * 1e9:.3f} ns")
+    start = edges[0]
+    end = start + PERIOD
+    level = _value_at(time, y, end)
+    if (level > half) != (trial.expected == 1):
+        return NO_DECISION_NS
+    crossings = _crossings(time, y, half, start, end)
+    return (crossings[-1] - start) * 1e9 if crossings else 0.0
+
+
+def measure(path):
+    """Per-trial decision times and the worst one."""
+    waves = read_waves(path)
+    results = [(trial, decision_time(*waves, trial)) for trial in trials()]
+    return results, max(value for _, value in results)
+
+
+def post(folder):
+    results, worst = measure(Path(folder) / WAVES)
+    for trial, value in results:
+        print(f"decision: {trial.describe()}: {value:.3f} ns")
+    print(f"tdec_ns = {worst:.4f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m athwartflash.benches.decision")
+    commands = parser.add_subparsers(dest="command", required=True)
+    write = commands.add_parser("deck", help="write the bench")
+    write.add_argument("--slice", type=int, default=1)
+    write.add_argument("--out", default="benches/decision.sp")
+    read = commands.add_parser("post", help="print the decision time from a run folder")
+    read.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    if args.command == "deck":
+        if not 1 <= args.slice <= 16:
+            parser.error("--slice must be 1 to 16")
+        Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.out).write_text(deck(args.slice))
+        print(f"decision: wrote {args.out}")
+        return 0
+    try:
+        post(args.dir)
+    except MeasureError as error:
+        print(f"decision: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

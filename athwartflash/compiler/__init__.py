@@ -1,0 +1,1 @@
+"""Netlister and tiler for the quantizer slice and arrays."""

@@ -1,0 +1,573 @@
+"""Slice drawing: rows of kit PCells, wired on a channel grid.
+
+Every pin gets a Via1 and a Metal2 stub up into the channel above its row,
+where each net runs on a Metal3 track. Nets that span rows climb on Metal4
+spines, and the nets shared by all slices of an array cross the slice on
+Metal5 buses, so slices abut. The comparator core is drawn as a left half
+and its mirror image, so each net of a differential pair sees the same
+wiring as its partner.
+"""
+
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from athwartflash.compiler import layers as L
+from athwartflash.compiler.topology import NMOS, PMOS, PORTS, RPPD, slice_devices
+from athwartflash.kit import klayout_python
+
+# Net partners under the mirror of the core
+MIRROR_NETS = {}
+for _left, _right in (("ga1", "ga2"), ("gb1", "gb2"), ("xn", "xp"), ("outn", "outp"),
+                      ("outn_b", "outp_b"), ("setn", "resetn"), ("q", "qb"), ("latch_q", "latch_qb"),
+                      ("vinp_f", "refp_f"), ("vinn_f", "refn_f"), ("vinp", "refp"), ("vinn", "refn")):
+    MIRROR_NETS[_left], MIRROR_NETS[_right] = _right, _left
+
+# Partners whose wiring must match exactly: the comparator's inputs and inner nodes
+MATCHED = {"ga1", "ga2", "gb1", "gb2", "xn", "xp", "outn", "outp", "outn_b", "outp_b"}
+
+# Rows from the bottom up: polarity, devices from the left edge, and whether the row is
+# the left half of a mirrored row. A device that is its own mirror is drawn as two halves.
+ROWS = (
+    ("n", ("out_n", "mux_q_n", "mux_qb_n", "rq_inv_n"), False),
+    ("p", ("out_p", "mux_q_p", "mux_qb_p", "rq_inv_p"), False),
+    ("n", ("nand_q_nb", "nand_q_na", "buf1_n"), True),
+    ("p", ("nand_q_pb", "nand_q_pa", "buf1_p"), True),
+    ("p", ("reset_int1", "iso1_p"), True),
+    ("p", ("reset_out1", "regen_p1", "ri_inv_p"), True),
+    ("n", ("iso1_n", "regen_n1", "ri_inv_n"), True),
+    ("n", ("in_a1", "tail_a"), True),
+    ("n", ("in_b1", "tail_b"), True),
+    ("n", ("swap_a1_cross_n", "swap_a1_direct_n"), True),
+    ("n", ("swap_b1_cross_n", "swap_b1_direct_n"), True),
+    ("p", ("swap_a1_cross_p", "swap_a1_direct_p"), True),
+    ("p", ("swap_b1_cross_p", "swap_b1_direct_p"), True),
+    ("n", ("filter_vinp_c", "filter_vinp_r"), True),
+    ("n", ("filter_vinn_c", "filter_vinn_r"), True),
+)
+
+# Nets that cross every slice of an array on Metal5, with the row whose channel carries each
+BUSES = {"rq": 0, "vss": 2, "vdd": 3, "clk": 5, "ri": 10, "vinp": 13, "vinn": 14}
+BUS_WIDTH = {"vss": 600, "vdd": 600}
+# Ports that leave the slice on a Metal4 spine through its top or bottom edge
+EDGE_PORTS = {"refp": "top", "refn": "top", "y": "bottom"}
+
+EDGE_MARGIN = 400  # front end kept clear of the slice sides, so slices abut
+ROW_GAP = 620  # between the front-end extents of two rows (NWell space)
+MIN_LENGTH = 720  # a 200 nm wire this long meets the Metal2 to Metal5 minimum area
+TAP_CLEARANCE = {"n": 1000, "p": 1500}  # from a tap column to the first device column
+TAP_REACH = 740  # front end of a tap beyond its column
+RPPD_SPAN = 1500  # keeps pSD, SalBlock and EXTBlock of neighbours apart
+
+
+class LayoutError(Exception):
+    pass
+
+
+def mirror_net(net):
+    return MIRROR_NETS.get(net, net)
+
+
+@dataclass
+class Access:
+    """A Via1 landing on a pin, the foot of a Metal2 stub; y is relative to the row."""
+    net: str
+    x: int
+    y: int
+
+
+@dataclass
+class Row:
+    polarity: str
+    names: tuple
+    symmetric: bool
+    shapes: list = field(default_factory=list)      # (layer, x1, y1, x2, y2), row-relative
+    instances: list = field(default_factory=list)   # (cell, x, y, mirrored), row-relative
+    accesses: list = field(default_factory=list)
+    nwells: list = field(default_factory=list)
+    bottom: int = 0
+    top: int = 0
+    y: int = 0
+    tracks: dict = field(default_factory=dict)      # net -> track index in the channel above
+    segments: dict = field(default_factory=dict)    # net -> (left, right)
+    track_count: int = 0
+    first_track: int = 0
+
+
+@dataclass
+class Spine:
+    net: str
+    x: int
+    low: int   # row index of the lowest channel, or -1 for the bottom edge
+    high: int  # row index of the highest channel, or the row count for the top edge
+
+
+def _import_pcells(kit):
+    for path in reversed(klayout_python(kit)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    import klayout.db as db
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    return db
+
+
+def _um(nm):
+    return f"{nm / 1000:g}u"
+
+
+class SliceDrawing:
+    """Placement, wiring and shapes of one flash_slice."""
+
+    def __init__(self, design, rows=ROWS):
+        self.design = design
+        self.db = _import_pcells(design.kit)
+        self.layout = self.db.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell("flash_slice")
+        self.devices = {device.name: device for device in slice_devices()}
+        self.width = round(design.pitch * 1000)
+        if self.width % 10:
+            raise LayoutError(f"pitch {design.pitch} um must be a multiple of 10 nm")
+        self.axis = self.width // 2
+        self.row_spec = rows
+        self._cells = {}
+        self.rows = []
+        self.spines = []
+        self.height = 0
+
+    # PCells
+    def _pcell(self, kind, params):
+        key = (kind, tuple(sorted(params.items())))
+        if key not in self._cells:
+            cell = self.layout.create_cell(kind, "SG13_dev", params)
+            if cell is None:
+                raise LayoutError(f"the kit has no PCell '{kind}'")
+            self._cells[key] = cell
+        return self._cells[key]
+
+    def _boxes(self, cell, layer):
+        index = self.layout.find_layer(*layer)
+        if index is None:
+            return []
+        found = set()
+        for shape in cell.shapes(index).each():
+            if shape.is_box() or shape.is_polygon():
+                b = shape.bbox()
+                found.add((b.left, b.bottom, b.right, b.top))
+        return sorted(found)
+
+    # mirror partners
+    def partner(self, name):
+        """The device drawn at the mirror place of name, or name itself for a split device."""
+        device = self.devices[name]
+        wanted = tuple(mirror_net(net) for net in device.nets)
+        if wanted == device.nets:
+            return name
+        swapped = (wanted[2], wanted[1], wanted[0], wanted[3]) if device.kind != RPPD else None
+        for other in self.devices.values():
+            if other.kind == device.kind and other.name != name and other.nets in (wanted, swapped):
+                if self.design.sizes[other.name] != self.design.sizes[name]:
+                    raise LayoutError(f"{name} and its mirror {other.name} differ in size")
+                return other.name
+        raise LayoutError(f"{name} has no mirror partner")
+
+    # one row, drawn at y = 0
+    def _mos(self, row, name, x, split):
+        device = self.devices[name]
+        size = self.design.sizes[name]
+        fingers, width = size.fingers, round(size.w * 1000)
+        if split:
+            if fingers % 2:
+                raise LayoutError(f"{name} is split about the axis and needs an even finger count")
+            fingers, width = fingers // 2, width // 2
+        cell = self._pcell("nmos" if device.kind == NMOS else "pmos",
+                           {"w": _um(width), "l": _um(round(size.l * 1000)), "ng": str(fingers)})
+        finger = width // fingers
+        strips = sorted({(b[0] + b[2]) // 2 for b in self._boxes(cell, L.METAL[1])})
+        gates = sorted({(b[0], b[2]) for b in self._boxes(cell, L.GATPOLY)})
+        if len(strips) != fingers + 1 or len(gates) != fingers:
+            raise LayoutError(f"{name}: the PCell has {len(strips)} strips and {len(gates)} gates")
+        origin = x - strips[0]
+        row.instances.append((cell, origin, 0, False))
+        nets = device.terminals
+
+        # source and drain strips, reached at their top end
+        for index, strip in enumerate(strips):
+            sx = origin + strip
+            row.accesses.append(Access(nets["s"] if index % 2 == 0 else nets["d"], sx, finger - L.VIA_REACH))
+            row.shapes.append((L.METAL[1], sx - 105, finger - 290, sx + 105, finger))
+
+        # gate bar above the active, reached one column right of the last strip
+        gate_column = origin + strips[-1] + L.PITCH
+        row.shapes.append((L.GATPOLY, origin + gates[0][0], finger + 180, origin + gates[-1][1], finger + 480))
+        for left, right in gates:
+            centre = origin + (left + right) // 2
+            row.shapes.append((L.GATPOLY, min(centre - 150, origin + left), finger + 180,
+                               max(centre + 150, origin + right), finger + 480))
+            row.shapes.append((L.CONT, centre - 80, finger + 250, centre + 80, finger + 410))
+        first = origin + (gates[0][0] + gates[0][1]) // 2
+        row.shapes.append((L.METAL[1], first - 130, finger + 200, gate_column + L.VIA_REACH, finger + 460))
+        row.accesses.append(Access(nets["g"], gate_column, finger + 330))
+
+        row.bottom = min(row.bottom, -180 - (L.NWELL_ENCLOSES_P if device.kind == PMOS else 0))
+        row.top = max(row.top, finger + 480, finger + L.NWELL_ENCLOSES_P)
+        if device.kind == PMOS:
+            row.nwells.append((origin - L.NWELL_ENCLOSES_P, -L.NWELL_ENCLOSES_P,
+                               origin + strips[-1] + 150 + L.NWELL_ENCLOSES_P, finger + L.NWELL_ENCLOSES_P))
+        return gate_column
+
+    def _rppd(self, row, name, x):
+        device = self.devices[name]
+        size = self.design.sizes[name]
+        cell = self._pcell("rppd", {"w": _um(round(size.w * 1000)), "l": _um(round(size.l * 1000))})
+        heads = self._boxes(cell, L.METAL[1])
+        if len(heads) != 2:
+            raise LayoutError(f"{name}: the rppd PCell has {len(heads)} heads")
+        lower, upper = heads
+        origin = x - lower[0] - L.VIA_REACH
+        row.instances.append((cell, origin, 0, False))
+        nets = device.terminals
+        row.accesses.append(Access(nets["plus"], x, (lower[1] + lower[3]) // 2))
+        row.accesses.append(Access(nets["minus"], x + L.PITCH, (upper[1] + upper[3]) // 2))
+        bbox = cell.bbox()
+        row.bottom = min(row.bottom, bbox.bottom)
+        row.top = max(row.top, bbox.top)
+        return x + RPPD_SPAN
+
+    def _tap(self, row, x):
+        if row.polarity == "n":
+            cell, net = self._pcell("ptap1", {"w": "1u", "l": "1u"}), "vss"
+        else:
+            cell, net = self._pcell("ntap1", {"w": "1u", "l": "1u"}), "vdd"
+        pad = self._boxes(cell, L.METAL[1])[0]
+        origin = x - (pad[0] + pad[2]) // 2
+        row.instances.append((cell, origin, 0, False))
+        row.accesses.append(Access(net, x, (pad[1] + pad[3]) // 2))
+        bbox = cell.bbox()
+        row.bottom = min(row.bottom, bbox.bottom)
+        row.top = max(row.top, bbox.top)
+        if row.polarity == "p":
+            row.nwells.append((origin + bbox.left, bbox.bottom, origin + bbox.right, bbox.top))
+
+    def _span(self, name, split=False):
+        """Distance from a device's first access column to its last."""
+        size = self.design.sizes[name]
+        if self.devices[name].kind == RPPD:
+            return RPPD_SPAN
+        fingers = size.fingers // 2 if split else size.fingers
+        return fingers * (round(size.l * 1000) + 380) + L.PITCH
+
+    def _mirror_row(self, row):
+        """Add the mirror image of everything drawn so far in a row."""
+        w = self.width
+        row.shapes += [(layer, w - x2, y1, w - x1, y2) for layer, x1, y1, x2, y2 in list(row.shapes)]
+        row.instances += [(cell, w - x, y, True) for cell, x, y, _ in list(row.instances)]
+        row.accesses += [Access(mirror_net(a.net), w - a.x, a.y) for a in list(row.accesses)]
+        row.nwells += [(w - x2, y1, w - x1, y2) for x1, y1, x2, y2 in list(row.nwells)]
+
+    def place(self):
+        """Build every row at y = 0."""
+        self.rows = []
+        for polarity, names, symmetric in self.row_spec:
+            row = Row(polarity, names, symmetric)
+            splits = [symmetric and self.partner(name) == name for name in names]
+            inner = sum(self._span(n, s) for n, s in zip(names, splits)) + L.PITCH * (len(names) - 1)
+            span = TAP_REACH + TAP_CLEARANCE[polarity] + inner
+            if symmetric:
+                # the last gate column of the half stays a column short of the axis
+                x = self.axis - L.PITCH // 2 - inner
+                x -= x % 10
+                if x - TAP_CLEARANCE[polarity] - TAP_REACH < EDGE_MARGIN:
+                    raise LayoutError(f"row of {names[0]}: the half needs {span + L.PITCH // 2} nm, "
+                                      f"the half pitch is {self.axis - EDGE_MARGIN} nm")
+            else:
+                if span + 2 * EDGE_MARGIN > self.width:
+                    raise LayoutError(f"row of {names[0]}: needs {span + 2 * EDGE_MARGIN} nm, "
+                                      f"the pitch is {self.width} nm")
+                x = EDGE_MARGIN + TAP_REACH + TAP_CLEARANCE[polarity]
+            self._tap(row, x - TAP_CLEARANCE[polarity])
+            for name, split in zip(names, splits):
+                if self.devices[name].kind == RPPD:
+                    last = self._rppd(row, name, x)
+                else:
+                    last = self._mos(row, name, x, split)
+                x = last + L.PITCH
+            if symmetric:
+                self._mirror_row(row)
+            columns = sorted(access.x for access in row.accesses)
+            for left, right in zip(columns, columns[1:]):
+                if right - left < L.PITCH:
+                    raise LayoutError(f"row of {names[0]}: access columns {left} and {right} are too close")
+            self.rows.append(row)
+        drawn = {}
+        for row in self.rows:
+            for polarity_names in [row.names]:
+                for name in polarity_names:
+                    drawn[name] = drawn.get(name, 0) + 1
+                    if row.symmetric and self.partner(name) != name:
+                        drawn[self.partner(name)] = drawn.get(self.partner(name), 0) + 1
+        for name in self.devices:
+            if name not in drawn:
+                raise LayoutError(f"device {name} is in no row")
+            if drawn[name] > 1 and not any(r.symmetric and name in r.names and self.partner(name) == name
+                                           for r in self.rows):
+                raise LayoutError(f"device {name} is drawn {drawn[name]} times")
+
+    # wiring in row-index space
+    def _columns(self):
+        low, high = EDGE_MARGIN + L.PITCH, self.width - EDGE_MARGIN - L.PITCH
+        reach = (self.axis - low) // L.PITCH
+        return [self.axis + k * L.PITCH for k in range(-reach, reach + 1) if low <= self.axis + k * L.PITCH <= high]
+
+    def route(self):
+        rows = self.rows
+        present = {}
+        for index, row in enumerate(rows):
+            for access in row.accesses:
+                present.setdefault(access.net, set()).add(index)
+        for net in list(BUSES) + list(EDGE_PORTS):
+            if net not in present:
+                raise LayoutError(f"port {net} has no pin in the slice")
+        for port in PORTS:
+            if port not in BUSES and port not in EDGE_PORTS:
+                raise LayoutError(f"port {port} has neither a bus nor an edge")
+
+        # spine intervals in channel indices
+        wanted = {}
+        for net in sorted(present):
+            channels = set(present[net])
+            if net in BUSES:
+                channels.add(BUSES[net])
+            low, high = min(channels), max(channels)
+            if EDGE_PORTS.get(net) == "top":
+                high = len(rows)
+            if EDGE_PORTS.get(net) == "bottom":
+                low = -1
+            if low == high and net not in BUSES:
+                continue
+            wanted[net] = (low, high)
+        core = {index for index, row in enumerate(rows) if row.symmetric}
+        for net, (low, high) in wanted.items():
+            symmetric_net = mirror_net(net) != net or any(rows[i].symmetric for i in present[net])
+            crosses = core & set(range(max(low, 0), min(high, len(rows) - 1) + 1))
+            if crosses and not symmetric_net:
+                raise LayoutError(f"net {net} would climb through the mirrored core on one side only")
+
+        # columns: a pair of nets takes mirrored columns, a core net its own mirrored pair or the axis
+        columns = self._columns()
+        used = {column: [] for column in columns}
+
+        def free(column, low, high):
+            return all(high < a or low > b for a, b in used[column])
+
+        def median(net):
+            xs = sorted(a.x for row in rows for a in row.accesses if a.net == net)
+            return xs[len(xs) // 2]
+
+        order = sorted(wanted, key=lambda n: (-(wanted[n][1] - wanted[n][0]), n))
+        self.spines = []
+        done = set()
+        for net in order:
+            if net in done:
+                continue
+            low, high = wanted[net]
+            partner = mirror_net(net)
+            in_core = any(rows[i].symmetric for i in present[net])
+            if partner != net or in_core:
+                if partner != net and partner not in wanted:
+                    raise LayoutError(f"net {net} climbs and its mirror {partner} does not")
+                if partner != net and median(net) > self.axis:
+                    net, partner = partner, net
+                low, high = wanted[net]
+                # port nets leave by different ways, so partners may span different rows
+                partner_low, partner_high = wanted[partner]
+                centre = median(net)
+                target = min(centre, self.width - centre)
+                choices = [c for c in columns if c <= self.axis]
+                for column in sorted(choices, key=lambda c: (abs(c - target), -c)):
+                    mirror = self.width - column
+                    if column == mirror and partner != net:
+                        continue
+                    if free(column, low, high) and free(mirror, partner_low, partner_high):
+                        used[column].append((low, high))
+                        self.spines.append(Spine(net, column, low, high))
+                        if mirror != column:
+                            used[mirror].append((partner_low, partner_high))
+                            self.spines.append(Spine(partner, mirror, partner_low, partner_high))
+                        break
+                else:
+                    raise LayoutError(f"no free mirrored Metal4 columns for net {net}")
+                done |= {net, partner}
+            else:
+                centre = median(net)
+                for column in sorted(columns, key=lambda c: (abs(c - centre), c)):
+                    if free(column, low, high):
+                        used[column].append((low, high))
+                        self.spines.append(Spine(net, column, low, high))
+                        break
+                else:
+                    raise LayoutError(f"no free Metal4 column for net {net}")
+                done.add(net)
+
+        # tracks: first fit in each channel, partners of a mirrored row on the same track
+        for index, row in enumerate(rows):
+            xs = {}
+            for access in row.accesses:
+                xs.setdefault(access.net, []).append(access.x)
+            for spine in self.spines:
+                if spine.net in xs and spine.low <= index <= spine.high:
+                    xs[spine.net].append(spine.x)
+            intervals = {}
+            for net, points in xs.items():
+                left, right = min(points) - L.VIA_REACH, max(points) + L.VIA_REACH
+                if right - left < MIN_LENGTH:
+                    middle = (left + right) // 20 * 10
+                    left, right = middle - MIN_LENGTH // 2, middle + MIN_LENGTH // 2
+                intervals[net] = (left, right)
+            occupied = []
+            row.tracks, row.segments = {}, {}
+
+            def fits(track, span):
+                return all(span[1] + L.MN_SPACE <= a or span[0] >= b + L.MN_SPACE for a, b in occupied[track])
+
+            for net in sorted(intervals, key=lambda n: (intervals[n][0], n)):
+                if net in row.tracks:
+                    continue
+                group = [net]
+                partner = mirror_net(net)
+                if row.symmetric and partner != net:
+                    if partner not in intervals:
+                        raise LayoutError(f"row of {row.names[0]}: {net} has no mirror {partner}")
+                    group.append(partner)
+                spans = [intervals[n] for n in group]
+                if len(spans) == 2 and not (spans[0][1] + L.MN_SPACE <= spans[1][0]
+                                            or spans[1][1] + L.MN_SPACE <= spans[0][0]):
+                    # cross-coupled wires reach over the axis and take neighbouring tracks
+                    group, spans = [net], spans[:1]
+                track = 0
+                while True:
+                    if track == len(occupied):
+                        occupied.append([])
+                    if all(fits(track, span) for span in spans):
+                        break
+                    track += 1
+                for n, span in zip(group, spans):
+                    occupied[track].append(span)
+                    row.tracks[n] = track
+                    row.segments[n] = span
+            row.track_count = len(occupied)
+
+    def stack(self):
+        """Fix the height of every row and channel, bottom up."""
+        previous = None
+        for row in self.rows:
+            lowest_access = min(access.y for access in row.accesses)
+            if previous is None:
+                row.y = max(EDGE_MARGIN - row.bottom, L.PITCH - lowest_access)
+            else:
+                top_track = previous.first_track + (previous.track_count - 1) * L.PITCH
+                row.y = max(previous.y + previous.top + ROW_GAP - row.bottom,
+                            top_track + L.PITCH - lowest_access)
+            row.y = -(-row.y // 10) * 10
+            highest_access = max(access.y for access in row.accesses)
+            row.first_track = row.y + highest_access + L.PITCH
+            previous = row
+        top_track = previous.first_track + max(previous.track_count - 1, 0) * L.PITCH
+        self.height = max(top_track + L.PITCH, previous.y + previous.top + EDGE_MARGIN)
+        self.height = -(-self.height // L.PITCH) * L.PITCH
+
+    # shapes
+    def _box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*layer)
+        self.top.shapes(index).insert(self.db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def _via(self, level, x, y):
+        half = L.VIA_SIZE // 2
+        self._box(L.VIA[level], x - half, y - half, x + half, y + half)
+
+    def _label(self, level, net, x1, y1, x2, y2):
+        self._box(L.PIN[level], x1, y1, x2, y2)
+        index = self.layout.layer(*L.TEXT[level])
+        self.top.shapes(index).insert(self.db.Text(net, self.db.Trans((x1 + x2) // 2, (y1 + y2) // 2)))
+
+    def _track_y(self, row, net):
+        return row.first_track + row.tracks[net] * L.PITCH
+
+    def bus_y(self, net):
+        row = self.rows[BUSES[net]]
+        return row.first_track + max(row.track_count, 1) * L.PITCH // 2 // 10 * 10
+
+    def draw(self):
+        db = self.db
+        half, reach = L.HALF_WIRE, L.VIA_REACH
+        for row in self.rows:
+            for cell, x, y, mirrored in row.instances:
+                transform = db.Trans(db.Trans.M90, x, y + row.y) if mirrored else db.Trans(x, y + row.y)
+                self.top.insert(db.CellInstArray(cell.cell_index(), transform))
+            for layer, x1, y1, x2, y2 in row.shapes:
+                self._box(layer, x1, y1 + row.y, x2, y2 + row.y)
+            if row.nwells:
+                self._box(L.NWELL, min(w[0] for w in row.nwells), min(w[1] for w in row.nwells) + row.y,
+                          max(w[2] for w in row.nwells), max(w[3] for w in row.nwells) + row.y)
+            for access in row.accesses:
+                foot, head = access.y + row.y, self._track_y(row, access.net)
+                self._via(1, access.x, foot)
+                self._box(L.METAL[2], access.x - half, foot - reach, access.x + half, head + reach)
+                self._via(2, access.x, head)
+            for net, (left, right) in row.segments.items():
+                y = self._track_y(row, net)
+                self._box(L.METAL[3], left, y - half, right, y + half)
+
+        for spine in self.spines:
+            points = []
+            for index in range(max(spine.low, 0), min(spine.high, len(self.rows) - 1) + 1):
+                row = self.rows[index]
+                if spine.net in row.tracks:
+                    y = self._track_y(row, spine.net)
+                    self._via(3, spine.x, y)
+                    points.append(y)
+            if spine.net in BUSES:
+                self._via(4, spine.x, self.bus_y(spine.net))
+                points.append(self.bus_y(spine.net))
+            if not points:
+                raise LayoutError(f"spine of {spine.net} connects to nothing")
+            low, high = min(points) - reach, max(points) + reach
+            if high - low < MIN_LENGTH:
+                middle = (low + high) // 20 * 10
+                low, high = middle - MIN_LENGTH // 2, middle + MIN_LENGTH // 2
+            if spine.low == -1:
+                low = 0
+            if spine.high == len(self.rows):
+                high = self.height
+            self._box(L.METAL[4], spine.x - half, low, spine.x + half, high)
+            edge = EDGE_PORTS.get(spine.net)
+            if edge == "top":
+                self._label(4, spine.net, spine.x - half, high - 400, spine.x + half, high)
+            elif edge == "bottom":
+                self._label(4, spine.net, spine.x - half, 0, spine.x + half, 400)
+
+        for net in BUSES:
+            y, width = self.bus_y(net), BUS_WIDTH.get(net, L.MN_WIDTH)
+            self._box(L.METAL[5], 0, y - width // 2, self.width, y + width // 2)
+            self._label(5, net, 0, y - width // 2, 400, y + width // 2)
+
+    def build(self):
+        self.place()
+        self.route()
+        self.stack()
+        self.draw()
+        return self
+
+
+def write_slice_gds(design, out):
+    """Draw the slice and write it to GDS, the same bytes for the same design."""
+    drawing = SliceDrawing(design).build()
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    options = drawing.db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
+    options.write_context_info = False
+    drawing.layout.write(str(out), options)
+    return out

@@ -1,0 +1,49 @@
+# athwartflash
+
+A 17-level flash quantizer for the loop of a multibit delta-sigma modulator on IHP SG13G2
+(1.2 V `sg13_lv` devices, 400 MHz), with comparator offset dynamic element matching. The
+project holds the sized comparator slice, its netlister and drawing in `klayout.db`, the
+sign-off testbenches and the configuration that signs the quantizer off.
+
+## Quick start
+
+On a fresh machine of this kind, from a clone:
+
+| Command | What it does |
+|---|---|
+| `make` | builds the slice netlist and GDS and signs off the 17-level quantizer |
+| `make test` | builds, runs the unit tests and signs off; this is what CI runs |
+
+`.ci/run` installs what the flow needs into `build/venv` and calls `make test`.
+
+## Tools you need
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's benches |
+| ngspice 45 | every bench, with `PDK=ihp-sg13g2` and the kit's `.spiceinit` beside the deck |
+| KLayout 0.30 and its Python module | drawing with the kit's PCells, and the kit's DRC |
+| Magic and Netgen | extraction and LVS, called by `signoff` |
+| IHP SG13G2 under `$PDK_ROOT` | models, PCells and rule decks |
+
+Only a `signoff` run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed is listed in `signoff/pending`, with the reason and the best figure so far.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `athwartflash/compiler` | slice circuit, netlister and drawing |
+| `athwartflash/benches` | bench writers and the measurements that read their waveforms |
+| `designs` | the sized slice, `flash_slice.toml` |
+| `benches` | ngspice decks that `signoff` runs; they are generated, so you edit the generator |
+| `signoff` | `flash17.toml`, the locked specification and the list of open items |
+| `tests` | unit tests, own inputs in `tests/cases`, planted faults in `tests/faults` |
+| `doc` | design review, CI budget and characterisation reports |
+
+## Working on the slice
+
+You change a size in `designs/flash_slice.toml` and rebuild with `make build`. The drawing
+fails with a clear message when a row no longer fits the pitch. `signoff sim signoff/flash17.toml
+decision --corner tt` runs one bench on the extracted slice and prints its figures. After a
+change to a bench writer, `make benches` rewrites the committed decks.
