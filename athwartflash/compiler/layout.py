@@ -100,6 +100,7 @@ class Spine:
     x: int
     low: int   # row index of the lowest channel, or -1 for the bottom edge
     high: int  # row index of the highest channel, or the row count for the top edge
+    side: str = None  # "L" or "R" for the two spines of a net that crosses the axis
 
 
 def _import_pcells(kit):
@@ -320,6 +321,15 @@ class SliceDrawing:
         reach = (self.axis - low) // L.PITCH
         return [self.axis + k * L.PITCH for k in range(-reach, reach + 1) if low <= self.axis + k * L.PITCH <= high]
 
+    def _side(self, x):
+        return "L" if x < self.axis else "R"
+
+    def _key(self, row, net, x):
+        """Wire that a pin joins: a crossing net of a mirrored row has one wire on each side."""
+        if row.symmetric and net in self.crossing:
+            return (net, self._side(x))
+        return (net, None)
+
     def route(self):
         rows = self.rows
         present = {}
@@ -354,27 +364,69 @@ class SliceDrawing:
             if crosses and not symmetric_net:
                 raise LayoutError(f"net {net} would climb through the mirrored core on one side only")
 
-        # columns: a pair of nets takes mirrored columns, a core net its own mirrored pair or the axis
+        # partners that reach over the axis in a mirrored row
+        self.crossing = set()
+        for row in rows:
+            if not row.symmetric:
+                continue
+            sides = {}
+            for access in row.accesses:
+                sides.setdefault(access.net, set()).add(self._side(access.x))
+            for net, found in sides.items():
+                if len(found) == 2 and mirror_net(net) != net:
+                    self.crossing |= {net, mirror_net(net)}
+        for net in self.crossing:
+            if net not in wanted:
+                raise LayoutError(f"net {net} crosses the axis but has no spine")
+
         columns = self._columns()
         used = {column: [] for column in columns}
 
         def free(column, low, high):
             return all(high < a or low > b for a, b in used[column])
 
+        def take(net, column, low, high, side=None):
+            used[column].append((low, high))
+            self.spines.append(Spine(net, column, low, high, side))
+
         def median(net):
             xs = sorted(a.x for row in rows for a in row.accesses if a.net == net)
             return xs[len(xs) // 2]
 
-        order = sorted(wanted, key=lambda n: (-(wanted[n][1] - wanted[n][0]), n))
+        order = sorted(wanted, key=lambda n: (n not in self.crossing, -(wanted[n][1] - wanted[n][0]), n))
         self.spines = []
         done = set()
+        left_columns = [c for c in columns if c < self.axis]
         for net in order:
             if net in done:
                 continue
             low, high = wanted[net]
             partner = mirror_net(net)
             in_core = any(rows[i].symmetric for i in present[net])
-            if partner != net or in_core:
+            if net in self.crossing:
+                # four columns: each net keeps a spine on each side
+                partner_low, partner_high = wanted[partner]
+                placed = False
+                for column in sorted(left_columns, key=lambda c: (abs(c - (self.axis - 2 * L.PITCH)), -c)):
+                    for other in sorted(left_columns, key=lambda c: (abs(c - column), -c)):
+                        if other == column:
+                            continue
+                        # net: column (left) and mirror of other (right); partner: the mirrors
+                        spots = [(column, low, high), (self.width - other, low, high),
+                                 (self.width - column, partner_low, partner_high), (other, partner_low, partner_high)]
+                        if all(free(c, lo, hi) for c, lo, hi in spots):
+                            take(net, column, low, high, "L")
+                            take(net, self.width - other, low, high, "R")
+                            take(partner, self.width - column, partner_low, partner_high, "R")
+                            take(partner, other, partner_low, partner_high, "L")
+                            placed = True
+                            break
+                    if placed:
+                        break
+                if not placed:
+                    raise LayoutError(f"no four free Metal4 columns for {net} and {partner}")
+                done |= {net, partner}
+            elif partner != net or in_core:
                 if partner != net and partner not in wanted:
                     raise LayoutError(f"net {net} climbs and its mirror {partner} does not")
                 if partner != net and median(net) > self.axis:
@@ -390,11 +442,9 @@ class SliceDrawing:
                     if column == mirror and partner != net:
                         continue
                     if free(column, low, high) and free(mirror, partner_low, partner_high):
-                        used[column].append((low, high))
-                        self.spines.append(Spine(net, column, low, high))
+                        take(net, column, low, high)
                         if mirror != column:
-                            used[mirror].append((partner_low, partner_high))
-                            self.spines.append(Spine(partner, mirror, partner_low, partner_high))
+                            take(partner, mirror, partner_low, partner_high)
                         break
                 else:
                     raise LayoutError(f"no free mirrored Metal4 columns for net {net}")
@@ -403,48 +453,71 @@ class SliceDrawing:
                 centre = median(net)
                 for column in sorted(columns, key=lambda c: (abs(c - centre), c)):
                     if free(column, low, high):
-                        used[column].append((low, high))
-                        self.spines.append(Spine(net, column, low, high))
+                        take(net, column, low, high)
                         break
                 else:
                     raise LayoutError(f"no free Metal4 column for net {net}")
                 done.add(net)
 
-        # tracks: first fit in each channel, partners of a mirrored row on the same track
+        # crossovers: each crossing pair joins its two sides in two channels, taking the
+        # lower track in one and the upper in the other, so both nets see the same wiring
+        crossovers = {index: [] for index in range(len(rows))}
+        for net in sorted(self.crossing):
+            partner = mirror_net(net)
+            if net > partner:
+                continue
+            low, high = wanted[net]
+            channels = [i for i in sorted(present[net]) if rows[i].symmetric and low <= i <= high]
+            if len(channels) < 2:
+                raise LayoutError(f"{net} crosses the axis in fewer than two mirrored rows")
+            crossovers[channels[0]].append((net, partner))
+            crossovers[channels[1]].append((partner, net))
+
+        def spines_of(net, index, side=None):
+            return [spine.x for spine in self.spines if spine.net == net and spine.low <= index <= spine.high
+                    and (side is None or spine.side == side)]
+
         for index, row in enumerate(rows):
-            xs = {}
+            points, joins = {}, {}
             for access in row.accesses:
-                xs.setdefault(access.net, []).append(access.x)
-            for spine in self.spines:
-                if spine.net in xs and spine.low <= index <= spine.high:
-                    xs[spine.net].append(spine.x)
-            intervals = {}
-            for net, points in xs.items():
-                left, right = min(points) - L.VIA_REACH, max(points) + L.VIA_REACH
-                if right - left < MIN_LENGTH:
-                    middle = (left + right) // 20 * 10
-                    left, right = middle - MIN_LENGTH // 2, middle + MIN_LENGTH // 2
-                intervals[net] = (left, right)
+                key = self._key(row, access.net, access.x)
+                points.setdefault(key, []).append(access.x)
+            for key in points:
+                net, side = key
+                joins[key] = spines_of(net, index, side)
+                if not row.symmetric and len(joins[key]) > 1:
+                    nearest = min(joins[key], key=lambda x: min(abs(x - p) for p in points[key]))
+                    joins[key] = [nearest]
+                points[key] = points[key] + joins[key]
+            row.segments, row.tracks, row.joins = {}, {}, {}
             occupied = []
-            row.tracks, row.segments = {}, {}
 
             def fits(track, span):
                 return all(span[1] + L.MN_SPACE <= a or span[0] >= b + L.MN_SPACE for a, b in occupied[track])
 
-            for net in sorted(intervals, key=lambda n: (intervals[n][0], n)):
-                if net in row.tracks:
+            def interval(xs):
+                left, right = min(xs) - L.VIA_REACH, max(xs) + L.VIA_REACH
+                if right - left < MIN_LENGTH:
+                    middle = (left + right) // 20 * 10
+                    left, right = middle - MIN_LENGTH // 2, middle + MIN_LENGTH // 2
+                return left, right
+
+            intervals = {key: interval(xs) for key, xs in points.items()}
+            for key in sorted(intervals, key=lambda k: (intervals[k][0], k[0], k[1] or "")):
+                if key in row.tracks:
                     continue
-                group = [net]
-                partner = mirror_net(net)
-                if row.symmetric and partner != net:
-                    if partner not in intervals:
-                        raise LayoutError(f"row of {row.names[0]}: {net} has no mirror {partner}")
-                    group.append(partner)
-                spans = [intervals[n] for n in group]
+                group = [key]
+                mirror = (mirror_net(key[0]), {"L": "R", "R": "L", None: None}[key[1]])
+                if row.symmetric and mirror != key:
+                    if mirror not in intervals:
+                        raise LayoutError(f"row of {row.names[0]}: {key[0]} has no mirror wire")
+                    group.append(mirror)
+                spans = [intervals[k] for k in group]
                 if len(spans) == 2 and not (spans[0][1] + L.MN_SPACE <= spans[1][0]
                                             or spans[1][1] + L.MN_SPACE <= spans[0][0]):
-                    # cross-coupled wires reach over the axis and take neighbouring tracks
-                    group, spans = [net], spans[:1]
+                    if key[0] in MATCHED:
+                        raise LayoutError(f"row of {row.names[0]}: {key[0]} and its mirror overlap")
+                    group, spans = [key], spans[:1]
                 track = 0
                 while True:
                     if track == len(occupied):
@@ -452,11 +525,18 @@ class SliceDrawing:
                     if all(fits(track, span) for span in spans):
                         break
                     track += 1
-                for n, span in zip(group, spans):
+                for k, span in zip(group, spans):
                     occupied[track].append(span)
-                    row.tracks[n] = track
-                    row.segments[n] = span
-            row.track_count = len(occupied)
+                    row.tracks[k], row.segments[k], row.joins[k] = track, span, joins[k]
+            # an empty track keeps the crossovers from coupling to one side of the row's wires
+            count = len(occupied) + (1 if crossovers[index] else 0)
+            for lower, upper in crossovers[index]:
+                for offset, net in enumerate((lower, upper)):
+                    xs = [spines_of(net, index, "L")[0], spines_of(net, index, "R")[0]]
+                    key = (net, "X")
+                    row.tracks[key], row.segments[key], row.joins[key] = count + offset, interval(xs), xs
+                count += 2
+            row.track_count = count
 
     def stack(self):
         """Fix the height of every row and channel, bottom up."""
@@ -491,8 +571,8 @@ class SliceDrawing:
         index = self.layout.layer(*L.TEXT[level])
         self.top.shapes(index).insert(self.db.Text(net, self.db.Trans((x1 + x2) // 2, (y1 + y2) // 2)))
 
-    def _track_y(self, row, net):
-        return row.first_track + row.tracks[net] * L.PITCH
+    def _track_y(self, row, key):
+        return row.first_track + row.tracks[key] * L.PITCH
 
     def bus_y(self, net):
         row = self.rows[BUSES[net]]
@@ -501,6 +581,7 @@ class SliceDrawing:
     def draw(self):
         db = self.db
         half, reach = L.HALF_WIRE, L.VIA_REACH
+        landings = {}
         for row in self.rows:
             for cell, x, y, mirrored in row.instances:
                 transform = db.Trans(db.Trans.M90, x, y + row.y) if mirrored else db.Trans(x, y + row.y)
@@ -511,22 +592,21 @@ class SliceDrawing:
                 self._box(L.NWELL, min(w[0] for w in row.nwells), min(w[1] for w in row.nwells) + row.y,
                           max(w[2] for w in row.nwells), max(w[3] for w in row.nwells) + row.y)
             for access in row.accesses:
-                foot, head = access.y + row.y, self._track_y(row, access.net)
+                foot, head = access.y + row.y, self._track_y(row, self._key(row, access.net, access.x))
                 self._via(1, access.x, foot)
                 self._box(L.METAL[2], access.x - half, foot - reach, access.x + half, head + reach)
                 self._via(2, access.x, head)
-            for net, (left, right) in row.segments.items():
-                y = self._track_y(row, net)
+            for key, (left, right) in row.segments.items():
+                y = self._track_y(row, key)
                 self._box(L.METAL[3], left, y - half, right, y + half)
+                for x in row.joins[key]:
+                    self._via(3, x, y)
+                    landings.setdefault((key[0], x), []).append(y)
 
         for spine in self.spines:
-            points = []
-            for index in range(max(spine.low, 0), min(spine.high, len(self.rows) - 1) + 1):
-                row = self.rows[index]
-                if spine.net in row.tracks:
-                    y = self._track_y(row, spine.net)
-                    self._via(3, spine.x, y)
-                    points.append(y)
+            # a spine runs as far as its mirror image, so partners see the same Metal4
+            points = landings.get((spine.net, spine.x), []) + landings.get(
+                (mirror_net(spine.net), self.width - spine.x), [])
             if spine.net in BUSES:
                 self._via(4, spine.x, self.bus_y(spine.net))
                 points.append(self.bus_y(spine.net))
@@ -550,7 +630,7 @@ class SliceDrawing:
         for net in BUSES:
             y, width = self.bus_y(net), BUS_WIDTH.get(net, L.MN_WIDTH)
             self._box(L.METAL[5], 0, y - width // 2, self.width, y + width // 2)
-            self._label(5, net, 0, y - width // 2, 400, y + width // 2)
+            self._label(5, net, 0, y - width // 2, self.width, y + width // 2)
 
     def build(self):
         self.place()
