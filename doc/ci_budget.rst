@@ -1,0 +1,60 @@
+CI budget
+=========
+
+CI must end within 60 minutes, and the plan keeps it under 45 minutes on a machine with 2
+cores, so the whole run must stay under about 85 core-minutes with no chain of runs longer
+than 30 minutes. Each landing that adds a bench times one extracted run of it on one core and
+records the figure here.
+
+Extracted bench runs
+--------------------
+
+Each time is one run of ``python3 -m athwartflash.benches.runner`` on the netlist that
+``signoff run`` extracted, pinned to one core with ``taskset`` on an otherwise idle machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Simulated time
+     - Time on one core
+     - Target
+   * - decision
+     - tt
+     - 87.5 ns, 16 cases
+     - 34.8 s
+     - 30 s
+   * - decision
+     - ss_hot
+     - 87.5 ns, 16 cases
+     - 41.2 s
+     - 30 s
+
+The decision bench runs 16 cases of two clock cycles each, so it is about 20 % over its
+target. Its three corners take 2.5 core-minutes against the 2 that the plan gives them. The
+cases can be cut to the 8 in which y must change, should the total come close to the limit.
+
+Whole runs
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time
+     - Cores
+   * - Unit tests, 50 tests with one ngspice run of the schematic
+     - 25 s
+     - 1
+   * - ``signoff run``: DRC, LVS and extraction of the slice, and the decision bench at three
+       corners
+     - 41 s wall, 128 s of processor time
+     - 8
+   * - ``.ci/run`` on a clean clone with an empty home folder, from the virtual environment
+       to the verdict
+     - 80 s wall, 157 s of processor time
+     - 8
+
+On a machine with 2 cores the whole run would take about 2 minutes, since the three decision
+runs are its longest chain.

@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan of the quantizer was reviewed by reading, before the slice was designed. The table
+keeps each finding with the fix the project adopted and the test or run that covers it. Where
+the covering test belongs to a later build step, that step is named, and the open item stands
+in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss, -40 °C and 1.08 V both devices of a swapper gate are in weak inversion near
+       0.55 V, so the gates of slice 3 are still millivolts off their tap at the next edge.
+     - high
+     - ri is retimed at the falling edge and the slice has separate ri and rq pins, so the
+       swapper has the whole reset phase. Sizing, wells that follow the signal and the full
+       window are tried in the swapper settling study.
+     - Decision bench at the cold crossing, slices 1 to 3, in this landing: it misses
+       (``build:step:crossings:decision_cold``). The settling study and the threshold bench
+       at slices 2, 3, 14 and 15 come with the threshold bench, build step 1.
+   * - R2
+     - The 50 Ω reference buffers shrink the ladder span, which looks like a 22 mV threshold
+       error at the end slices.
+     - high
+     - Every threshold and test level is read against a DC operating point of the same netlist
+       with the clock stopped.
+     - Decision bench: it sets its threshold from the taps after an operating point with the
+       clock low. The transfer and array benches follow in build step 5.
+   * - R3
+     - Kickback recovery follows the slowest mode of the whole ladder, not one tap.
+     - medium
+     - ri changes at the falling edge, and the sizer bounds the segment with a distributed
+       ladder model.
+     - Array bench with full-scale steps and r toggling, build steps 3 and 5.
+   * - R4
+     - Each pair sees half of the input, so each pair's offset counts twice.
+     - medium
+     - Input devices of 3 µm² (10 µm by 0.3 µm), about twice the area of the first plan.
+     - Threshold bench with 40 samples and the hand calculation of the offset sigma, build
+       step 1.
+   * - R5
+     - A common-mode error between input and ladder moves both DEM thresholds the same way.
+     - high
+     - The array brings out vmid and the threshold bench runs off vmid.
+     - Threshold bench and its dem_mean row, build step 1.
+   * - R6
+     - A fault planted before its catching row passes breaks the faults check.
+     - medium
+     - A fault lands with the landing in which its row first passes. inverted_output_r waits
+       for the decision-time row, which still misses at ss_hot.
+     - ``build:fault:inverted_output_r`` stays on the pending list.
+   * - R7
+     - CI would overrun 60 minutes on 2 cores.
+     - high
+     - Short benches, transfer at r = +1 only, and a measured time for each extracted bench.
+     - ``doc/ci_budget.rst``, with the decision bench timed in this landing.
+
+Cases of the second review
+--------------------------
+
+Each case below held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 27 27
+
+   * - Case
+     - Failing case
+     - Outcome
+     - Covered by
+   * - S1
+     - No row counts output codes while r changes, so a driver that retimes rq on the wrong
+       edge inverts half of all codes and every row still passes.
+     - Not built yet. The array bench must count wrong codes with pseudorandom r, with r at
+       its setup and hold limits and y read at both capture edges, at every corner.
+     - ``build:cell:flash17:codes_with_r``
+   * - S2
+     - A ramp of ±1 mV around the static thresholds clips any toggling error above 1 mV, and
+       two window edges can cancel in the mean.
+     - Not built yet. The threshold bench widens a ramp that finds no crossing and prints
+       99 mV for the mean when it still finds none.
+     - Reason of ``flash17:spec:dem_mean``
+   * - S3
+     - A decision bench that only runs the opposite previous sign misses the swapper residue
+       that opposes a decision of the same sign.
+     - Fixed. The decision bench steps its input at the falling edge and runs both previous
+       full-scale signs, both overdrive signs, and r held and changed, 16 cases, and prints
+       the slowest. At ss_hot cases of both previous signs fail, the same-sign case with r
+       changed among them.
+     - Decision bench, every corner
+   * - S4
+     - The DEM mean is taken only at vmid + 1 mV, so a slice error of the other sign is hidden.
+     - Not built yet. The threshold bench takes the mean at vmid + 1 mV and vmid - 1 mV and
+       prints the larger in magnitude, with its sign.
+     - Reason of ``flash17:spec:dem_mean``
+   * - S5
+     - The dem_mean budget adds 1.3 mV per mV of common-mode error, the typical figure, while
+       the cold crossing gives 1.7 mV per mV and 2.2 mV in all.
+     - Not built yet. The budget is taken at ss, -40 °C and 1.08 V, leaving 0.2 mV for
+       injection and kickback, and the threshold bench runs there against the same limit.
+     - ``build:step:crossings:dem_mean_cold``

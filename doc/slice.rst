@@ -1,0 +1,101 @@
+Comparator slice
+================
+
+``flash_slice`` decides one threshold of the quantizer. It contains the input swapper, a
+StrongARM comparator with two NMOS input pairs and separate clocked tails, a NAND SR latch and
+the output swapper. The sizes are in ``designs/flash_slice.toml``, the circuit in
+``athwartflash/compiler/topology.py``, and ``make build`` writes its netlist and GDS.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vinp, vinn
+     - input
+     - Differential input
+   * - refp, refn
+     - input
+     - Taps P_k and N_k
+   * - clk
+     - input
+     - Sampling clock, rising edge
+   * - ri
+     - input
+     - DEM bit for the input swapper, changes just after the falling edge
+   * - rq
+     - input
+     - DEM bit for the output swapper, ri retimed on the rising edge
+   * - y
+     - output
+     - Thermometer bit, 1 when vinp - vinn is above the threshold
+   * - vdd, vss
+     - supply
+     - 1.2 V and ground
+
+Circuit
+-------
+
+At ri = 1 pair A compares vinp with refp and pair B compares refn with vinn. At ri = 0 the
+eight transmission gates exchange the two gates of each pair, and the output swapper inverts
+the latch output back, so the threshold becomes ref_k - V_os instead of ref_k + V_os. The
+output swapper is a transmission-gate multiplexer of q and qb, selected by rq, followed by an
+inverter that drives y. The complements of ri and rq are made by local inverters.
+
+Three parts go beyond the plan, each for a failure that simulation of the first schematic
+showed.
+
+Input filters
+   Each of vinp, vinn, refp and refn reaches the swapper through 500 Ω of rppd with 100 fF of
+   NMOS capacitance to vss. The StrongARM kicks both gates of a pair the same way when its
+   tails turn on. With the tap at 143 Ω and the integrator output at a few hundred ohms, the
+   two gates recovered at different rates, and the slice decided wrongly at 10 mV overdrive.
+   Behind equal filters both gates see the same impedance, and the schematic decides correctly
+   at 1 mV with source resistances from 50 Ω to 500 Ω.
+
+Isolation inverters
+   A NAND latch loads the comparator outputs with a capacitance that depends on its state, so
+   the comparator favoured its previous decision by more than 1 mV. Each output now drives one
+   inverter, whose state is the same at every decision, and a second inverter that drives the
+   latch.
+
+Mirrored core
+   One femtofarad more on one output of the comparator moves its threshold by more than 8 mV
+   at 1 mV overdrive. Every row from the latch to the filters is drawn as a left half and its
+   mirror image. A device that is its own mirror, such as a tail or the ri inverter, is drawn
+   as two halves in parallel. Nets that must cross the axis, such as the cross-coupled
+   outputs and the swapper's outer nodes, keep a spine on each side and join in two
+   crossovers, taking the lower track in one and the upper in the other. In the extracted
+   netlist the partners of xn, outn, ga1, gb1 and outn_b differ by at most 0.02 fF.
+
+Drawing
+-------
+
+The slice is a column of rows of kit PCells, one pitch wide, with its taps at the ends of
+each row. Every pin is reached by a Via1 and a Metal2 stub that rises into the channel above
+its row, where each net runs on a Metal3 track. Nets that span rows climb on Metal4 spines.
+vinp, vinn, clk, ri, rq, vdd and vss cross the slice on Metal5 buses from edge to edge, so
+slices abut at one pitch. refp and refn leave at the top edge on Metal4, and y at the bottom
+edge. Track and column pitch is 500 nm, which keeps every wire and via landing clear of its
+neighbours, so the drawing is clean by construction. The drawing fails with a message when a
+row does not fit the pitch or a net finds no free column.
+
+The pitch is 15.5 µm and the slice is 85.5 µm tall, 1,325 µm² in all. Eighteen slices alone
+would then take 23,900 µm² of the 25,000 µm² that the array may have, so the area of the
+slice is an open concern for the array compiler.
+
+Status
+------
+
+In ``signoff run`` (extracted, every corner) the decision time is 0.866 ns at tt and 0.548 ns
+at ff_cold, and the row misses at ss_hot, where 6 of the 16 cases decide wrongly. Two effects
+add up there. The tail node of the pair at 0.52 V creeps up through subthreshold current
+during the whole reset phase and keeps kicking its gates, whose swapper is weak at that
+voltage, so a large step of the previous cycle is still millivolts off at the next edge. The
+wiring adds about 15 fF to each inner node, which slows the latch from 0.47 ns in the
+schematic to 0.87 ns at tt. The cold crossing fails at slices 1, 2 and 3. Both belong to the
+swapper settling study of the threshold bench.
