@@ -4,6 +4,7 @@ import argparse
 import sys
 
 from athwartflash.compiler.design import DesignError, load
+from athwartflash.compiler.layout import LayoutError
 from athwartflash.kit import KitError
 
 
@@ -36,7 +37,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (DesignError, KitError) as error:
+    except (DesignError, KitError, LayoutError) as error:
         print(f"athwartflash: {error}", file=sys.stderr)
         return 2
     return 0

@@ -7,7 +7,7 @@ import pytest
 
 from athwartflash.compiler import layers
 from athwartflash.compiler.design import load
-from athwartflash.compiler.layout import write_slice_gds
+from athwartflash.compiler.layout import LayoutError, write_slice_gds
 from athwartflash.compiler.topology import PORTS
 
 
@@ -63,3 +63,20 @@ def test_taps_are_inside_the_cell(built):
     names = {layout.cell(inst.cell_index).name for inst in layout.top_cell().each_inst()}
     assert any(name.startswith("ptap1") for name in names)
     assert any(name.startswith("ntap1") for name in names)
+
+
+def test_narrow_pitch_fails_with_the_row(tmp_path):
+    text = open("designs/flash_slice.toml").read().replace("pitch_um = 15.5", "pitch_um = 12.0")
+    path = tmp_path / "flash_slice.toml"
+    path.write_text(text)
+    with pytest.raises(LayoutError, match="row of .* needs"):
+        write_slice_gds(load(path), tmp_path / "slice.gds")
+
+
+def test_command_line_reports_a_row_that_does_not_fit(tmp_path, capsys):
+    from athwartflash.cli import main
+    text = open("designs/flash_slice.toml").read().replace("pitch_um = 15.5", "pitch_um = 12.0")
+    path = tmp_path / "flash_slice.toml"
+    path.write_text(text)
+    assert main(["draw", "--design", str(path), "--out", str(tmp_path / "slice.gds")]) == 2
+    assert "needs" in capsys.readouterr().err

@@ -1,12 +1,4 @@
-"""Slice drawing: rows of kit PCells, wired on a channel grid.
-
-Every pin gets a Via1 and a Metal2 stub up into the channel above its row,
-where each net runs on a Metal3 track. Nets that span rows climb on Metal4
-spines, and the nets shared by all slices of an array cross the slice on
-Metal5 buses, so slices abut. The comparator core is drawn as a left half
-and its mirror image, so each net of a differential pair sees the same
-wiring as its partner.
-"""
+"""Slice drawing with the kit's PCells."""
 
 import sys
 from dataclasses import dataclass, field
@@ -88,8 +80,9 @@ class Row:
     bottom: int = 0
     top: int = 0
     y: int = 0
-    tracks: dict = field(default_factory=dict)      # net -> track index in the channel above
-    segments: dict = field(default_factory=dict)    # net -> (left, right)
+    tracks: dict = field(default_factory=dict)      # wire -> track index in the channel above
+    segments: dict = field(default_factory=dict)    # wire -> (left, right)
+    joins: dict = field(default_factory=dict)       # wire -> spine columns it lands on
     track_count: int = 0
     first_track: int = 0
 
@@ -135,6 +128,7 @@ class SliceDrawing:
         self._cells = {}
         self.rows = []
         self.spines = []
+        self.crossing = set()
         self.height = 0
 
     # PCells
@@ -301,19 +295,15 @@ class SliceDrawing:
                 if right - left < L.PITCH:
                     raise LayoutError(f"row of {names[0]}: access columns {left} and {right} are too close")
             self.rows.append(row)
+        # every device once, a split device as its two halves
         drawn = {}
         for row in self.rows:
-            for polarity_names in [row.names]:
-                for name in polarity_names:
-                    drawn[name] = drawn.get(name, 0) + 1
-                    if row.symmetric and self.partner(name) != name:
-                        drawn[self.partner(name)] = drawn.get(self.partner(name), 0) + 1
+            for name in row.names:
+                for placed in ({name, self.partner(name)} if row.symmetric else {name}):
+                    drawn[placed] = drawn.get(placed, 0) + 1
         for name in self.devices:
-            if name not in drawn:
-                raise LayoutError(f"device {name} is in no row")
-            if drawn[name] > 1 and not any(r.symmetric and name in r.names and self.partner(name) == name
-                                           for r in self.rows):
-                raise LayoutError(f"device {name} is drawn {drawn[name]} times")
+            if drawn.get(name, 0) != 1:
+                raise LayoutError(f"device {name} is drawn {drawn.get(name, 0)} times")
 
     # wiring in row-index space
     def _columns(self):
