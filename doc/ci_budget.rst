@@ -44,7 +44,7 @@ Whole runs
    * - Step
      - Time
      - Cores
-   * - Unit tests, 50 tests with one ngspice run of the schematic
+   * - Unit tests, 52 tests with one ngspice run of the schematic
      - 25 s
      - 1
    * - ``signoff run``: DRC, LVS and extraction of the slice, and the decision bench at three

@@ -1,9 +1,7 @@
 """Decision bench tests."""
 
 import math
-import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -25,7 +23,7 @@ from athwartflash.benches.decision import (
     stop_time,
     trials,
 )
-from athwartflash.kit import kit_root
+from athwartflash.benches import runner
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 SUPPLY = 1.2
@@ -246,46 +244,26 @@ def test_committed_deck_is_current():
 # cross-check against ngspice
 # Trial 2 swaps r, so y flips on the rq change before the latch settles and the last crossing counts.
 CROSSCHECK_TRIAL = 2
-KIT = "ihp-sg13g2"
 
 
 @pytest.mark.slow
 def test_schematic_matches_ngspice_meas(tmp_path):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    spiceinit = kit_root(KIT) / "libs.tech" / "ngspice" / ".spiceinit"
-    assert spiceinit.is_file(), f"{spiceinit} is missing"
-
     # build the schematic slice
     netlist = subprocess.run(
         [sys.executable, "-m", "athwartflash.cli", "netlist", "--out", str(tmp_path / "flash_slice.spice")],
         cwd=REPOSITORY, capture_output=True, text=True)
     assert netlist.returncode == 0, f"netlist failed: {netlist.stderr}"
 
-    # add models after the title line, which ngspice never reads as a statement
-    title, body = deck(slice_index=1, measure_trial=CROSSCHECK_TRIAL).split("\n", 1)
-    models = [
-        ".lib cornerMOSlv.lib mos_tt",
-        ".lib cornerRES.lib res_typ",
-        ".include flash_slice.spice",
-        ".param vdd=1.2",
-        ".temp 27",
-    ]
-    (tmp_path / "deck.sp").write_text("\n".join([title, *models, body]))
-    shutil.copy(spiceinit, tmp_path / ".spiceinit")
-
     # run ngspice
     print(f"running ngspice in {tmp_path}")
+    text = deck(slice_index=1, measure_trial=CROSSCHECK_TRIAL)
     try:
-        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                             timeout=300, env=dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1"))
-    except subprocess.TimeoutExpired:
-        pytest.fail("ngspice took longer than 300 s")
-    log = run.stdout + run.stderr
-    (tmp_path / "run.log").write_text(log)
-    assert run.returncode == 0, f"ngspice returned {run.returncode}:\n{log[-2000:]}"
+        log = runner.run_deck(text, tmp_path, tmp_path / "flash_slice.spice").read_text()
+    except runner.RunError as error:
+        pytest.fail(str(error))
 
     # compare with ngspice's own meas
-    found = re.findall(r"^crosscheck\s+(\S+)\s*$", run.stdout, re.MULTILINE)
+    found = re.findall(r"^crosscheck\s+(\S+)\s*$", log, re.MULTILINE)
     assert len(found) == 1, f"expected one crosscheck line, found {found}:\n{log[-2000:]}"
     try:
         reference = float(found[0])

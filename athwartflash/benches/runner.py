@@ -30,8 +30,8 @@ def header(process, resistors, vdd, temp, netlist):
     ]
 
 
-def run_decision(netlist, folder, process="tt", resistors="typ", vdd=1.2, temp=27.0, slice_index=1):
-    """Write the decision deck with a model header, run ngspice on one thread and measure."""
+def run_deck(text, folder, netlist, process="tt", resistors="typ", vdd=1.2, temp=27.0):
+    """Add the model lines after a deck's title, run ngspice on one thread in folder, return its log."""
     if process not in PROCESS_CORNERS:
         raise RunError(f"unknown process corner '{process}'")
     if resistors not in RESISTOR_CORNERS:
@@ -47,19 +47,26 @@ def run_decision(netlist, folder, process="tt", resistors="typ", vdd=1.2, temp=2
     shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
 
     # the deck's own title line stays first, the model lines follow it
-    lines = decision.deck(slice_index).splitlines()
-    text = "\n".join([lines[0], *header(process, resistors, vdd, temp, netlist), *lines[1:]]) + "\n"
-    (folder / "deck.sp").write_text(text)
+    lines = text.splitlines()
+    (folder / "deck.sp").write_text(
+        "\n".join([lines[0], *header(process, resistors, vdd, temp, netlist), *lines[1:]]) + "\n")
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    with open(folder / "run.txt", "w") as log:
+    log = folder / "run.txt"
+    with open(log, "w") as handle:
         try:
             result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                    stdout=log, stderr=subprocess.STDOUT, timeout=TIME_LIMIT_S)
+                                    stdout=handle, stderr=subprocess.STDOUT, timeout=TIME_LIMIT_S)
         except subprocess.TimeoutExpired:
             raise RunError(f"ngspice ran past {TIME_LIMIT_S} s in {folder}") from None
     if result.returncode != 0:
-        raise RunError(f"ngspice failed with code {result.returncode}; see {folder / 'run.txt'}")
-    return decision.measure(folder / decision.WAVES)
+        raise RunError(f"ngspice failed with code {result.returncode}; see {log}")
+    return log
+
+
+def run_decision(netlist, folder, process="tt", resistors="typ", vdd=1.2, temp=27.0, slice_index=1):
+    """Run the decision bench at one corner and slice, and measure it."""
+    run_deck(decision.deck(slice_index), folder, netlist, process, resistors, vdd, temp)
+    return decision.measure(Path(folder) / decision.WAVES)
 
 
 def main(argv=None):

@@ -375,8 +375,8 @@ class SliceDrawing:
         def free(column, low, high):
             return all(high < a or low > b for a, b in used[column])
 
-        def take(net, column, low, high, side=None):
-            used[column].append((low, high))
+        def take(net, column, low, high, side=None, reserve=None):
+            used[column].append(reserve or (low, high))
             self.spines.append(Spine(net, column, low, high, side))
 
         def median(net):
@@ -396,19 +396,20 @@ class SliceDrawing:
             if net in self.crossing:
                 # four columns: each net keeps a spine on each side
                 partner_low, partner_high = wanted[partner]
+                # a spine is drawn as far as its mirror, so each column holds both spans
+                both = (min(low, partner_low), max(high, partner_high))
                 placed = False
                 for column in sorted(left_columns, key=lambda c: (abs(c - (self.axis - 2 * L.PITCH)), -c)):
                     for other in sorted(left_columns, key=lambda c: (abs(c - column), -c)):
                         if other == column:
                             continue
                         # net: column (left) and mirror of other (right); partner: the mirrors
-                        spots = [(column, low, high), (self.width - other, low, high),
-                                 (self.width - column, partner_low, partner_high), (other, partner_low, partner_high)]
-                        if all(free(c, lo, hi) for c, lo, hi in spots):
-                            take(net, column, low, high, "L")
-                            take(net, self.width - other, low, high, "R")
-                            take(partner, self.width - column, partner_low, partner_high, "R")
-                            take(partner, other, partner_low, partner_high, "L")
+                        spots = (column, self.width - other, self.width - column, other)
+                        if all(free(c, *both) for c in spots):
+                            take(net, column, low, high, "L", both)
+                            take(net, self.width - other, low, high, "R", both)
+                            take(partner, self.width - column, partner_low, partner_high, "R", both)
+                            take(partner, other, partner_low, partner_high, "L", both)
                             placed = True
                             break
                     if placed:
@@ -424,6 +425,7 @@ class SliceDrawing:
                 low, high = wanted[net]
                 # port nets leave by different ways, so partners may span different rows
                 partner_low, partner_high = wanted[partner]
+                both = (min(low, partner_low), max(high, partner_high))
                 centre = median(net)
                 target = min(centre, self.width - centre)
                 choices = [c for c in columns if c <= self.axis]
@@ -431,10 +433,10 @@ class SliceDrawing:
                     mirror = self.width - column
                     if column == mirror and partner != net:
                         continue
-                    if free(column, low, high) and free(mirror, partner_low, partner_high):
-                        take(net, column, low, high)
+                    if free(column, *both) and free(mirror, *both):
+                        take(net, column, low, high, reserve=both)
                         if mirror != column:
-                            take(partner, mirror, partner_low, partner_high)
+                            take(partner, mirror, partner_low, partner_high, reserve=both)
                         break
                 else:
                     raise LayoutError(f"no free mirrored Metal4 columns for net {net}")
