@@ -2,13 +2,13 @@
 
 import argparse
 import itertools
-import math
 import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from athwartflash.benches.ladder import ladder_lines, tap_node
+from athwartflash.benches.waves import MeasureError, crossings, pwl, read_columns, step, value_at
 
 PERIOD = 2.5e-9
 EDGE = 50e-12
@@ -21,10 +21,6 @@ WARMUP = 2
 STEP = 5e-12
 NO_DECISION_NS = 99.0
 WAVES = "decision.txt"
-
-
-class MeasureError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -58,13 +54,8 @@ def stop_time():
     return trials()[-1].edge + PERIOD + PERIOD / 2
 
 
-def _pwl(points):
-    return " ".join(f"{t * 1e9:.4f}n {v:.6g}" for t, v in points)
-
-
 def _step(points, t, value):
-    points.append((t, points[-1][1]))
-    points.append((t + EDGE, value))
+    step(points, t, value, EDGE)
 
 
 def deck(slice_index=1, measure_trial=None):
@@ -95,16 +86,16 @@ def deck(slice_index=1, measure_trial=None):
         "* clock, rising edges sample; ri and rq as the driver's flip-flops make them",
         f"vclk clk 0 pulse(0 {{vdd}} {PERIOD / 2 * 1e9:g}n {EDGE * 1e9:g}n {EDGE * 1e9:g}n "
         f"{(PERIOD / 2 - EDGE) * 1e9:g}n {PERIOD * 1e9:g}n)",
-        f"vrin rin 0 pwl({_pwl(r_in)})",
-        f"vrout rout 0 pwl({_pwl(r_out)})",
+        f"vrin rin 0 pwl({pwl(r_in)})",
+        f"vrout rout 0 pwl({pwl(r_out)})",
         "bri ri 0 v=v(rin)*v(vdd)",
         "brq rq 0 v=v(rout)*v(vdd)",
         "",
         "* input: full scale in the cycle before, threshold plus overdrive in the test cycle",
         "vthr thr 0 dc 0",
         "vmid mid 0 dc 0.7",
-        f"vpattern pattern 0 pwl({_pwl(pattern)})",
-        f"vselect select 0 pwl({_pwl(select)})",
+        f"vpattern pattern 0 pwl({pwl(pattern)})",
+        f"vselect select 0 pwl({pwl(select)})",
         "bdiff diff 0 v=v(pattern)+v(select)*v(thr)",
         "binp vinp_src 0 v=v(mid)+v(diff)/2",
         "binn vinn_src 0 v=v(mid)-v(diff)/2",
@@ -145,71 +136,25 @@ def deck(slice_index=1, measure_trial=None):
 # measurement
 def read_waves(path):
     """Columns time, clk, y and vdd from ngspice wrdata output."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no waveform file")
-    time, clk, y, vdd = [], [], [], []
-    with path.open() as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 6:
-                raise MeasureError(f"{path}:{number}: expected 6 columns, found {len(fields)}")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number") from None
-            if any(math.isnan(v) or math.isinf(v) for v in values):
-                raise MeasureError(f"{path}:{number}: not a finite number")
-            time.append(values[0])
-            clk.append(values[1])
-            y.append(values[3])
-            vdd.append(values[5])
-    if len(time) < 2:
-        raise MeasureError(f"{path}: no waveform data")
-    if any(b <= a for a, b in zip(time, time[1:])):
-        raise MeasureError(f"{path}: time does not increase")
+    time, (clk, y, vdd) = read_columns(path, 3)
     return time, clk, y, vdd
-
-
-def _crossings(time, values, level, start, end):
-    """Times at which values cross level inside (start, end], by linear interpolation."""
-    found = []
-    for i in range(1, len(time)):
-        if time[i] <= start or time[i - 1] > end:
-            continue
-        a, b = values[i - 1] - level, values[i] - level
-        if (a < 0) != (b < 0) and a != b:
-            t = time[i - 1] + (time[i] - time[i - 1]) * (-a) / (b - a)
-            if start < t <= end:
-                found.append(t)
-    return found
-
-
-def _value_at(time, values, t):
-    for i in range(1, len(time)):
-        if time[i] >= t:
-            span = time[i] - time[i - 1]
-            return values[i - 1] + (values[i] - values[i - 1]) * (t - time[i - 1]) / span
-    raise MeasureError(f"the waveform ends at {time[-1] * 1e9:.3f} ns, before {t * 1e9:.3f} ns")
 
 
 def decision_time(time, clk, y, vdd, trial):
     """Decision time of one trial in ns, or NO_DECISION_NS if y is not right at the next edge."""
-    supply = _value_at(time, vdd, trial.edge)
+    supply = value_at(time, vdd, trial.edge)
     half = supply / 2
-    edges = _crossings(time, clk, half, trial.edge - PERIOD / 4, trial.edge + PERIOD / 4)
-    edges = [t for t in edges if _value_at(time, clk, t + EDGE) > half]
+    edges = crossings(time, clk, half, trial.edge - PERIOD / 4, trial.edge + PERIOD / 4)
+    edges = [t for t in edges if value_at(time, clk, t + EDGE) > half]
     if len(edges) != 1:
         raise MeasureError(f"no single rising clock edge near {trial.edge * 1e9:.3f} ns")
     start = edges[0]
     end = start + PERIOD
-    level = _value_at(time, y, end)
+    level = value_at(time, y, end)
     if (level > half) != (trial.expected == 1):
         return NO_DECISION_NS
-    crossings = _crossings(time, y, half, start, end)
-    return (crossings[-1] - start) * 1e9 if crossings else 0.0
+    moves = crossings(time, y, half, start, end)
+    return (moves[-1] - start) * 1e9 if moves else 0.0
 
 
 def measure(path):

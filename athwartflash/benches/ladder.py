@@ -3,6 +3,7 @@
 SEGMENTS = 32
 SEGMENT_W_UM = 4.0
 SEGMENT_L_UM = 1.27  # 100 ohm of rppd, heads included
+SEGMENT_OHM = 100.0
 BUFFER_OHM = 50.0
 TAP_CAP_F = 30e-15
 VREFP = 0.90
@@ -12,6 +13,22 @@ VREFN = 0.50
 def tap_node(ladder, slice_index):
     """Node of ladder 'p' or 'n' that feeds slice k (node 2k - 1 from its start)."""
     return f"l{ladder}{2 * slice_index - 1}"
+
+
+def thevenin(ladder, slice_index):
+    """Open-circuit voltage and source resistance of the tap of slice k, at nominal resistance."""
+    if not 1 <= slice_index <= SEGMENTS // 2:
+        raise ValueError(f"slice {slice_index} is not on a ladder of {SEGMENTS} segments")
+    below = BUFFER_OHM + (2 * slice_index - 1) * SEGMENT_OHM
+    above = BUFFER_OHM + (SEGMENTS - 2 * slice_index + 1) * SEGMENT_OHM
+    fraction = below / (below + above)
+    voltage = VREFN + (VREFP - VREFN) * fraction if ladder == "p" else VREFP - (VREFP - VREFN) * fraction
+    return voltage, below * above / (below + above)
+
+
+def midpoint():
+    """Middle node of ladder p, the common-mode reference vmid."""
+    return (VREFP + VREFN) / 2
 
 
 def ladder_lines():

@@ -7,7 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from athwartflash.benches import decision
+from athwartflash.benches import decision, threshold
+from athwartflash.benches.waves import MeasureError
 from athwartflash.kit import kit_root
 
 RESISTOR_CORNERS = ("typ", "wcs", "bcs")
@@ -19,26 +20,32 @@ class RunError(Exception):
     pass
 
 
-def header(process, resistors, vdd, temp, netlist):
+def header(process, resistors, vdd, temp, netlist, seed=None):
+    """Model lines; a seed selects the mismatch libraries, as a sign-off sample does."""
+    suffix = "" if seed is None else "_mismatch"
     return [
-        f".lib cornerMOSlv.lib mos_{process}",
-        f".lib cornerRES.lib res_{resistors}",
-        f".include {netlist}",
+        f".lib cornerMOSlv.lib mos_{process}{suffix}",
+        f".lib cornerRES.lib res_{resistors}{suffix}",
+        *([] if netlist is None else [f".include {netlist}"]),
         f".param vdd={vdd:g}",
         f".temp {temp:g}",
-        ".option seed=1",
+        f".option seed={1 if seed is None else seed}",
     ]
 
 
-def run_deck(text, folder, netlist, process="tt", resistors="typ", vdd=1.2, temp=27.0):
-    """Add the model lines after a deck's title, run ngspice on one thread in folder, return its log."""
+def run_deck(text, folder, netlist, process="tt", resistors="typ", vdd=1.2, temp=27.0, seed=None):
+    """Add the model lines after a deck's title, run ngspice on one thread in folder, return its log.
+    A deck of kit devices alone needs no netlist."""
+    if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 1):
+        raise RunError(f"seed must be a whole number of at least 1, not {seed!r}")
     if process not in PROCESS_CORNERS:
         raise RunError(f"unknown process corner '{process}'")
     if resistors not in RESISTOR_CORNERS:
         raise RunError(f"unknown resistor corner '{resistors}'")
-    netlist = Path(netlist).resolve()
-    if not netlist.is_file():
-        raise RunError(f"{netlist}: no netlist")
+    if netlist is not None:
+        netlist = Path(netlist).resolve()
+        if not netlist.is_file():
+            raise RunError(f"{netlist}: no netlist")
     if shutil.which("ngspice") is None:
         raise RunError("ngspice is not on PATH")
     folder = Path(folder)
@@ -49,7 +56,7 @@ def run_deck(text, folder, netlist, process="tt", resistors="typ", vdd=1.2, temp
     # the deck's own title line stays first, the model lines follow it
     lines = text.splitlines()
     (folder / "deck.sp").write_text(
-        "\n".join([lines[0], *header(process, resistors, vdd, temp, netlist), *lines[1:]]) + "\n")
+        "\n".join([lines[0], *header(process, resistors, vdd, temp, netlist, seed), *lines[1:]]) + "\n")
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     log = folder / "run.txt"
     with open(log, "w") as handle:
@@ -69,9 +76,15 @@ def run_decision(netlist, folder, process="tt", resistors="typ", vdd=1.2, temp=2
     return decision.measure(Path(folder) / decision.WAVES)
 
 
+def run_threshold(netlist, folder, process="tt", resistors="typ", vdd=1.2, temp=27.0, slice_index=1, seed=None):
+    """Run the threshold bench at one corner, slice and mismatch seed, and measure it."""
+    run_deck(threshold.deck(slice_index), folder, netlist, process, resistors, vdd, temp, seed)
+    return threshold.measure(Path(folder) / threshold.WAVES)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m athwartflash.benches.runner")
-    parser.add_argument("bench", choices=["decision"])
+    parser.add_argument("bench", choices=["decision", "threshold"])
     parser.add_argument("--netlist", default="build/signoff/flash17/netlists/flash_slice.spice")
     parser.add_argument("--dir", required=True, help="run folder, one for each run")
     parser.add_argument("--process", default="tt")
@@ -79,18 +92,29 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--temp", type=float, default=27.0)
     parser.add_argument("--slice", type=int, default=1)
+    parser.add_argument("--seed", type=int, help="mismatch sample; without it the corner runs without mismatch")
     args = parser.parse_args(argv)
-    print(f"runner: decision at {args.process}, res {args.resistors}, {args.vdd} V, {args.temp} C, "
-          f"slice {args.slice}, in {args.dir}")
+    sample = "" if args.seed is None else f", mismatch seed {args.seed}"
+    print(f"runner: {args.bench} at {args.process}, res {args.resistors}, {args.vdd} V, {args.temp} C, "
+          f"slice {args.slice}{sample}, in {args.dir}")
     try:
-        results, worst = run_decision(args.netlist, args.dir, args.process, args.resistors,
-                                      args.vdd, args.temp, args.slice)
-    except (RunError, decision.MeasureError) as error:
+        if args.bench == "decision":
+            if args.seed is not None:
+                raise RunError("the decision bench runs without mismatch")
+            results, worst = run_decision(args.netlist, args.dir, args.process, args.resistors,
+                                          args.vdd, args.temp, args.slice)
+        else:
+            thresholds = run_threshold(args.netlist, args.dir, args.process, args.resistors,
+                                       args.vdd, args.temp, args.slice, args.seed)
+    except (RunError, MeasureError) as error:
         print(f"runner: {error}", file=sys.stderr)
         return 1
-    for trial, value in results:
-        print(f"decision: {trial.describe()}: {value:.3f} ns")
-    print(f"tdec_ns = {worst:.4f}")
+    if args.bench == "decision":
+        for trial, value in results:
+            print(f"decision: {trial.describe()}: {value:.3f} ns")
+        print(f"tdec_ns = {worst:.4f}")
+    else:
+        threshold.report(thresholds)
     return 0
 
 

@@ -1,0 +1,177 @@
+"""Offset hand calculation tests."""
+
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from athwartflash.benches import offset
+from athwartflash.benches.offset import BAND, Bias, Estimate, OffsetError
+from athwartflash.compiler.design import load
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+DESIGN = REPOSITORY / "designs" / "flash_slice.toml"
+COEFFICIENTS = {"sg13_lv_nmos": 3.9e-9, "sg13_lv_pmos": 2.2e-9}
+LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+@n.xin_a1.nsg13_lv_nmos[gm] = 1.488058e-03
+@n.xin_a1.nsg13_lv_nmos[ids] = 1.519406e-04
+@n.xin_b1.nsg13_lv_nmos[gm] = 3.279286e-03
+@n.xin_b1.nsg13_lv_nmos[ids] = 6.281771e-04
+@n.xregen_n1.nsg13_lv_nmos[vth] = 5.225434e-01
+"""
+
+
+# read the kit
+def fake_kit(tmp_path, monkeypatch, text):
+    models = tmp_path / "ihp-sg13g2" / offset.MISMATCH_LIB
+    models.parent.mkdir(parents=True)
+    if text is not None:
+        models.write_text(text)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+
+
+def test_kit_mismatch_from_library(tmp_path, monkeypatch):
+    fake_kit(tmp_path, monkeypatch, ".param sg13g2_lv_nmos_delvto_mm  = 0.0041\n"
+                                    ".param sg13g2_lv_pmos_delvto_mm = 0.0023\n")
+    found = offset.kit_mismatch()
+    print(found)
+    assert found == pytest.approx({"sg13_lv_nmos": 4.1e-9, "sg13_lv_pmos": 2.3e-9})
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read"),
+    (".param sg13g2_lv_nmos_delvto_mm = 0.0039\n", "no sg13g2_lv_pmos_delvto_mm"),
+    (".param sg13g2_lv_nmos_delvto_mm = 3.9m\n.param sg13g2_lv_pmos_delvto_mm = 0.0022\n", "is '3.9m'"),
+], ids=["missing", "no_pmos", "garbled"])
+def test_kit_mismatch_bad_library(tmp_path, monkeypatch, text, message):
+    fake_kit(tmp_path, monkeypatch, text)
+    with pytest.raises(OffsetError, match=message):
+        offset.kit_mismatch()
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(Exception, match="unknown kit 'nokit'"):
+        offset.kit_mismatch("nokit")
+
+
+# hand figures
+def test_equal_pairs_count_twice():
+    design = load(DESIGN)
+    bias = Bias(gm_a=2e-3, gm_b=2e-3, id_a=2e-4, id_b=2e-4, vth_latch=0.5)
+    device = 3.9e-9 / math.sqrt(10e-6 * 0.3e-6)
+
+    # two devices per pair, each pair's offset twice, equal weights
+    result = offset.estimate(design, bias, COEFFICIENTS)
+    print(f"device {device * 1e3:.4f} mV, pairs {result.pairs * 1e3:.4f} mV")
+    assert result.pairs == pytest.approx(2 * device, rel=1e-9)
+
+    # gain = vth (gA + gB) / (2 (IA + IB)) = 0.5 * 4e-3 / 8e-4
+    assert result.gain == pytest.approx(2.5, rel=1e-9)
+    regen_n, regen_p = 3.9e-9 / math.sqrt(4e-6 * 0.13e-6), 2.2e-9 / math.sqrt(3e-6 * 0.13e-6)
+    assert result.latch == pytest.approx(math.sqrt(2 * regen_n ** 2 + 2 * regen_p ** 2) / 2.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("weaker", ["a", "b"])
+def test_weaker_pair_counts_less(weaker):
+    design = load(DESIGN)
+    strong, weak = 3e-3, 1e-3
+    bias = Bias(gm_a=weak if weaker == "a" else strong, gm_b=strong if weaker == "a" else weak,
+                id_a=2e-4, id_b=2e-4, vth_latch=0.5)
+    device = 3.9e-9 / math.sqrt(10e-6 * 0.3e-6)
+
+    result = offset.estimate(design, bias, COEFFICIENTS)
+    expected = 2 * math.hypot(weak, strong) * math.sqrt(2) * device / (weak + strong)
+    print(f"pair {weaker} weaker: {result.pairs * 1e3:.4f} mV")
+    assert result.pairs == pytest.approx(expected, rel=1e-9)
+
+
+def test_read_bias():
+    bias = offset.read_bias(LOG)
+    assert bias == Bias(1.488058e-03, 3.279286e-03, 1.519406e-04, 6.281771e-04, 5.225434e-01)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda log: log.replace("@n.xin_b1.nsg13_lv_nmos[ids] = 6.281771e-04\n", ""), "no id_b"),
+    (lambda log: log.replace("5.225434e-01", "nan-ish"), "is 'nan-ish'"),
+    (lambda log: log.replace("1.519406e-04", "-1.0e-12"), "a pair is off"),
+    (lambda log: "", "no gm_a, gm_b, id_a, id_b, vth_latch"),
+], ids=["missing", "garbled", "off", "empty"])
+def test_read_bias_bad_log(change, message):
+    with pytest.raises(OffsetError, match=re.escape(message)):
+        offset.read_bias(change(LOG))
+
+
+# read the sign-off figure
+def values_file(tmp_path, rows):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + "".join(row + "\n" for row in rows))
+    return path
+
+
+def test_signed_off_sigma(tmp_path):
+    path = values_file(tmp_path, ['dem_mean,tt sample 1,3.6,mV,layout',
+                                  'offset_sigma,"tt, sigma of 40 samples",7.193791839193085,mV,layout'])
+    assert offset.signed_off_sigma(path) == pytest.approx(7.193791839193085e-3)
+
+
+@pytest.mark.parametrize("rows, message", [
+    (None, "no sign-off values"),
+    (['dem_mean,tt sample 1,3.6,mV,layout'], "found 0"),
+    (['offset_sigma,"tt, sigma of 40 samples",7.1,mV,layout'] * 2, "found 2"),
+    (['offset_sigma,"tt, sigma of 40 samples",seven,mV,layout'], "value is 'seven'"),
+    (['offset_sigma,"tt, sigma of 40 samples",7.1,V,layout'], "not a sigma in mV"),
+    (['offset_sigma,tt sample 3,7.1,mV,layout'], "not a sigma in mV"),
+    (['offset_sigma,"tt, sigma of 40 samples",0,mV,layout'], "value is 0"),
+], ids=["missing", "no_row", "two_rows", "garbled", "unit", "not_sigma", "zero"])
+def test_signed_off_sigma_bad(tmp_path, rows, message):
+    path = tmp_path / "values.csv" if rows is None else values_file(tmp_path, rows)
+    with pytest.raises(OffsetError, match=message):
+        offset.signed_off_sigma(path)
+
+
+# compare within the band
+HAND = Estimate(pairs=4.8e-3, latch=3.6e-3, gain=1.6)  # total 6.0 mV
+
+
+@pytest.mark.parametrize("ratio, inside", [
+    (BAND[0] - 0.01, False), (BAND[0] + 0.01, True), (1.0, True),
+    (BAND[1] - 0.01, True), (BAND[1] + 0.01, False),
+    (2.0, False), (0.5, False), (math.sqrt(2), False), (1 / math.sqrt(2), False),
+], ids=["below", "above_low", "equal", "below_high", "above", "twice", "half", "root_two", "root_half"])
+def test_band(ratio, inside):
+    measured = ratio * HAND.total
+    found, accepted = offset.compare(measured, HAND)
+    print(f"ratio {ratio:.3f}: measured {measured * 1e3:.3f} mV, inside {accepted}")
+    assert found == pytest.approx(ratio)
+    assert accepted == inside
+
+
+def test_check_fails_without_sign_off(tmp_path, capsys):
+    status = offset.main(["--values", str(tmp_path / "values.csv"), "--dir", str(tmp_path / "run")])
+    assert status == 1
+    assert "no sign-off values" in capsys.readouterr().err
+
+
+def test_check_fails_outside_band(tmp_path, monkeypatch, capsys):
+    path = values_file(tmp_path, [f'offset_sigma,"tt, sigma of 40 samples",{2 * HAND.total * 1e3},mV,layout'])
+    monkeypatch.setattr(offset, "hand_estimate", lambda *args, **kwargs: HAND)
+    status = offset.main(["--values", str(path), "--dir", str(tmp_path / "run")])
+    output = capsys.readouterr()
+    print(output.out + output.err)
+    assert status == 1
+    assert "outside the band" in output.err
+
+
+# cross-check the operating point against the kit's models
+@pytest.mark.slow
+def test_hand_estimate_runs_ngspice(tmp_path):
+    result = offset.hand_estimate(DESIGN, tmp_path / "run")
+    print(f"pairs {result.pairs * 1e3:.3f} mV, latch {result.latch * 1e3:.3f} mV, gain {result.gain:.3f}")
+
+    # pair A at 0.52 V is the weaker, so the pairs give more than at equal gm
+    bias = offset.read_bias((tmp_path / "run" / "run.txt").read_text())
+    assert bias.gm_a < bias.gm_b
+    device = offset.kit_mismatch()["sg13_lv_nmos"] / math.sqrt(10e-6 * 0.3e-6)
+    assert 2 * device < result.pairs < 2 * math.sqrt(2) * device
+    assert 1.0 < result.gain < 4.0
