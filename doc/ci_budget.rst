@@ -30,10 +30,30 @@ Each time is one run of ``python3 -m athwartflash.benches.runner`` on the netlis
      - 87.5 ns, 16 cases
      - 41.2 s
      - 30 s
+   * - threshold
+     - tt, without mismatch
+     - 216 ns, 84 searching edges
+     - 19.8 s
+     - 30 s
+   * - threshold
+     - tt, mismatch seed 1
+     - 216 ns, 84 searching edges
+     - 19.6 s
+     - 30 s
+
+The threshold runs were timed with two other single-thread ngspice runs on the machine.
 
 The decision bench runs 16 cases of two clock cycles each, so it is about 20 % over its
 target. Its three corners take 2.5 core-minutes against the 2 that the plan gives them. The
 cases can be cut to the 8 in which y must change, should the total come close to the limit.
+Its deck limits the time step to 5 ps. The threshold bench limits it to 50 ps, and its
+thresholds agree with a 5 ps run within one resolution step (``doc/threshold.rst``). The same
+50 ps limit brought one extracted decision run at tt from 43 s to 9 s, but moved its decision
+time from 0.866 ns to 0.855 ns, so the decision bench keeps its 5 ps until that difference is
+understood.
+
+Sign-off runs the threshold bench 40 times at tt, 13 core-minutes in all, against the 21 that
+the plan gives the bench with two corners.
 
 Whole runs
 ----------

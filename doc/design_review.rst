@@ -25,17 +25,17 @@ Findings of the first review
      - ri is retimed at the falling edge and the slice has separate ri and rq pins, so the
        swapper has the whole reset phase. Sizing, wells that follow the signal and the full
        window are tried in the swapper settling study.
-     - Decision bench at the cold crossing, slices 1 to 3, in this landing: it misses
-       (``build:step:crossings:decision_cold``). The settling study and the threshold bench
-       at slices 2, 3, 14 and 15 come with the threshold bench, build step 1.
+     - Decision and threshold benches at the cold crossing at slices 1, 2, 3, 14 and 15, and
+       the swapper settling study (``doc/swapper.rst``). Both benches miss there
+       (``build:step:crossings:decision_cold`` and ``build:step:crossings:dem_mean_cold``).
    * - R2
      - The 50 Ω reference buffers shrink the ladder span, which looks like a 22 mV threshold
        error at the end slices.
      - high
      - Every threshold and test level is read against a DC operating point of the same netlist
        with the clock stopped.
-     - Decision bench: it sets its threshold from the taps after an operating point with the
-       clock low. The transfer and array benches follow in build step 5.
+     - Decision and threshold benches: each reads the tap difference from an operating point
+       with the clock low. The transfer and array benches follow in build step 5.
    * - R3
      - Kickback recovery follows the slowest mode of the whole ladder, not one tap.
      - medium
@@ -46,18 +46,20 @@ Findings of the first review
      - Each pair sees half of the input, so each pair's offset counts twice.
      - medium
      - Input devices of 3 µm² (10 µm by 0.3 µm), about twice the area of the first plan.
-     - Threshold bench with 40 samples and the hand calculation of the offset sigma, build
-       step 1.
+     - Threshold bench with 40 samples (``offset_sigma``, 7.19 mV) and the hand calculation
+       that ``make test`` holds it to (7.47 mV), both in ``doc/threshold.rst``.
    * - R5
      - A common-mode error between input and ladder moves both DEM thresholds the same way.
      - high
      - The array brings out vmid and the threshold bench runs off vmid.
-     - Threshold bench and its dem_mean row, build step 1.
+     - Threshold bench, whose ``dem_mean`` figure takes the mean at vmid + 1 mV and vmid - 1 mV.
+       It measures 1.25 mV per mV at tt and 2 mV per mV at the cold crossing.
    * - R6
      - A fault planted before its catching row passes breaks the faults check.
      - medium
-     - A fault lands with the landing in which its row first passes. inverted_output_r waits
-       for the decision-time row, which still misses at ss_hot.
+     - A fault lands with the landing in which its row first passes. The inverted_output_r
+       patch is written and turns the decision time at tt to 99 ns, and its entry waits for
+       the decision-time row, which still misses at ss_hot.
      - ``build:fault:inverted_output_r`` stays on the pending list.
    * - R7
      - CI would overrun 60 minutes on 2 cores.
@@ -87,9 +89,11 @@ Each case below held for the plan as written.
    * - S2
      - A ramp of ±1 mV around the static thresholds clips any toggling error above 1 mV, and
        two window edges can cancel in the mean.
-     - Not built yet. The threshold bench widens a ramp that finds no crossing and prints
-       99 mV for the mean when it still finds none.
-     - Reason of ``flash17:spec:dem_mean``
+     - Fixed. The slow ramp under r toggling turns at each crossing and runs on beyond the
+       ±1 mV window when it finds none, and the bench prints 99 mV for the mean if a ramp still
+       ends without a crossing. The mean is taken from the two ramp thresholds, never from
+       window edges.
+     - Threshold bench and its tests
    * - S3
      - A decision bench that only runs the opposite previous sign misses the swapper residue
        that opposes a decision of the same sign.
@@ -100,12 +104,12 @@ Each case below held for the plan as written.
      - Decision bench, every corner
    * - S4
      - The DEM mean is taken only at vmid + 1 mV, so a slice error of the other sign is hidden.
-     - Not built yet. The threshold bench takes the mean at vmid + 1 mV and vmid - 1 mV and
-       prints the larger in magnitude, with its sign.
-     - Reason of ``flash17:spec:dem_mean``
+     - Fixed. The threshold bench takes the mean at vmid + 1 mV and vmid - 1 mV and prints
+       the larger in magnitude, with its sign.
+     - Threshold bench and its tests, ``dem_mean`` row
    * - S5
      - The dem_mean budget adds 1.3 mV per mV of common-mode error, the typical figure, while
        the cold crossing gives 1.7 mV per mV and 2.2 mV in all.
-     - Not built yet. The budget is taken at ss, -40 °C and 1.08 V, leaving 0.2 mV for
-       injection and kickback, and the threshold bench runs there against the same limit.
+     - Measured. Without mismatch the threshold bench gives a DEM mean of +2.39 mV, -1.85 mV,
+       -2.43 mV and -2.93 mV at slices 2, 3, 14 and 15 at ss, -40 °C and 1.08 V.
      - ``build:step:crossings:dem_mean_cold``

@@ -97,5 +97,9 @@ add up there. The tail node of the pair at 0.52 V creeps up through subthreshold
 during the whole reset phase and keeps kicking its gates, whose swapper is weak at that
 voltage, so a large step of the previous cycle is still millivolts off at the next edge. The
 wiring adds about 15 fF to each inner node, which slows the latch from 0.47 ns in the
-schematic to 0.87 ns at tt. The cold crossing fails at slices 1, 2 and 3. Both belong to the
-swapper settling study of the threshold bench.
+schematic to 0.87 ns at tt. The cold crossing fails at slices 1, 2, 3, 14 and 15.
+
+The threshold bench (``doc/threshold.rst``) gives an offset sigma of 7.19 mV over 40 mismatch
+samples at slice 1, inside the 10 mV row. The mean of the two DEM thresholds misses its ±2 mV
+row in 28 of the 40 samples, because the input swapper's switches differ from sample to sample
+and DEM does not chop them. The swapper's settling is studied in ``doc/swapper.rst``.

@@ -162,9 +162,8 @@ coefficients (``sg13g2_lv_nmos_delvto_mm`` and ``sg13g2_lv_pmos_delvto_mm``, rea
 mismatch library), the device sizes of ``designs/flash_slice.toml`` and an operating point of
 the two input pairs with their tails on, at the taps of slice 1.
 
-The pairs give 2 (g_A σ_A + g_B σ_B) / (g_A + g_B) in the sense of a root sum of squares, where
-σ_A is the sigma of pair A's threshold difference. Each pair sees half of the input, so its
-offset counts twice. The latch is referred to the input through the gain of the integration
+The pairs give 2 √((g_A σ_A)² + (g_B σ_B)²) / (g_A + g_B), where σ_A is the sigma of pair A's
+threshold difference. Each pair sees half of the input, so its offset counts twice. The latch is referred to the input through the gain of the integration
 phase, V_T (g_A + g_B) / (2 (I_A + I_B)), where V_T is the threshold of a regeneration nmos with
 its source at the turn-on point, and g and I belong to one device of each pair.
 
@@ -191,4 +190,6 @@ its source at the turn-on point, and g and I belong to one device of each pair.
 ``make test`` runs this check after sign-off and fails when the signed-off sigma lies outside
 0.75 to 1.33 times the hand estimate. A bench that referred the offset to one side of the input,
 which is finding R4 of the design review, would be off by a factor of 2 and fail, and so would
-a factor of the square root of 2.
+a factor of the square root of 2. The latch term is the rougher part of the estimate: it
+treats both cross-coupled pairs at full weight and ignores the gain that the pairs add while
+the latch regenerates.

@@ -50,3 +50,61 @@ def test_failed_simulation_fails(tmp_path, monkeypatch):
 def test_command_line_reports_failure(tmp_path, capsys):
     assert runner.main(["decision", "--netlist", str(tmp_path / "none.spice"), "--dir", str(tmp_path)]) == 1
     assert "no netlist" in capsys.readouterr().err
+
+
+def test_seed_selects_mismatch(tmp_path, monkeypatch):
+    netlist = tmp_path / "slice.spice"
+    netlist.write_text(".subckt flash_slice\n.ends\n")
+    monkeypatch.setattr(runner.subprocess, "run", lambda *a, **k: runner.subprocess.CompletedProcess(a, 0))
+    with pytest.raises(runner.MeasureError, match="no waveform file"):
+        runner.run_threshold(netlist, tmp_path / "run", "tt", "typ", 1.2, 27, 1, seed=7)
+    lines = (tmp_path / "run" / "deck.sp").read_text().splitlines()
+    assert lines[0].startswith("* threshold pair of flash_slice at the taps of slice 1")
+    assert lines[1:3] == [".lib cornerMOSlv.lib mos_tt_mismatch", ".lib cornerRES.lib res_typ_mismatch"]
+    assert ".option seed=7" in lines
+
+
+@pytest.mark.parametrize("seed", [0, -3, 1.5, True], ids=["zero", "negative", "fraction", "bool"])
+def test_bad_seed_fails(tmp_path, seed):
+    netlist = tmp_path / "slice.spice"
+    netlist.write_text("")
+    with pytest.raises(runner.RunError, match="seed must be"):
+        runner.run_threshold(netlist, tmp_path / "run", seed=seed)
+
+
+def test_deck_without_netlist(tmp_path, monkeypatch):
+    monkeypatch.setattr(runner.subprocess, "run", lambda *a, **k: runner.subprocess.CompletedProcess(a, 0))
+    runner.run_deck("* kit devices only\n.end\n", tmp_path / "run", None)
+    text = (tmp_path / "run" / "deck.sp").read_text()
+    assert ".include" not in text, text
+
+
+def test_decision_refuses_a_seed(tmp_path, capsys):
+    status = runner.main(["decision", "--netlist", str(tmp_path / "none.spice"), "--dir", str(tmp_path), "--seed", "3"])
+    assert status == 1
+    assert "without mismatch" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("line", [
+    "nodir/x.txt: No such file or directory",
+    "Warning from checkvalid: vector nonexist is not available or has zero length.",
+    "Error: no such vector v(nonexist)",
+], ids=["wrdata", "checkvalid", "error"])
+def test_failed_control_command_fails(tmp_path, monkeypatch, line):
+    def fake_run(command, cwd, stdout, **options):
+        stdout.write(f"Circuit: * bench\n{line}\nNote: Simulation executed from .control section\n")
+        return runner.subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(runner.subprocess, "run", fake_run)
+    with pytest.raises(runner.RunError, match="ngspice reported"):
+        runner.run_deck("* bench\n.end\n", tmp_path / "run", None)
+
+
+def test_clean_log_passes(tmp_path, monkeypatch):
+    def fake_run(command, cwd, stdout, **options):
+        stdout.write("Circuit: * bench\nDoing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
+        return runner.subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(runner.subprocess, "run", fake_run)
+    log = runner.run_deck("* bench\n.end\n", tmp_path / "run", None)
+    assert log.is_file()

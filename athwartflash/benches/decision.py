@@ -1,12 +1,11 @@
 """Decision bench: deck writer and decision-time measurement."""
 
-import argparse
 import itertools
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from athwartflash.benches.command import bench_main
 from athwartflash.benches.ladder import ladder_lines, tap_node
 from athwartflash.benches.waves import MeasureError, crossings, pwl, read_columns, step, value_at
 
@@ -172,27 +171,7 @@ def post(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m athwartflash.benches.decision")
-    commands = parser.add_subparsers(dest="command", required=True)
-    write = commands.add_parser("deck", help="write the bench")
-    write.add_argument("--slice", type=int, default=1)
-    write.add_argument("--out", default="benches/decision.sp")
-    read = commands.add_parser("post", help="print the decision time from a run folder")
-    read.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    args = parser.parse_args(argv)
-    if args.command == "deck":
-        if not 1 <= args.slice <= 16:
-            parser.error("--slice must be 1 to 16")
-        Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.out).write_text(deck(args.slice))
-        print(f"decision: wrote {args.out}")
-        return 0
-    try:
-        post(args.dir)
-    except MeasureError as error:
-        print(f"decision: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return bench_main("decision", deck, post, argv)
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -14,6 +15,7 @@ from athwartflash.kit import kit_root
 RESISTOR_CORNERS = ("typ", "wcs", "bcs")
 PROCESS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TIME_LIMIT_S = 1800
+FAILED = re.compile(r"^\s*error\b|no such file or directory|warning from checkvalid|is not available", re.IGNORECASE)
 
 
 class RunError(Exception):
@@ -67,6 +69,11 @@ def run_deck(text, folder, netlist, process="tt", resistors="typ", vdd=1.2, temp
             raise RunError(f"ngspice ran past {TIME_LIMIT_S} s in {folder}") from None
     if result.returncode != 0:
         raise RunError(f"ngspice failed with code {result.returncode}; see {log}")
+
+    # ngspice exits 0 when a command of the control section fails, so read its log as well
+    for line in log.read_text(errors="replace").splitlines():
+        if FAILED.search(line):
+            raise RunError(f"ngspice reported '{line.strip()}'; see {log}")
     return log
 
 

@@ -1,11 +1,10 @@
 """Threshold bench: deck writer and threshold measurement."""
 
-import argparse
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from athwartflash.benches.command import bench_main
 from athwartflash.benches.decision import CLOCK_TO_Q, EDGE, PERIOD, SOURCE_CAP, SOURCE_OHM
 from athwartflash.benches.ladder import TAP_CAP_F, midpoint, thevenin
 from athwartflash.benches.waves import MeasureError, pwl, read_columns, step, value_at
@@ -279,27 +278,7 @@ def post(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m athwartflash.benches.threshold")
-    commands = parser.add_subparsers(dest="command", required=True)
-    write = commands.add_parser("deck", help="write the bench")
-    write.add_argument("--slice", type=int, default=1)
-    write.add_argument("--out", default="benches/threshold.sp")
-    read = commands.add_parser("post", help="print the thresholds from a run folder")
-    read.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    args = parser.parse_args(argv)
-    if args.command == "deck":
-        if not 1 <= args.slice <= 16:
-            parser.error("--slice must be 1 to 16")
-        Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.out).write_text(deck(args.slice))
-        print(f"threshold: wrote {args.out}")
-        return 0
-    try:
-        post(args.dir)
-    except MeasureError as error:
-        print(f"threshold: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return bench_main("threshold", deck, post, argv)
 
 
 if __name__ == "__main__":

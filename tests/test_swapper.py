@@ -1,0 +1,468 @@
+"""Swapper settling bench tests."""
+
+import math
+import re
+import subprocess
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from athwartflash.benches import runner, swapper
+from athwartflash.benches.decision import CLOCK_TO_Q, EDGE, PERIOD
+from athwartflash.benches.waves import crossings, read_columns, value_at
+from athwartflash.benches.swapper import (
+    BUDGET,
+    PROBES,
+    RESET_END,
+    WAVES,
+    MeasureError,
+    Residue,
+    columns,
+    deck,
+    main,
+    measure,
+    read_edges,
+    stop_time,
+    swap_time,
+    variant,
+    within_budget,
+    worst,
+)
+
+SUPPLY = 1.2
+TAP = 0.55
+LEVEL = 0.9
+TAU = 0.5e-9
+GRID = 5e-12
+
+
+# build synthetic waveforms
+def sampling_times():
+    """Where a clock with straight edges leaves the low rail on each read edge."""
+    return [nominal + RESET_END * EDGE for nominal in read_edges()]
+
+
+def clock_points(stop):
+    points = [(0.0, 0.0)]
+    rise = PERIOD / 2
+    while rise < stop:
+        points += [(rise, 0.0), (rise + EDGE, SUPPLY), (rise + PERIOD / 2, SUPPLY), (rise + PERIOD / 2 + EDGE, 0.0)]
+        rise += PERIOD
+    return points
+
+
+def write_waves(path, targets, stop=None, clock_runs=True):
+    """Write a wrdata file in which each swapped gate decays towards its twin exponentially and
+    lies exactly targets[gate] volts from it at the sampling edge."""
+    stop = stop_time() if stop is None else stop
+    times = np.array(sorted({round(t * 1e15) for t in np.arange(0.0, stop, GRID)}
+                            | {round(t * 1e15) for t, _ in clock_points(stop) if t <= stop}
+                            | {round(stop * 1e15)})) * 1e-15
+    clk = np.interp(times, *zip(*clock_points(stop))) if clock_runs else np.zeros_like(times)
+    swap, sample = swap_time(), sampling_times()[0]
+
+    waves = {"v(clk)": clk, "v(vdd)": np.full_like(times, SUPPLY)}
+    for probe in PROBES:
+        settled = np.full_like(times, TAP)
+        amplitude = targets.get(probe.gate, 0.0) * math.exp((sample - swap) / TAU)
+        difference = np.where(times < swap, LEVEL - TAP, amplitude * np.exp(-(times - swap) / TAU))
+        waves[f"v(x{probe.swapped}.{probe.gate})"] = settled + difference
+        waves[f"v(x{probe.twin}.{probe.gate})"] = settled
+    names = columns()
+    with open(path, "w") as handle:
+        for index, t in enumerate(times):
+            values = [waves.get(name, np.zeros_like(times))[index] for name in names]
+            handle.write(" ".join(f"{t:.12e} {value:.12e}" for value in values) + "\n")
+    return path
+
+
+def residue(gate, value):
+    return Residue(gate, "A", TAP, LEVEL, (value, 0.0))
+
+
+def by_gate(residues):
+    return {item.gate: item for item in residues}
+
+
+# read the sampling edge
+def test_each_gate_read_at_its_edge(tmp_path):
+    targets = {"ga1": 1.5e-3, "gb2": -0.7e-3, "ga2": 0.25e-3, "gb1": 4e-6}
+    path = write_waves(tmp_path / WAVES, targets)
+
+    found = by_gate(measure(path, TAP, LEVEL)[0])
+    for gate, target in targets.items():
+        later = target * math.exp(-(sampling_times()[1] - sampling_times()[0]) / TAU)
+        print(f"{gate}: built {target * 1e3:+.6f} mV, measured {found[gate].value * 1e3:+.6f} mV")
+        assert abs(found[gate].value - target) < 1e-8, f"{gate} measured {found[gate].value}, built {target}"
+        assert abs(found[gate].edges[1] - later) < 1e-8, f"{gate} second edge {found[gate].edges[1]}, built {later}"
+
+
+def test_pair_b_reports_its_own_tap(tmp_path):
+    path = write_waves(tmp_path / WAVES, {})
+
+    found = by_gate(measure(path, 0.6, 0.9)[0])
+    print({gate: (item.tap, item.level) for gate, item in found.items()})
+    assert (found["ga1"].tap, found["ga1"].level) == (0.6, 0.9)
+    assert (found["gb2"].tap, found["gb2"].level) == (pytest.approx(0.8), pytest.approx(0.5))
+
+
+# pick the worst residue
+@pytest.mark.parametrize("order", [("ga1", "gb1"), ("gb1", "ga1")], ids=["small_first", "large_first"])
+def test_worst_in_either_order(order):
+    values = {"ga1": 0.15e-3, "gb1": -0.31e-3}
+    picked = worst([residue(gate, values[gate]) for gate in order])
+    print(f"order {order}: worst {picked.gate} {picked.value * 1e3:+.3f} mV")
+    assert picked.gate == "gb1", f"picked {picked.gate} from {order}"
+
+
+@pytest.mark.parametrize("order", [("ga2", "gb2"), ("gb2", "ga2")], ids=["small_first", "large_first"])
+def test_worst_from_waveform_in_either_order(tmp_path, order):
+    targets = dict(zip(order, (0.12e-3, -0.43e-3)))
+    path = write_waves(tmp_path / WAVES, targets)
+
+    picked = worst(measure(path, TAP, LEVEL)[0])
+    print(f"built {targets}, worst {picked.gate} {picked.value * 1e3:+.6f} mV")
+    assert picked.gate == order[1], f"picked {picked.gate}, built the larger residue on {order[1]}"
+    assert abs(picked.value + 0.43e-3) < 1e-8
+
+
+def test_no_residues_fails():
+    with pytest.raises(MeasureError, match="no residues"):
+        worst([])
+
+
+# check either side of the budget
+@pytest.mark.parametrize("built, inside", [(0.1999e-3, True), (0.2001e-3, False), (-0.2001e-3, False)],
+                         ids=["inside", "past", "past_negative"])
+def test_either_side_of_budget(tmp_path, built, inside):
+    path = write_waves(tmp_path / WAVES, {"ga1": built})
+
+    largest = worst(measure(path, TAP, LEVEL)[0])
+    print(f"built {built * 1e3:+.4f} mV, measured {largest.value * 1e3:+.6f} mV, budget {BUDGET * 1e3} mV")
+    assert largest.gate == "ga1"
+    assert within_budget(largest) == inside, f"{largest.value} V on the wrong side of {BUDGET} V"
+
+
+# reject bad input
+def test_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="no waveform file"):
+        measure(tmp_path / WAVES, TAP, LEVEL)
+
+
+def edit_line(path, number, change):
+    lines = Path(path).read_text().splitlines(keepends=True)
+    lines[number] = change(lines[number])
+    Path(path).write_text("".join(lines))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda line: line.replace(line.split()[5], "volts", 1), "not a number"),
+    (lambda line: " ".join(line.split()[:-1]) + "\n", "expected .* columns"),
+    (lambda line: line[:len(line) // 2] + "\n", "expected .* columns"),
+], ids=["word", "short_row", "cut_row"])
+def test_garbled_line(tmp_path, change, message):
+    path = write_waves(tmp_path / WAVES, {"ga1": 1e-3})
+    edit_line(path, 1000, change)
+
+    with pytest.raises(MeasureError, match=message):
+        measure(path, TAP, LEVEL)
+
+
+def test_stopped_clock_is_undecided(tmp_path):
+    path = write_waves(tmp_path / WAVES, {"ga1": 1e-3}, clock_runs=False)
+
+    with pytest.raises(MeasureError, match="no single rising clock edge"):
+        measure(path, TAP, LEVEL)
+
+
+def test_waveform_ends_before_edge(tmp_path):
+    path = write_waves(tmp_path / WAVES, {"ga1": 1e-3}, stop=read_edges()[0] - EDGE)
+
+    with pytest.raises(MeasureError):
+        measure(path, TAP, LEVEL)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_post_reports_failure(tmp_path, capsys, damage):
+    if damage == "garbled":
+        path = write_waves(tmp_path / WAVES, {"ga1": 1e-3})
+        edit_line(path, 10, lambda line: "ngspice stopped\n")
+
+    status = main(["post", "--dir", str(tmp_path), "--tap", str(TAP), "--level", str(LEVEL)])
+
+    output = capsys.readouterr()
+    print(f"status {status}, stderr '{output.err.strip()}'")
+    assert status == 1, f"post returned {status} on a {damage} waveform"
+    assert "residue_mv" not in output.out, "post printed a residue without a good waveform"
+
+
+def test_post_prints_worst(tmp_path, capsys):
+    write_waves(tmp_path / WAVES, {"ga1": 0.05e-3, "gb2": -0.3e-3})
+
+    assert main(["post", "--dir", str(tmp_path), "--tap", str(TAP), "--level", str(LEVEL)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    assert lines[-1] == "residue_mv = -0.3000", f"last line is '{lines[-1]}'"
+    assert any("over the 0.2 mV budget" in line for line in lines)
+
+
+# check the deck
+def pwl_of(text, source):
+    match = re.search(rf"^{source} \S+ 0 pwl\((.*)\)$", text, re.MULTILINE)
+    assert match, f"no pwl source {source}"
+    values = match.group(1).split()
+    return [(float(t.rstrip("n")) * 1e-9, float(v)) for t, v in zip(values[::2], values[1::2])]
+
+
+def moves(points):
+    """Start time and new value of each change."""
+    return [(t, b) for (t, a), (_, b) in zip(points, points[1:]) if a != b]
+
+
+@pytest.mark.parametrize("delay", [CLOCK_TO_Q, 0.6e-9], ids=["flip_flop", "late"])
+def test_ri_changes_after_falling_edge(delay):
+    text = deck(0.55, 0.9, delay)
+    fall = pwl_of(text, "vrin_fall")
+    rise = pwl_of(text, "vrin_rise")
+    print(f"ri of the falling swap {fall}, rq {pwl_of(text, 'vrout_fall')}")
+
+    # falling edges lie on whole periods, and the next rising edge half a period later
+    falling_edge = swap_time(0.0)
+    assert falling_edge % PERIOD == pytest.approx(0.0, abs=1e-15)
+    assert read_edges()[0] == pytest.approx(falling_edge + PERIOD / 2, abs=1e-15)
+    assert fall[0][1] == 1 and fall[-1][1] == 0 and rise[0][1] == 0 and rise[-1][1] == 1
+    assert moves(fall)[0][0] == pytest.approx(falling_edge + delay, abs=1e-13)
+    assert moves(pwl_of(text, "vrout_fall"))[0][0] == pytest.approx(read_edges()[0] + CLOCK_TO_Q, abs=1e-13)
+    assert pwl_of(text, "vrin_low")[-1][1] == 0 and pwl_of(text, "vrin_high")[-1][1] == 1
+    assert not moves(pwl_of(text, "vrin_low")) and not moves(pwl_of(text, "vrin_high"))
+
+
+def test_ri_outside_reset_phase_refused():
+    with pytest.raises(ValueError, match="reset phase"):
+        deck(0.55, 0.9, 1.2e-9)
+
+
+def test_deck_saves_every_probe():
+    text = deck(0.55, 0.9)
+    saved = next(line for line in text.splitlines() if line.startswith("wrdata"))
+    for probe in PROBES:
+        for slice_name in (probe.swapped, probe.twin):
+            assert f"v(x{slice_name}.{probe.gate})" in saved
+    assert "vtapp_fall tapp_fall 0 0.55" in text and "vtapn_fall tapn_fall 0 0.85" in text
+
+
+# edit the schematic netlist
+NETLIST = """* flash_slice
+.subckt flash_slice vinp vinn refp refn clk ri rq y vdd vss
+""" + "".join(
+    f"xswap_{gate}_{kind}_n {side} ri g{gate} vss sg13_lv_nmos w=2u l=0.13u ng=2\n"
+    f"xswap_{gate}_{kind}_p {side} rib g{gate} vdd sg13_lv_pmos w=2u l=0.13u ng=2\n"
+    for gate in ("a1", "a2", "b1", "b2") for kind, side in (("direct", "vinp_f"), ("cross", "refp_f"))
+) + "xin_a1 xn ga1 tail_a vss sg13_lv_nmos w=10u l=0.3u ng=4\n.ends flash_slice\n"
+
+
+def test_wells_follow_signal_side():
+    edited = variant(NETLIST, "wells")
+    for line in edited.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("xswap_") and fields[0].endswith("_p"):
+            assert fields[4] == fields[1], f"well of {fields[0]} is {fields[4]}"
+        if fields and fields[0].startswith("xswap_") and fields[0].endswith("_n"):
+            assert fields[4] == "vss"
+    assert "xin_a1 xn ga1 tail_a vss sg13_lv_nmos w=10u l=0.3u ng=4" in edited
+
+
+def test_wider_swapper_keeps_finger_width():
+    edited = variant(NETLIST, "wide4+wells")
+    swaps = [line for line in edited.splitlines() if line.startswith("xswap_")]
+    print(swaps[:2])
+    assert all("w=8u" in line and "ng=8" in line for line in swaps)
+    assert "w=10u l=0.3u ng=4" in edited
+
+
+@pytest.mark.parametrize("name, text, message", [
+    ("narrow", NETLIST, "unknown swapper variant"),
+    ("wells", "* extracted\nX0 ga1 rib vinp_f vdd sg13_lv_pmos w=1u l=0.13u\n", "schematic netlist only"),
+])
+def test_variant_refused(name, text, message):
+    with pytest.raises(ValueError, match=message):
+        variant(text, name)
+
+
+def test_sweep_refuses_missing_netlist(tmp_path):
+    with pytest.raises(runner.RunError, match="no netlist"):
+        swapper.sweep(tmp_path / "none.spice", tmp_path / "sweep", "cold")
+
+
+
+# run a sweep without ngspice
+def fake_run(text, folder, netlist, *corner):
+    """Stand in for ngspice: write a waveform whose residue on ga1 is the tap in mV."""
+    tap = float(re.search(r"^vtapp_fall \S+ 0 (\S+)$", text, re.MULTILINE).group(1))
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    write_waves(Path(folder) / WAVES, {"ga1": tap * 1e-3})
+    return Path(folder) / "run.txt"
+
+
+def test_sweep_collects_every_case(tmp_path, monkeypatch):
+    netlist = tmp_path / "flash_slice.spice"
+    netlist.write_text(NETLIST)
+    monkeypatch.setattr(swapper, "run_deck", fake_run)
+
+    residues, charges = swapper.sweep(netlist, tmp_path / "sweep", "cold", "wells", taps=(0.5, 0.6), jobs=2)
+    print(f"{len(residues)} residues, worst {worst(residues).value * 1e3:.4f} mV")
+    assert len(residues) == 2 * len(swapper.LEVELS) * len(PROBES) and len(charges) == 4
+    assert abs(worst(residues).value - 0.6e-3) < 1e-8
+    assert (tmp_path / "sweep" / swapper.RESULTS).is_file()
+    assert "xswap_a1_direct_p vinp_f rib ga1 vinp_f" in (tmp_path / "sweep" / "flash_slice_wells.spice").read_text()
+
+
+def test_sweep_with_a_missing_run_fails(tmp_path, monkeypatch):
+    netlist = tmp_path / "flash_slice.spice"
+    netlist.write_text(NETLIST)
+    monkeypatch.setattr(swapper, "run_deck", fake_run)
+    swapper.sweep(netlist, tmp_path / "sweep", "cold", taps=(0.5, 0.6), jobs=2)
+
+    # lose one run and measure the folder again
+    (swapper.case_folder(tmp_path / "sweep", 0.6, 0.5) / WAVES).unlink()
+    with pytest.raises(MeasureError, match="no waveform file"):
+        swapper.collect(tmp_path / "sweep")
+
+
+def test_sweep_refuses_unknown_corner(tmp_path):
+    netlist = tmp_path / "flash_slice.spice"
+    netlist.write_text(NETLIST)
+    with pytest.raises(runner.RunError, match="unknown corner"):
+        swapper.sweep(netlist, tmp_path / "sweep", "nokit")
+
+# compare with an RC estimate
+# At tt a gate that swaps to a 0.65 V tap settles through its transmission gate, the tap filter
+# and the ladder as one RC ladder. Its residue follows from its value shortly before the edge and
+# the ladder's Elmore time constant, built from resistances of a DC run and capacitances of an AC
+# run. A factor of 2 or a reading at another edge falls far outside the tolerance.
+RC_TAP = 0.65
+RC_LEVEL = 0.9
+RC_GATE = "ga2"
+RC_ANCHOR = 0.2e-9
+RC_FREQUENCY = 10e9
+RC_TOLERANCE = 0.3
+REPOSITORY = Path(__file__).resolve().parents[1]
+
+
+def dc_resistances(folder, voltage, corner):
+    """On-resistance of one swapper gate near voltage, and of one tap filter resistor."""
+    process, resistors, vdd, temp = swapper.CORNERS[corner]
+    text = "\n".join([
+        "* swapper gate and filter resistances",
+        f"vdd vdd 0 {vdd:g}",
+        f"va a 0 {voltage + 0.5e-3:.6f}",
+        f"vb b 0 {voltage - 0.5e-3:.6f}",
+        "xn a vdd b 0 sg13_lv_nmos w=2u l=0.13u ng=2",
+        "xp a 0 b vdd sg13_lv_pmos w=2u l=0.13u ng=2",
+        f"vc c 0 {RC_TAP + 0.5e-3:.6f}",
+        f"vd d 0 {RC_TAP - 0.5e-3:.6f}",
+        "xr c d 0 rppd w=1u l=1.65u",
+        ".control",
+        "op",
+        "let gate_current = -i(va)",
+        "let filter_current = -i(vc)",
+        "print gate_current",
+        "print filter_current",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "empty.spice"
+    netlist.write_text("* no subcircuit\n")
+    log = runner.run_deck(text, folder, netlist, process, resistors, vdd, temp).read_text()
+    found = [re.findall(rf"^{name}_current\s*=\s*(\S+)", log, re.MULTILINE) for name in ("gate", "filter")]
+    assert all(len(values) == 1 for values in found), f"no currents in the DC run:\n{log[-1500:]}"
+    return tuple(1e-3 / float(values[0]) for values in found)
+
+
+def ac_capacitance(folder, netlist, node, corner):
+    """Capacitance at a slice node in the reset phase with ri = 1, from its admittance in an AC run."""
+    process, resistors, vdd, temp = swapper.CORNERS[corner]
+    folder.mkdir(parents=True, exist_ok=True)
+    probed = folder / "flash_slice_probed.spice"
+    probed.write_text(netlist.read_text().replace(".ends flash_slice", f"iprobe 0 {node} dc 0 ac 1\n.ends flash_slice"))
+    text = "\n".join([
+        f"* capacitance at {node} in the reset phase",
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        "vclk clk 0 0",
+        "vri ri 0 {vdd}",
+        "vrq rq 0 {vdd}",
+        f"vinp vinp 0 {RC_LEVEL:g}",
+        f"vinn vinn 0 {1.4 - RC_LEVEL:g}",
+        f"vtapp tapp 0 {RC_TAP:g}",
+        f"rtapp tapp refp {swapper.tap_resistance(RC_TAP):.3f}",
+        "ctapp refp 0 30f",
+        f"vtapn refn 0 {1.4 - RC_TAP:g}",
+        "xdut vinp vinn refp refn clk ri rq y vdd vss flash_slice",
+        ".control",
+        f"ac lin 1 {RC_FREQUENCY:g} {RC_FREQUENCY:g}",
+        f"let load = imag(1 / v(xdut.{node})) / (2 * pi * {RC_FREQUENCY:g})",
+        "print load",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    log = runner.run_deck(text, folder, probed, process, resistors, vdd, temp).read_text()
+    found = re.findall(r"^load\s*=\s*(\S+)", log, re.MULTILINE)
+    assert len(found) == 1, f"no capacitance in the AC run:\n{log[-1500:]}"
+    return float(found[0])
+
+
+@pytest.mark.slow
+def test_residue_matches_rc_estimate(tmp_path):
+    started = clock.time()
+
+    # build the schematic slice
+    netlist = tmp_path / "flash_slice.spice"
+    built = subprocess.run([sys.executable, "-m", "athwartflash.cli", "netlist", "--out", str(netlist)],
+                           cwd=REPOSITORY, capture_output=True, text=True)
+    assert built.returncode == 0, f"netlist failed: {built.stderr}"
+
+    # run the bench at tt
+    print(f"running the swapper bench in {tmp_path / 'bench'}")
+    try:
+        runner.run_deck(deck(RC_TAP, RC_LEVEL), tmp_path / "bench", netlist, *swapper.CORNERS["tt"])
+    except runner.RunError as error:
+        pytest.fail(str(error))
+    path = tmp_path / "bench" / WAVES
+    measured = by_gate(measure(path, RC_TAP, RC_LEVEL)[0])[RC_GATE].value
+
+    # find the first rising edge after ri moves from the deck and the clock alone
+    time, vectors = read_columns(path, len(columns()))
+    waves = dict(zip(columns(), vectors))
+    probe = next(probe for probe in PROBES if probe.gate == RC_GATE)
+    ri_moves = moves(pwl_of(deck(RC_TAP, RC_LEVEL), f"vrin_{probe.swapped}"))[0][0]
+    clk, supply = waves["v(clk)"], waves["v(vdd)"][0]
+    edge = next(t for t in crossings(time, clk, 0.1 * supply, ri_moves, ri_moves + PERIOD)
+                if value_at(time, clk, t + EDGE) > supply / 2)
+    print(f"ri moves at {ri_moves * 1e9:.3f} ns, the clock rises at {edge * 1e9:.4f} ns")
+
+    # read the gate and its twin straight from the waveform
+    swapped, settled = waves[f"v(x{probe.swapped}.{RC_GATE})"], waves[f"v(x{probe.twin}.{RC_GATE})"]
+    anchor = edge - RC_ANCHOR
+    before = value_at(time, swapped, anchor) - value_at(time, settled, anchor)
+    voltage = value_at(time, settled, anchor)
+
+    # build the Elmore time constant from the tap source to the gate
+    print("running the DC and AC runs for the RC estimate")
+    gate_ohm, filter_ohm = dc_resistances(tmp_path / "dc", voltage, "tt")
+    gate_farad = ac_capacitance(tmp_path / "ac_gate", netlist, RC_GATE, "tt")
+    filter_farad = ac_capacitance(tmp_path / "ac_filter", netlist, "refp_f", "tt")
+    tap_ohm = swapper.tap_resistance(RC_TAP)
+    tau = (tap_ohm * (30e-15 + filter_farad + gate_farad) + filter_ohm * (filter_farad + gate_farad)
+           + gate_ohm * gate_farad)
+    predicted = before * math.exp(-RC_ANCHOR / tau)
+    print(f"gate {gate_ohm / 1e3:.2f} kohm at {voltage:.4f} V and {gate_farad * 1e15:.1f} fF, "
+          f"filter {filter_ohm:.0f} ohm and {filter_farad * 1e15:.1f} fF, tap {tap_ohm:.0f} ohm, tau {tau * 1e9:.3f} ns")
+    print(f"{RC_GATE}: {before * 1e3:.4f} mV {RC_ANCHOR * 1e9:g} ns before the edge, predicted "
+          f"{predicted * 1e3:.4f} mV, measured {measured * 1e3:.4f} mV, in {clock.time() - started:.1f} s")
+    assert measured > 0.1e-3, f"residue {measured} V is too small to compare"
+    assert abs(measured / predicted - 1) < RC_TOLERANCE, f"measured {measured} V, RC estimate {predicted} V"

@@ -12,7 +12,7 @@ On a fresh machine of this kind, from a clone:
 | Command | What it does |
 |---|---|
 | `make` | builds the slice netlist and GDS and signs off the 17-level quantizer |
-| `make test` | builds, runs the unit tests and signs off; this is what CI runs |
+| `make test` | builds, runs the unit tests, signs off and holds the offset sigma to its hand calculation; this is what CI runs |
 
 `.ci/run` installs what the flow needs into `build/venv` and calls `make test`.
 
@@ -45,5 +45,15 @@ everything that failed is listed in `signoff/pending`, with the reason and the b
 
 You change a size in `designs/flash_slice.toml` and rebuild with `make build`. The drawing
 fails with a clear message when a row no longer fits the pitch. `signoff sim signoff/flash17.toml
-decision --corner tt` runs one bench on the extracted slice and prints its figures. After a
-change to a bench writer, `make benches` rewrites the committed decks.
+decision --corner tt` runs one bench on the extracted slice and prints its figures, and
+`signoff sim signoff/flash17.toml threshold` runs the threshold bench's 40 mismatch samples.
+After a change to a bench writer, `make benches` rewrites the committed decks.
+
+To run a bench at a corner or slice that sign-off does not cover, such as the cold crossing,
+use the runner on the extracted netlist, one folder for each run:
+
+    python3 -m athwartflash.benches.runner threshold --dir build/runs/cold_3 \
+        --process ss --resistors wcs --vdd 1.08 --temp -40 --slice 3
+
+`--seed N` adds the kit's mismatch as sign-off's sample N does. `make offset` compares the
+signed-off offset sigma with the hand calculation of `athwartflash.benches.offset`.
