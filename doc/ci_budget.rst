@@ -58,23 +58,24 @@ the plan gives the bench with two corners.
 Whole runs
 ----------
 
+Measured on the landing's clean clone with an empty home folder, on a machine with 8 cores.
+
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Time
      - Cores
-   * - Unit tests, 52 tests with one ngspice run of the schematic
-     - 25 s
+   * - Unit tests, 168 tests with seven ngspice runs of the schematic
+     - 68 s
      - 1
-   * - ``signoff run``: DRC, LVS and extraction of the slice, and the decision bench at three
-       corners
-     - 41 s wall, 128 s of processor time
+   * - ``signoff run``: DRC, LVS and extraction of the slice, the decision bench at three
+       corners and the threshold bench's 40 samples
+     - 190 s for the benches
      - 8
-   * - ``.ci/run`` on a clean clone with an empty home folder, from the virtual environment
-       to the verdict
-     - 80 s wall, 157 s of processor time
+   * - ``.ci/run``, from the virtual environment to the verdict and the offset check
+     - 277 s wall, 1,400 s of processor time
      - 8
 
-On a machine with 2 cores the whole run would take about 2 minutes, since the three decision
-runs are its longest chain.
+On a machine with 2 cores the whole run would take about 13 minutes, since the 40 threshold
+runs take about 7 minutes there.
