@@ -57,6 +57,19 @@ def _step(points, t, value):
     step(points, t, value, EDGE)
 
 
+def clock_lines(r_in, r_out):
+    """The clock and the ri and rq drives, from the 0/1 points of r_in and r_out."""
+    return [
+        "* clock, rising edges sample; ri and rq as the driver's flip-flops make them",
+        f"vclk clk 0 pulse(0 {{vdd}} {PERIOD / 2 * 1e9:g}n {EDGE * 1e9:g}n {EDGE * 1e9:g}n "
+        f"{(PERIOD / 2 - EDGE) * 1e9:g}n {PERIOD * 1e9:g}n)",
+        f"vrin rin 0 pwl({pwl(r_in)})",
+        f"vrout rout 0 pwl({pwl(r_out)})",
+        "bri ri 0 v=v(rin)*v(vdd)",
+        "brq rq 0 v=v(rout)*v(vdd)",
+    ]
+
+
 def deck(slice_index=1, measure_trial=None):
     """The decision bench as ngspice text; the slice sits at the taps of slice_index."""
     pattern, select, r_in, r_out = [(0, -FULL_SCALE)], [(0, 0)], [(0, 0)], [(0, 0)]
@@ -82,13 +95,7 @@ def deck(slice_index=1, measure_trial=None):
         "",
         *ladder_lines(),
         "",
-        "* clock, rising edges sample; ri and rq as the driver's flip-flops make them",
-        f"vclk clk 0 pulse(0 {{vdd}} {PERIOD / 2 * 1e9:g}n {EDGE * 1e9:g}n {EDGE * 1e9:g}n "
-        f"{(PERIOD / 2 - EDGE) * 1e9:g}n {PERIOD * 1e9:g}n)",
-        f"vrin rin 0 pwl({pwl(r_in)})",
-        f"vrout rout 0 pwl({pwl(r_out)})",
-        "bri ri 0 v=v(rin)*v(vdd)",
-        "brq rq 0 v=v(rout)*v(vdd)",
+        *clock_lines(r_in, r_out),
         "",
         "* input: full scale in the cycle before, threshold plus overdrive in the test cycle",
         "vthr thr 0 dc 0",

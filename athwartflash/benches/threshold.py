@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from athwartflash.benches.command import bench_main
-from athwartflash.benches.decision import CLOCK_TO_Q, EDGE, PERIOD, SOURCE_CAP, SOURCE_OHM
+from athwartflash.benches.decision import CLOCK_TO_Q, EDGE, PERIOD, SOURCE_CAP, SOURCE_OHM, clock_lines
 from athwartflash.benches.ladder import TAP_CAP_F, midpoint, thevenin
 from athwartflash.benches.waves import MeasureError, pwl, read_columns, step, value_at
 
@@ -134,13 +134,7 @@ def deck(slice_index=1):
         f"rtapn tapn_src tapn {tap_n[1]:.3f}",
         f"ctapn tapn 0 {TAP_CAP_F * 1e15:g}f",
         "",
-        "* clock, rising edges sample; ri and rq as the driver's flip-flops make them",
-        f"vclk clk 0 pulse(0 {{vdd}} {PERIOD / 2 * 1e9:g}n {EDGE * 1e9:g}n {EDGE * 1e9:g}n "
-        f"{(PERIOD / 2 - EDGE) * 1e9:g}n {PERIOD * 1e9:g}n)",
-        f"vrin rin 0 pwl({pwl(r_in)})",
-        f"vrout rout 0 pwl({pwl(r_out)})",
-        "bri ri 0 v=v(rin)*v(vdd)",
-        "brq rq 0 v=v(rout)*v(vdd)",
+        *clock_lines(r_in, r_out),
         "",
         "* searches: each accumulator steps after its own decision, down when y is high",
     ]
