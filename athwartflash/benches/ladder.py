@@ -17,6 +17,8 @@ def tap_node(ladder, slice_index):
 
 def thevenin(ladder, slice_index):
     """Open-circuit voltage and source resistance of the tap of slice k, at nominal resistance."""
+    if ladder not in ("p", "n"):
+        raise ValueError(f"no ladder '{ladder}', only p and n")
     if not 1 <= slice_index <= SEGMENTS // 2:
         raise ValueError(f"slice {slice_index} is not on a ladder of {SEGMENTS} segments")
     below = BUFFER_OHM + (2 * slice_index - 1) * SEGMENT_OHM

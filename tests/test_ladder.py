@@ -1,0 +1,28 @@
+"""Ladder model tests."""
+
+import pytest
+
+from athwartflash.benches.ladder import midpoint, thevenin
+
+
+def test_slice_1_by_hand():
+    # 150 ohm below and 3150 ohm above the tap, 0.4 V across 3300 ohm
+    voltage, resistance = thevenin("p", 1)
+    print(f"tap p1: {voltage:.6f} V through {resistance:.3f} ohm")
+    assert voltage == pytest.approx(0.5 + 0.4 * 150 / 3300, abs=1e-12)
+    assert resistance == pytest.approx(150 * 3150 / 3300, abs=1e-9)
+    assert thevenin("n", 1)[0] == pytest.approx(0.9 - 0.4 * 150 / 3300, abs=1e-12)
+
+
+@pytest.mark.parametrize("slice_index", [1, 8, 16])
+def test_taps_straddle_the_midpoint(slice_index):
+    plus, minus = thevenin("p", slice_index)[0], thevenin("n", slice_index)[0]
+    assert (plus + minus) / 2 == pytest.approx(midpoint(), abs=1e-12)
+
+
+@pytest.mark.parametrize("ladder, slice_index, message", [
+    ("q", 1, "no ladder 'q'"), ("p", 0, "slice 0"), ("n", 17, "slice 17"),
+], ids=["ladder", "below", "above"])
+def test_bad_tap_fails(ladder, slice_index, message):
+    with pytest.raises(ValueError, match=message):
+        thevenin(ladder, slice_index)
