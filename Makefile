@@ -6,8 +6,10 @@ DESIGN := designs/flash_slice.toml
 NETLIST := build/flash_slice.spice
 GDS := build/gds/flash_slice.gds
 SOURCES := $(shell find athwartflash -name '*.py')
+TABLES := build/tables/summary.json
+TABLE_SOURCES := $(shell find athwartflash/tables athwartflash/benches/runner.py -name '*.py') signoff/flash17.limits.toml
 
-.PHONY: all build benches signoff offset test clean
+.PHONY: all build tables tables-bench tables-report benches signoff offset test clean
 
 all: signoff
 
@@ -19,20 +21,35 @@ $(NETLIST): $(DESIGN) $(SOURCES)
 $(GDS): $(DESIGN) $(SOURCES)
 	$(PYTHON) -m athwartflash.cli draw --design $(DESIGN) --out $@
 
+# gm/ID, switch and mismatch tables with the Pelgrom fit, built and never committed
+tables: $(TABLES)
+
+$(TABLES): $(TABLE_SOURCES)
+	$(PYTHON) -m athwartflash.tables.build --root build/tables
+
+# Time a fresh build of every table
+tables-bench:
+	$(PYTHON) -m athwartflash.tables.build --root build/tables-bench --bench
+
+# Regenerate the plots of the tables report and the unit-test tables from a built set
+tables-report: $(TABLES)
+	$(PYTHON) -m athwartflash.tables.report --root build/tables --out doc/tables
+	$(PYTHON) -m athwartflash.tables.build --root build/tables --subset tests/cases/tables
+
 # Regenerate the committed decks after a change to their generator
 benches:
 	$(PYTHON) -m athwartflash.benches.decision deck --out benches/decision.sp
 	$(PYTHON) -m athwartflash.benches.threshold deck --out benches/threshold.sp
 
-signoff: build
+signoff: build tables
 	$(SIGNOFF) run signoff/flash17.toml
 	$(MAKE) offset
 
 # Hold the signed-off offset sigma against the hand calculation
-offset:
+offset: tables
 	$(PYTHON) -m athwartflash.benches.offset --values build/signoff/flash17/spec/values.csv
 
-test: build
+test: build tables
 	$(PYTHON) -m pytest tests
 	$(SIGNOFF) run signoff/flash17.toml
 	$(MAKE) offset

@@ -47,13 +47,21 @@ The decision bench runs 16 cases of two clock cycles each, so it is about 20 % o
 target. Its three corners take 2.5 core-minutes against the 2 that the plan gives them. The
 cases can be cut to the 8 in which y must change, should the total come close to the limit.
 Its deck limits the time step to 5 ps. The threshold bench limits it to 50 ps, and its
-thresholds agree with a 5 ps run within one resolution step (``doc/threshold.rst``). The same
+thresholds agree with a 5 ps run within one resolution step (Threshold bench, section "Accuracy and cost"). The same
 50 ps limit brought one extracted decision run at tt from 43 s to 9 s, but moved its decision
 time from 0.866 ns to 0.855 ns, so the decision bench keeps its 5 ps until that difference is
 understood.
 
 Sign-off runs the threshold bench 40 times at tt, 13 core-minutes in all, against the 21 that
 the plan gives the bench with two corners.
+
+Tables
+------
+
+``make tables-bench`` builds the gm/ID, switch and mismatch tables from scratch and prints the
+wall time. With 8 jobs on 8 cores it took 9.5 s, and 58 s of processor time, against the 9
+core-minutes that the plan gives tables, fit, sizing and compiling together. Its longest run is
+one gm/ID sweep of under 1 s, so it stays well inside the limit on 2 cores as well.
 
 Whole runs
 ----------

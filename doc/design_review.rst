@@ -25,8 +25,9 @@ Findings of the first review
      - ri is retimed at the falling edge and the slice has separate ri and rq pins, so the
        swapper has the whole reset phase. Sizing, wells that follow the signal and the full
        window are tried in the swapper settling study.
-     - Decision and threshold benches at the cold crossing at slices 1, 2, 3, 14 and 15, and
-       the swapper settling study (``doc/swapper.rst``). Both benches miss there
+     - Decision and threshold benches at the cold crossing at slices 1, 2, 3, 14 and 15, the
+       study in Input swapper settling, and the transmission-gate table of Device tables
+       (184 kΩ for 1 µm at 0.552 V). Both benches miss there
        (``build:step:crossings:decision_cold`` and ``build:step:crossings:dem_mean_cold``).
    * - R2
      - The 50 Ω reference buffers shrink the ladder span, which looks like a 22 mV threshold
@@ -47,7 +48,8 @@ Findings of the first review
      - medium
      - Input devices of 3 µm² (10 µm by 0.3 µm), about twice the area of the first plan.
      - Threshold bench with 40 samples (``offset_sigma``, 7.19 mV) and the hand calculation
-       that ``make test`` holds it to (7.47 mV), both in ``doc/threshold.rst``.
+       from the fitted Pelgrom coefficients that ``make test`` holds it to (8.40 mV), both in
+       Threshold bench.
    * - R5
      - A common-mode error between input and ladder moves both DEM thresholds the same way.
      - high
@@ -65,7 +67,7 @@ Findings of the first review
      - CI would overrun 60 minutes on 2 cores.
      - high
      - Short benches, transfer at r = +1 only, and a measured time for each extracted bench.
-     - ``doc/ci_budget.rst``, with the decision bench timed in this landing.
+     - CI budget, with the decision bench timed in this landing.
 
 Cases of the second review
 --------------------------

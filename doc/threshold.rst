@@ -77,7 +77,7 @@ run, and the 5 ps run takes four times as long. The unit tests compare the stati
 at r = +1 with an open-loop ramp of 0.1 mV per cycle in a second deck on the schematic, measured
 with ngspice's own ``meas`` (1.375 mV against 1.450 mV).
 
-One run simulates 216 ns. Its time on one core is in ``doc/ci_budget.rst``.
+One run simulates 216 ns. Its time on one core is in CI budget.
 
 Results at slice 1
 ------------------
@@ -157,10 +157,11 @@ design review, now measured at 40 samples.
 Hand calculation
 ----------------
 
-``python3 -m athwartflash.benches.offset`` estimates the offset sigma from the kit's mismatch
-coefficients (``sg13g2_lv_nmos_delvto_mm`` and ``sg13g2_lv_pmos_delvto_mm``, read from the kit's
-mismatch library), the device sizes of ``designs/flash_slice.toml`` and an operating point of
-the two input pairs with their tails on, at the taps of slice 1.
+``python3 -m athwartflash.benches.offset`` estimates the offset sigma from the Pelgrom
+coefficients that ``make tables`` fits (Device tables, section "Mismatch and Pelgrom fit"), the
+device sizes of ``designs/flash_slice.toml`` and an operating point of the two input pairs with
+their tails on, at the taps of slice 1. One device's threshold coefficient is the fitted A_VT
+divided by √2, because the fit gives the sigma of a pair's difference.
 
 The pairs give 2 √((g_A σ_A)² + (g_B σ_B)²) / (g_A + g_B), where σ_A is the sigma of pair A's
 threshold difference. Each pair sees half of the input, so its offset counts twice. The latch is referred to the input through the gain of the integration
@@ -181,15 +182,16 @@ its source at the turn-on point, and g and I belong to one device of each pair.
    * - Integration gain
      - 1.60
    * - Input pairs
-     - 4.81 mV (4.56 mV measured with the pairs alone)
+     - 5.46 mV (4.56 mV measured with the pairs alone)
    * - Latch
-     - 5.72 mV
+     - 6.39 mV
    * - Total
-     - 7.47 mV (7.19 mV signed off)
+     - 8.40 mV (7.19 mV signed off, 0.86 times the estimate)
 
 ``make test`` runs this check after sign-off and fails when the signed-off sigma lies outside
 0.75 to 1.33 times the hand estimate. A bench that referred the offset to one side of the input,
 which is finding R4 of the design review, would be off by a factor of 2 and fail, and so would
-a factor of the square root of 2. The latch term is the rougher part of the estimate: it
+a factor of the square root of 2. The fitted coefficient is weighted towards the devices of
+L = 0.13 µm, so it overstates the input pairs of L = 0.3 µm by about 20 %. The latch term is the rougher part of the estimate: it
 treats both cross-coupled pairs at full weight and ignores the gain that the pairs add while
 the latch regenerates.

@@ -1,5 +1,6 @@
 """Offset hand calculation tests."""
 
+import json
 import math
 import re
 from pathlib import Path
@@ -9,10 +10,11 @@ import pytest
 from athwartflash.benches import offset
 from athwartflash.benches.offset import BAND, Bias, Estimate, OffsetError
 from athwartflash.compiler.design import load
+from athwartflash.tables.columns import TableError
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 DESIGN = REPOSITORY / "designs" / "flash_slice.toml"
-COEFFICIENTS = {"sg13_lv_nmos": 3.9e-9, "sg13_lv_pmos": 2.2e-9}
+COEFFICIENTS = {"sg13_lv_nmos": 4.0e-9, "sg13_lv_pmos": 2.5e-9}
 LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 @n.xin_a1.nsg13_lv_nmos[gm] = 1.488058e-03
 @n.xin_a1.nsg13_lv_nmos[ids] = 1.519406e-04
@@ -22,44 +24,45 @@ LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 """
 
 
-# read the kit
-def fake_kit(tmp_path, monkeypatch, text):
-    models = tmp_path / "ihp-sg13g2" / offset.MISMATCH_LIB
-    models.parent.mkdir(parents=True)
-    if text is not None:
-        models.write_text(text)
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+# read the Pelgrom fit
+def fit_file(tmp_path, nmos=5.6, pmos=3.2):
+    size = {"w_um": 1.0, "l_um": 1.0, "pairs": 200, "seed": 1, "sigma_dvt_mv": 1.0, "sigma_dvt_model_mv": 1.0,
+            "sigma_dbeta_pct": 1.0, "residual_vt_mv": 0.0, "residual_beta_pct": 0.0}
+    entry = {"a_beta_pct_um": 1.0, "vds": 0.1, "temp": 27, "corner": "tt", "sizes": [size, size]}
+    path = tmp_path / "pelgrom.json"
+    path.write_text(json.dumps({"sg13_lv_nmos": {**entry, "a_vt_mv_um": nmos},
+                                "sg13_lv_pmos": {**entry, "a_vt_mv_um": pmos}}))
+    return path
 
 
-def test_kit_mismatch_from_library(tmp_path, monkeypatch):
-    fake_kit(tmp_path, monkeypatch, ".param sg13g2_lv_nmos_delvto_mm  = 0.0041\n"
-                                    ".param sg13g2_lv_pmos_delvto_mm = 0.0023\n")
-    found = offset.kit_mismatch()
+def test_device_coefficient_is_pair_over_root_two(tmp_path):
+    found = offset.fitted_mismatch(fit_file(tmp_path, nmos=5.6, pmos=3.2))
     print(found)
-    assert found == pytest.approx({"sg13_lv_nmos": 4.1e-9, "sg13_lv_pmos": 2.3e-9})
+    assert found == pytest.approx({"sg13_lv_nmos": 5.6e-9 / math.sqrt(2), "sg13_lv_pmos": 3.2e-9 / math.sqrt(2)})
 
 
-@pytest.mark.parametrize("text, message", [
-    (None, "cannot read"),
-    (".param sg13g2_lv_nmos_delvto_mm = 0.0039\n", "no sg13g2_lv_pmos_delvto_mm"),
-    (".param sg13g2_lv_nmos_delvto_mm = 3.9m\n.param sg13g2_lv_pmos_delvto_mm = 0.0022\n", "is '3.9m'"),
-], ids=["missing", "no_pmos", "garbled"])
-def test_kit_mismatch_bad_library(tmp_path, monkeypatch, text, message):
-    fake_kit(tmp_path, monkeypatch, text)
-    with pytest.raises(OffsetError, match=message):
-        offset.kit_mismatch()
+def test_missing_or_garbled_fit_fails(tmp_path):
+    with pytest.raises(TableError, match="no Pelgrom fit"):
+        offset.fitted_mismatch(tmp_path / "absent.json")
+    path = fit_file(tmp_path)
+    path.write_text(path.read_text().replace("5.6", '"5.6 mV um"'))
+    with pytest.raises(TableError, match="not a number"):
+        offset.fitted_mismatch(path)
 
 
-def test_unknown_kit_fails():
-    with pytest.raises(Exception, match="unknown kit 'nokit'"):
-        offset.kit_mismatch("nokit")
+def test_check_fails_without_tables(tmp_path, capsys):
+    path = values_file(tmp_path, ['offset_sigma,"tt, sigma of 40 samples",7.2,mV,layout'])
+    status = offset.main(["--values", str(path), "--pelgrom", str(tmp_path / "absent.json"),
+                          "--dir", str(tmp_path / "run")])
+    assert status == 1
+    assert "no Pelgrom fit" in capsys.readouterr().err
 
 
 # hand figures
 def test_equal_pairs_count_twice():
     design = load(DESIGN)
     bias = Bias(gm_a=2e-3, gm_b=2e-3, id_a=2e-4, id_b=2e-4, vth_latch=0.5)
-    device = 3.9e-9 / math.sqrt(10e-6 * 0.3e-6)
+    device = 4.0e-9 / math.sqrt(10e-6 * 0.3e-6)
 
     # two devices per pair, each pair's offset twice, equal weights
     result = offset.estimate(design, bias, COEFFICIENTS)
@@ -68,7 +71,7 @@ def test_equal_pairs_count_twice():
 
     # gain = vth (gA + gB) / (2 (IA + IB)) = 0.5 * 4e-3 / 8e-4
     assert result.gain == pytest.approx(2.5, rel=1e-9)
-    regen_n, regen_p = 3.9e-9 / math.sqrt(4e-6 * 0.13e-6), 2.2e-9 / math.sqrt(3e-6 * 0.13e-6)
+    regen_n, regen_p = 4.0e-9 / math.sqrt(4e-6 * 0.13e-6), 2.5e-9 / math.sqrt(3e-6 * 0.13e-6)
     assert result.latch == pytest.approx(math.sqrt(2 * regen_n ** 2 + 2 * regen_p ** 2) / 2.5, rel=1e-9)
 
 
@@ -78,7 +81,7 @@ def test_weaker_pair_counts_less(weaker):
     strong, weak = 3e-3, 1e-3
     bias = Bias(gm_a=weak if weaker == "a" else strong, gm_b=strong if weaker == "a" else weak,
                 id_a=2e-4, id_b=2e-4, vth_latch=0.5)
-    device = 3.9e-9 / math.sqrt(10e-6 * 0.3e-6)
+    device = 4.0e-9 / math.sqrt(10e-6 * 0.3e-6)
 
     result = offset.estimate(design, bias, COEFFICIENTS)
     expected = 2 * math.hypot(weak, strong) * math.sqrt(2) * device / (weak + strong)
@@ -166,12 +169,13 @@ def test_check_fails_outside_band(tmp_path, monkeypatch, capsys):
 # cross-check the operating point against the kit's models
 @pytest.mark.slow
 def test_hand_estimate_runs_ngspice(tmp_path):
-    result = offset.hand_estimate(DESIGN, tmp_path / "run")
+    pelgrom = fit_file(tmp_path, nmos=5.6, pmos=3.2)
+    result = offset.hand_estimate(DESIGN, tmp_path / "run", pelgrom)
     print(f"pairs {result.pairs * 1e3:.3f} mV, latch {result.latch * 1e3:.3f} mV, gain {result.gain:.3f}")
 
     # pair A at 0.52 V is the weaker, so the pairs give more than at equal gm
     bias = offset.read_bias((tmp_path / "run" / "run.txt").read_text())
     assert bias.gm_a < bias.gm_b
-    device = offset.kit_mismatch()["sg13_lv_nmos"] / math.sqrt(10e-6 * 0.3e-6)
+    device = offset.fitted_mismatch(pelgrom)["sg13_lv_nmos"] / math.sqrt(10e-6 * 0.3e-6)
     assert 2 * device < result.pairs < 2 * math.sqrt(2) * device
     assert 1.0 < result.gain < 4.0

@@ -11,10 +11,11 @@ from pathlib import Path
 from athwartflash.benches import runner
 from athwartflash.benches.ladder import thevenin
 from athwartflash.compiler.design import DesignError, load
-from athwartflash.kit import KitError, kit_root
+from athwartflash.kit import KitError
+from athwartflash.tables.columns import TableError
+from athwartflash.tables.mismatch import load_fit
 
-MISMATCH_LIB = Path("libs.tech") / "ngspice" / "models" / "sg13g2_moslv_mismatch.lib"
-DEVICES = {"sg13_lv_nmos": "sg13g2_lv_nmos", "sg13_lv_pmos": "sg13g2_lv_pmos"}
+DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 DRAIN_V = 0.8  # integration nodes part way down from vdd
 LATCH_ON_A = 1e-6  # a regeneration nmos starts to conduct, source follower bias
 BAND = (0.75, 1.33)  # measured over hand; a factor of 2 or of its root falls outside
@@ -24,22 +25,15 @@ class OffsetError(Exception):
     pass
 
 
-def kit_mismatch(kit="ihp-sg13g2"):
-    """Threshold mismatch coefficient of each device in V um, as the kit's mismatch library sets it."""
-    path = kit_root(kit) / MISMATCH_LIB
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise OffsetError(f"{path}: cannot read: {error.strerror}") from None
+def fitted_mismatch(path):
+    """Threshold mismatch coefficient of one device in V m, from the Pelgrom fit of the tables.
+    The fit gives the sigma of a pair's difference, which is the root of 2 times one device's."""
+    fit = load_fit(path)
     found = {}
-    for device, prefix in DEVICES.items():
-        match = re.search(rf"^\s*\.param\s+{prefix}_delvto_mm\s*=\s*(\S+)", text, re.MULTILINE)
-        if not match:
-            raise OffsetError(f"{path}: no {prefix}_delvto_mm")
-        try:
-            found[device] = float(match.group(1)) * 1e-6
-        except ValueError:
-            raise OffsetError(f"{path}: {prefix}_delvto_mm is '{match.group(1)}'") from None
+    for device in DEVICES:
+        if device not in fit:
+            raise OffsetError(f"{path}: no Pelgrom fit of {device}")
+        found[device] = fit[device]["a_vt_mv_um"] * 1e-9 / math.sqrt(2)
     return found
 
 
@@ -136,10 +130,11 @@ def estimate(design, bias, coefficients):
     return Estimate(pairs, latch, gain)
 
 
-def hand_estimate(design_path, folder, slice_index=1):
+def hand_estimate(design_path, folder, pelgrom, slice_index=1):
     design = load(design_path)
+    coefficients = fitted_mismatch(pelgrom)
     log = runner.run_deck(bias_deck(design, slice_index), folder, None)
-    return estimate(design, read_bias(Path(log).read_text()), kit_mismatch(design.kit))
+    return estimate(design, read_bias(Path(log).read_text()), coefficients)
 
 
 def signed_off_sigma(values):
@@ -173,12 +168,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m athwartflash.benches.offset")
     parser.add_argument("--design", default="designs/flash_slice.toml")
     parser.add_argument("--values", default="build/signoff/flash17/spec/values.csv")
+    parser.add_argument("--pelgrom", default="build/tables/pelgrom.json", help="Pelgrom fit of make tables")
     parser.add_argument("--dir", default="build/offset", help="run folder of the operating point")
     args = parser.parse_args(argv)
     try:
         measured = signed_off_sigma(args.values)
-        hand = hand_estimate(args.design, args.dir)
-    except (OffsetError, runner.RunError, DesignError, KitError) as error:
+        hand = hand_estimate(args.design, args.dir, args.pelgrom)
+    except (OffsetError, TableError, runner.RunError, DesignError, KitError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
     ratio, inside = compare(measured, hand)

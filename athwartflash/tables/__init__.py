@@ -1,0 +1,1 @@
+"""gm/ID, switch and mismatch tables of the kit's devices."""

@@ -1,0 +1,148 @@
+"""Interpolating lookup in the gm/ID tables."""
+
+import math
+from pathlib import Path
+
+import numpy
+
+from athwartflash.tables.columns import TableError
+from athwartflash.tables.sweep import OUTPUTS
+
+AXES = ("lengths_um", "vsb", "vds", "vgs")
+DERIVED = {
+    "id_w": "drain current per width, A/um",
+    "gm_id": "gm/ID, 1/V",
+    "gm_gds": "intrinsic gain gm/gds",
+    "ft": "transit frequency gm / (2 pi Cgg) with overlaps, Hz",
+    "cgg_w": "gate capacitance per width with overlaps, F/um",
+    "cgg_total": "gate capacitance with overlaps, F",
+}
+
+
+class OutsideTable(TableError):
+    pass
+
+
+def bracket(axis, value, name, unit):
+    """Lower index and weight of value on an increasing axis; a point outside is refused."""
+    low, high = axis[0], axis[-1]
+    if not math.isfinite(value) or value < low - 1e-12 or value > high + 1e-12:
+        raise OutsideTable(f"{name} {value:g}{unit} is outside the table ({low:g} to {high:g}{unit})")
+    if len(axis) == 1:
+        return 0, 0.0
+    index = min(max(int(numpy.searchsorted(axis, value, side="right")) - 1, 0), len(axis) - 2)
+    weight = (value - axis[index]) / (axis[index + 1] - axis[index])
+    return index, min(max(weight, 0.0), 1.0)
+
+
+class Table:
+    """One device's table at every corner and temperature."""
+
+    def __init__(self, path):
+        path = Path(path)
+        if not path.is_file():
+            raise TableError(f"{path}: no table; run make tables")
+        try:
+            with numpy.load(path) as data:
+                arrays = {key: data[key] for key in data.files}
+        except (OSError, ValueError) as error:
+            raise TableError(f"{path}: not a table ({error})") from None
+        missing = [key for key in ("corners", "temps", "width_um", *AXES, *OUTPUTS) if key not in arrays]
+        if missing:
+            raise TableError(f"{path}: no {', '.join(missing)}")
+        self.path = path
+        self.device = path.stem
+        self.corners = [str(corner) for corner in arrays["corners"]]
+        self.temps = [float(temp) for temp in arrays["temps"]]
+        self.width_um = float(arrays["width_um"])
+        self.axes = {axis: numpy.asarray(arrays[axis], dtype=float) for axis in AXES}
+        shape = (len(self.corners), len(self.temps), *(len(self.axes[axis]) for axis in AXES))
+        for output in OUTPUTS:
+            if arrays[output].shape != shape:
+                raise TableError(f"{path}: {output} has shape {arrays[output].shape}, expected {shape}")
+            if not numpy.all(numpy.isfinite(arrays[output])):
+                raise TableError(f"{path}: {output} holds a value that is not a finite number")
+        for axis in AXES:
+            if numpy.any(numpy.diff(self.axes[axis]) <= 0):
+                raise TableError(f"{path}: {axis} does not increase")
+        self.raw = {output: arrays[output] for output in OUTPUTS}
+
+    # quantities on the grid
+    def grid(self, name):
+        raw = self.raw
+        with numpy.errstate(divide="ignore", invalid="ignore"):
+            if name in raw:
+                return raw[name]
+            if name == "cgg_total":
+                return raw["cgg"] + raw["cgsol"] + raw["cgdol"]
+            if name == "id_w":
+                return raw["ids"] / self.width_um
+            if name == "gm_id":
+                return raw["gm"] / raw["ids"]
+            if name == "gm_gds":
+                return raw["gm"] / raw["gds"]
+            if name == "ft":
+                return raw["gm"] / (2 * math.pi * self.grid("cgg_total"))
+            if name == "cgg_w":
+                return self.grid("cgg_total") / self.width_um
+        raise TableError(f"unknown quantity '{name}'; known: {', '.join([*OUTPUTS, *DERIVED])}")
+
+    def slot(self, corner, temp):
+        if corner not in self.corners:
+            raise OutsideTable(f"corner '{corner}' is not in the table ({', '.join(self.corners)})")
+        matches = [t for t, value in enumerate(self.temps) if abs(value - temp) < 1e-9]
+        if not matches:
+            raise OutsideTable(f"temperature {temp:g} C is not in the table "
+                               f"({', '.join(f'{value:g}' for value in self.temps)})")
+        return self.corners.index(corner), matches[0]
+
+    def curve(self, name, corner="tt", temp=27, l=0.13, vds=0.6, vsb=0.0):
+        """A quantity against the gate voltage, interpolated in length (on log L), drain and bulk bias."""
+        c, t = self.slot(corner, temp)
+        values = self.grid(name)[c, t]
+        lengths = self.axes["lengths_um"]
+        bracket(lengths, l, "length", " um")
+        steps = [bracket(numpy.log(lengths), math.log(l), "length", " um"),
+                 bracket(self.axes["vsb"], vsb, "vsb", " V"),
+                 bracket(self.axes["vds"], vds, "vds", " V")]
+        result = numpy.zeros(len(self.axes["vgs"]))
+        for corner_bits in numpy.ndindex(2, 2, 2):
+            weight = 1.0
+            index = []
+            for bit, (low, fraction) in zip(corner_bits, steps):
+                weight *= fraction if bit else 1.0 - fraction
+                index.append(min(low + bit, values.shape[len(index)] - 1))
+            if weight:
+                result += weight * values[tuple(index)]
+        return result
+
+    def look(self, name, corner="tt", temp=27, l=0.13, vds=0.6, vsb=0.0, vgs=None, gm_id=None):
+        """A quantity at one bias, given either the gate voltage or gm/ID."""
+        if (vgs is None) == (gm_id is None):
+            raise TableError("give exactly one of vgs and gm_id")
+        gates = self.axes["vgs"]
+        if gm_id is not None:
+            vgs = self.gate_for(gm_id, corner, temp, l, vds, vsb)
+        index, fraction = bracket(gates, vgs, "vgs", " V")
+        values = self.curve(name, corner, temp, l, vds, vsb)
+        upper = values[min(index + 1, len(values) - 1)]
+        return float(values[index] + fraction * (upper - values[index]))
+
+    def gate_for(self, gm_id, corner="tt", temp=27, l=0.13, vds=0.6, vsb=0.0):
+        """Gate voltage that gives gm_id, on the branch from the weak-inversion peak up."""
+        ratio = self.curve("gm_id", corner, temp, l, vds, vsb)
+        gates = self.axes["vgs"]
+        usable = numpy.isfinite(ratio)
+        start = int(numpy.argmax(numpy.where(usable, ratio, -numpy.inf)))
+        branch, branch_gates = ratio[start:], gates[start:]
+        if len(branch) < 2 or numpy.any(numpy.diff(branch) >= 0):
+            raise TableError(f"{self.path}: gm/ID does not fall steadily above its peak at "
+                             f"{corner} {temp:g} C, L {l:g} um")
+        if not math.isfinite(gm_id) or gm_id > branch[0] or gm_id < branch[-1]:
+            raise OutsideTable(f"gm/ID {gm_id:g} /V is outside the table ({branch[-1]:.3g} to {branch[0]:.3g} /V "
+                               f"at {corner} {temp:g} C, L {l:g} um, vds {vds:g} V, vsb {vsb:g} V)")
+        return float(numpy.interp(gm_id, branch[::-1], branch_gates[::-1]))
+
+
+def load(root, device):
+    return Table(Path(root) / f"{device}.npz")

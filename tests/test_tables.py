@@ -1,0 +1,236 @@
+"""gm/ID sweep, lookup and second-simulation tests."""
+
+import math
+import shutil
+from pathlib import Path
+
+import numpy
+import pytest
+
+from athwartflash.tables import build, crosscheck, sweep
+from athwartflash.tables.columns import TableError, read_named
+from athwartflash.tables.lookup import OutsideTable, Table, load
+
+CASES = Path(__file__).resolve().parent / "cases" / "tables"
+NEEDS_NGSPICE = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+
+
+@pytest.fixture(scope="module")
+def nmos():
+    return load(CASES, "sg13_lv_nmos")
+
+
+# sweep deck and its output
+def test_deck_covers_every_bias():
+    text = sweep.deck("sg13_lv_pmos")
+    print(text.splitlines()[0])
+    assert text.count(" sg13_lv_pmos w=1u") == len(sweep.LENGTHS_UM) * len(sweep.VSB) * len(sweep.VDS)
+    assert "vd2 d2 0 -1.2" in text and "vb2 b2 0 0.6" in text and "dc vg 0 -1.32 -0.01" in text
+
+
+def test_deck_refuses_unknown_device():
+    with pytest.raises(TableError, match="unknown device 'nokit_nmos'"):
+        sweep.deck("nokit_nmos")
+
+
+def fake_sweep(path, device, scale=None, change=None):
+    names = [name for _, _, name in sweep.probes(device)]
+    scale = sweep.VGS if scale is None else scale
+    rows = [" v-sweep " + " ".join(names)]
+    for vgs in scale:
+        values = [1e-5 if "[ids]" in name else 0.5 for name in names]
+        rows.append(" ".join(f"{value:.6e}" for value in [vgs, *values]))
+    if change:
+        rows = change(rows)
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_read_fake_sweep(tmp_path):
+    result = sweep.read("sg13_lv_nmos", fake_sweep(tmp_path / "s.txt", "sg13_lv_nmos"))
+    assert result["ids"].shape == (6, 3, 3, len(sweep.VGS))
+    assert numpy.all(result["vth"] == 0.5)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda rows: rows[:1] + [rows[1].replace("1.000000e-05", "nan?", 1)] + rows[2:], "not a number"),
+    (lambda rows: [rows[0].replace("[gds]", "[gdx]", 1)] + rows[1:], "no column"),
+    (lambda rows: rows[:1] + [rows[1].rsplit(" ", 1)[0]] + rows[2:], "expected .* columns"),
+    (lambda rows: rows[:-1], "sweep has 132 points"),
+    (lambda rows: rows[:1] + [row.replace("1.000000e-05", "-1.000000e-05") for row in rows[1:]], "not positive"),
+    (lambda rows: [], "empty run output"),
+], ids=["not_a_number", "missing_column", "short_row", "short_sweep", "negative_current", "empty"])
+def test_read_garbled_sweep_fails(tmp_path, change, message):
+    path = fake_sweep(tmp_path / "s.txt", "sg13_lv_nmos", change=change)
+    with pytest.raises(TableError, match=message):
+        sweep.read("sg13_lv_nmos", path)
+
+
+def test_read_missing_sweep_fails(tmp_path):
+    with pytest.raises(TableError, match="no run output"):
+        read_named(tmp_path / "absent.txt", ["x"])
+
+
+# lookup
+def test_grid_point_is_the_model_value(nmos):
+    index = int(numpy.argmin(abs(nmos.axes["vgs"] - 0.6)))
+    raw = nmos.raw["gm"][0, 0, 0, 0, 1, index] / nmos.raw["ids"][0, 0, 0, 0, 1, index]
+    assert nmos.look("gm_id", vgs=0.6, l=0.13, vds=0.6) == pytest.approx(raw, rel=1e-12)
+
+
+def test_between_gate_points_is_linear(nmos):
+    below, above = nmos.look("gm", vgs=0.58), nmos.look("gm", vgs=0.60)
+    assert nmos.look("gm", vgs=0.59) == pytest.approx((below + above) / 2, rel=1e-12)
+
+
+def test_between_lengths_lies_between(nmos):
+    short, long = nmos.look("vth", vgs=0.6, l=0.13), nmos.look("vth", vgs=0.6, l=0.3)
+    middle = nmos.look("vth", vgs=0.6, l=0.2)
+    print(short, middle, long)
+    assert min(short, long) < middle < max(short, long)
+
+
+def test_gm_id_round_trip(nmos):
+    gate = nmos.gate_for(15.0, l=0.3, vds=0.6)
+    assert nmos.look("gm_id", vgs=gate, l=0.3, vds=0.6) == pytest.approx(15.0, rel=2e-3)
+    assert nmos.look("id_w", gm_id=15.0, l=0.3) == pytest.approx(nmos.look("id_w", vgs=gate, l=0.3), rel=1e-9)
+
+
+def test_transit_frequency_matches_model(nmos):
+    ft, fug = nmos.look("ft", vgs=0.8, l=0.3), nmos.look("fug", vgs=0.8, l=0.3)
+    assert ft == pytest.approx(fug, rel=1e-6)
+
+
+@pytest.mark.parametrize("bias, message", [
+    ({"vgs": 1.3201}, "vgs 1.3201 V is outside"),
+    ({"vgs": -0.0001}, "vgs -0.0001 V is outside"),
+    ({"vgs": 0.6, "vds": 1.2001}, "vds 1.2001 V is outside"),
+    ({"vgs": 0.6, "vds": 0.0999}, "vds 0.0999 V is outside"),
+    ({"vgs": 0.6, "vsb": 0.6001}, "vsb 0.6001 V is outside"),
+    ({"vgs": 0.6, "l": 0.1299}, "length 0.1299 um is outside"),
+    ({"vgs": 0.6, "l": 0.3001}, "length 0.3001 um is outside"),
+    ({"vgs": 0.6, "corner": "ff"}, "corner 'ff' is not in the table"),
+    ({"vgs": 0.6, "temp": 125}, "temperature 125 C is not in the table"),
+    ({"gm_id": 40.0}, "gm/ID 40 /V is outside"),
+    ({"gm_id": 1.0}, "gm/ID 1 /V is outside"),
+], ids=["vgs_high", "vgs_low", "vds_high", "vds_low", "vsb_high", "short", "long", "corner", "temp",
+        "gm_id_high", "gm_id_low"])
+def test_lookup_just_outside_is_refused(nmos, bias, message):
+    with pytest.raises(OutsideTable, match=message):
+        nmos.look("id_w", **bias)
+
+
+def test_lookup_needs_one_free_variable(nmos):
+    with pytest.raises(TableError, match="exactly one"):
+        nmos.look("id_w", vgs=0.6, gm_id=10)
+    with pytest.raises(TableError, match="unknown quantity 'gain'"):
+        nmos.look("gain", vgs=0.6)
+
+
+def test_missing_and_garbled_tables_fail(tmp_path):
+    with pytest.raises(TableError, match="no table"):
+        Table(tmp_path / "sg13_lv_nmos.npz")
+    (tmp_path / "garbled.npz").write_text("not a table\n")
+    with pytest.raises(TableError, match="not a table"):
+        Table(tmp_path / "garbled.npz")
+    with numpy.load(CASES / "sg13_lv_nmos.npz") as data:
+        arrays = {key: data[key] for key in data.files}
+    arrays["gm"] = arrays["gm"][..., :-1]
+    numpy.savez(tmp_path / "short.npz", **arrays)
+    with pytest.raises(TableError, match="gm has shape"):
+        Table(tmp_path / "short.npz")
+    del arrays["gm"]
+    numpy.savez(tmp_path / "nogm.npz", **arrays)
+    with pytest.raises(TableError, match="no gm"):
+        Table(tmp_path / "nogm.npz")
+
+
+# second simulation
+def second_log(tmp_path, text):
+    path = tmp_path / "run.txt"
+    path.write_text(text)
+    return path
+
+
+def test_second_simulation_log(tmp_path):
+    log = second_log(tmp_path, "gm_fd = 1.9e-04\ngds_fd = 1.1e-05\ncgg_ac = 1.6e-15\n")
+    assert crosscheck.read(log) == {"gm": 1.9e-4, "gds": 1.1e-5, "cgg_total": 1.6e-15}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("gm_fd = 1.9e-04\ngds_fd = 1.1e-05\n", "no cgg_ac"),
+    ("gm_fd = 1.9e-04\ngds_fd = oops\ncgg_ac = 1.6e-15\n", "gds_fd is 'oops'"),
+    ("gm_fd = nan\ngds_fd = 1.1e-05\ncgg_ac = 1.6e-15\n", "not a finite number"),
+], ids=["missing", "garbled", "nan"])
+def test_second_simulation_bad_log(tmp_path, text, message):
+    with pytest.raises(TableError, match=message):
+        crosscheck.read(second_log(tmp_path, text))
+
+
+@pytest.mark.parametrize("table, second, passes", [
+    (1.0199, 1.0, True), (1.0201, 1.0, False), (1.0, 1.0205, False), (0.9801, 1.0, True), (0.9799, 1.0, False),
+], ids=["inside_high", "past_high", "past_low_other_order", "inside_low", "past_low"])
+def test_compare_limit(table, second, passes):
+    values = {name: 1.0 for name in crosscheck.CHECKED}
+    rows = crosscheck.compare({**values, "gm": table}, {**values, "gm": second})
+    assert rows[0]["figure"] == "gm" and rows[0]["pass"] is passes
+    assert all(row["pass"] for row in rows[1:])
+
+
+def test_compare_refuses_missing_or_negative():
+    values = {name: 1.0 for name in crosscheck.CHECKED}
+    with pytest.raises(TableError, match="no gds"):
+        crosscheck.compare(values, {"gm": 1.0, "cgg_total": 1.0})
+    with pytest.raises(TableError, match="must both be positive"):
+        crosscheck.compare(values, {**values, "cgg_total": -1.0})
+
+
+@pytest.mark.slow
+@NEEDS_NGSPICE
+@pytest.mark.parametrize("device", list(sweep.DEVICES))
+def test_second_simulation_agrees(device, tmp_path):
+    rows = crosscheck.check(load(CASES, device), tmp_path)
+    for row in rows:
+        print(device, row)
+    assert all(row["pass"] for row in rows)
+
+
+@pytest.mark.slow
+@NEEDS_NGSPICE
+def test_committed_subset_matches_a_fresh_sweep(tmp_path):
+    fresh = sweep.run("sg13_lv_nmos", "tt", 27, tmp_path)
+    table = load(CASES, "sg13_lv_nmos")
+    lengths = [sweep.LENGTHS_UM.index(value) for value in table.axes["lengths_um"]]
+    gates = [int(round(value / sweep.VGS_STEP)) for value in table.axes["vgs"]]
+    for output in ("ids", "gm", "cgg", "vth"):
+        expected = fresh[output][numpy.ix_(lengths, range(3), range(3), gates)]
+        assert numpy.allclose(table.raw[output][0, 0], expected, rtol=1e-6, atol=0), output
+
+
+# fitted coefficient against one size alone
+def fit_entry(sizes, a_vt=6.0, a_beta=1.0):
+    return {"a_vt_mv_um": a_vt, "a_beta_pct_um": a_beta,
+            "sizes": [{"w_um": w, "l_um": l, "sigma_dvt_mv": vt, "sigma_dbeta_pct": beta} for w, l, vt, beta in sizes]}
+
+
+@pytest.mark.parametrize("order", ["small_first", "small_last"])
+def test_one_size_check_takes_the_smallest(order):
+    small, large = (1.0, 0.25, 12.0, 2.0), (10.0, 1.0, 6.0 / math.sqrt(10) * 1.5, 1.0 / math.sqrt(10))
+    sizes = [small, large] if order == "small_first" else [large, small]
+    rows = build.one_size_check({"sg13_lv_nmos": fit_entry(sizes)})
+    print(rows)
+    assert [row["size"] for row in rows] == ["w1 l0.25", "w1 l0.25"]
+    assert rows[0]["ratio"] == pytest.approx(1.0) and rows[0]["pass"]
+
+
+@pytest.mark.parametrize("scale, passes", [
+    (1.149, True), (1.151, False), (0.851, True), (0.849, False), (math.sqrt(2), False), (1 / math.sqrt(2), False),
+], ids=["inside_high", "past_high", "inside_low", "past_low", "root_two", "root_half"])
+def test_one_size_check_limit(scale, passes):
+    rows = build.one_size_check({"sg13_lv_pmos": fit_entry([(1.0, 1.0, 3.0, 1.0)], a_vt=3.0 * scale)})
+    assert rows[0]["pass"] is passes and rows[1]["pass"]
+
+
+def test_one_size_check_needs_sizes():
+    with pytest.raises(TableError, match="no sizes"):
+        build.one_size_check({"sg13_lv_nmos": fit_entry([])})

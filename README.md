@@ -11,8 +11,11 @@ On a fresh machine of this kind, from a clone:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the slice netlist and GDS and signs off the 17-level quantizer |
+| `make` | builds the slice netlist and GDS and the device tables, and signs off the 17-level quantizer |
 | `make test` | builds, runs the unit tests, signs off and holds the offset sigma to its hand calculation; this is what CI runs |
+| `make tables` | sweeps the gm/ID, transmission-gate and mismatch tables into `build/tables` and fits the Pelgrom coefficients |
+| `make tables-bench` | builds the tables afresh and prints the time |
+| `make tables-report` | redraws the plots of the tables report and the unit-test cut of the tables; it needs `pip install -e ".[doc]"` for matplotlib |
 
 `.ci/run` installs what the flow needs into `build/venv` and calls `make test`.
 
@@ -33,6 +36,7 @@ everything that failed is listed in `signoff/pending`, with the reason and the b
 
 | Folder | Contents |
 |---|---|
+| `athwartflash/tables` | gm/ID sweeps and lookup, the transmission-gate table, the mismatch Monte Carlo and Pelgrom fit |
 | `athwartflash/compiler` | slice circuit, netlister and drawing |
 | `athwartflash/benches` | bench writers and the measurements that read their waveforms |
 | `designs` | the sized slice, `flash_slice.toml` |
@@ -56,4 +60,16 @@ use the runner on the extracted netlist, one folder for each run:
         --process ss --resistors wcs --vdd 1.08 --temp -40 --slice 3
 
 `--seed N` adds the kit's mismatch as sign-off's sample N does. `make offset` compares the
-signed-off offset sigma with the hand calculation of `athwartflash.benches.offset`.
+signed-off offset sigma with the hand calculation of `athwartflash.benches.offset`, which takes
+its mismatch coefficients from the Pelgrom fit of `make tables`.
+
+## Device tables
+
+`athwartflash.tables.lookup` reads the gm/ID tables of `build/tables`, and a point outside them is
+refused, never extrapolated:
+
+    from athwartflash.tables.lookup import load
+    nmos = load("build/tables", "sg13_lv_nmos")
+    nmos.look("id_w", corner="tt", temp=27, l=0.3, vds=0.6, gm_id=15)
+
+The report on the tables, the fit and its cross-checks is `doc/tables.rst`.
