@@ -59,7 +59,7 @@ Tables
 ------
 
 ``make tables-bench`` builds the gm/ID, switch and mismatch tables from scratch and prints the
-wall time. With 8 jobs on 8 cores it took 9.5 s, and 58 s of processor time, against the 9
+wall time. With 8 jobs on 8 cores it took 9.4 s, and 64 s of processor time, against the 9
 core-minutes that the plan gives tables, fit, sizing and compiling together. Its longest run is
 one gm/ID sweep of under 1 s, so it stays well inside the limit on 2 cores as well.
 

@@ -153,8 +153,8 @@ of the design review). A gate of width W has 1/W of these values.
    * - ss, -40 °C, 1.08 V (crossing)
      - 8.49
      - 59.9
-     - 184
-     - 75.1
+     - 183
+     - 75.0
      - 13.9
      - 6.25
      - 2.87
@@ -358,19 +358,28 @@ folders, separately from the table sweeps.
      - Limit
      - nmos
      - pmos
-   * - gm of the table against a central difference of two drain currents, tt, 27 °C,
-       L = 0.13 µm, VGS = VDS = 0.6 V
+   * - Drain current of the table against an operating point, tt, 27 °C, L = 0.13 µm,
+       VGS = VDS = 0.6 V
+     - 2 %
+     - +0.00 %
+     - -0.00 %
+   * - gm against a central difference of two drain currents, same point
      - 2 %
      - -0.01 %
      - -0.00 %
    * - gds against a central difference in drain voltage, same point
      - 2 %
-     - -0.27 %
+     - -0.00 %
      - -0.14 %
-   * - ``cgg_total`` against the gate admittance of an AC run at 1 MHz, same point
+   * - ``cgg_total`` against the gate current of an AC run at 1 MHz with the signal on the
+       gate, same point
      - 2 %
      - -0.00 %
      - -0.17 %
+   * - ``cgd_total`` against the gate current with the signal on the drain, same point
+     - 2 %
+     - +0.00 %
+     - -0.00 %
    * - Fitted A_VT against σ(ΔV_th)·√(WL) of the smallest size alone (W/L = 1.5/0.13)
      - 15 %
      - 0.964
@@ -381,12 +390,18 @@ folders, separately from the table sweeps.
      - 1.034
    * - On-resistance against a forced-current operating point, tt at 0.6 V
      - 1 %
-     - 7.045 kΩ against 7.044 kΩ
+     - 7.044 kΩ against 7.044 kΩ
      -
    * - The same at the worst point of the cold crossing, 0.552 V
      - 1 %
-     - 184.03 kΩ against 183.91 kΩ
+     - 183.91 kΩ against 183.91 kΩ
      -
+
+Every table deck sets ngspice's relative tolerance to 1e-5. With the default of 1e-3 the
+model's internal nodes settle loosely enough that a three-point sweep of the second simulation
+gave gm 0.9 % low and the drain current 0.09 % low, and the switch table's worst point at the
+cold crossing came out 0.07 % high. The gm/ID tables moved by less than 1e-8 and the mismatch
+sigmas not at all.
 
 The 15 % band is three standard errors of a 200-sample sigma, and a factor of √2 between one
 device and a pair falls outside it from either side. The unit tests add a reduced Monte Carlo of
@@ -399,7 +414,7 @@ Build time
 ----------
 
 ``make tables-bench`` builds every table from scratch and prints the wall time. On this machine,
-with 8 jobs on 8 cores, it took 9.5 s against the 3 minute budget: 30 gm/ID sweeps of about
+with 8 jobs on 8 cores, it took 9.4 s against the 3 minute budget: 30 gm/ID sweeps of about
 0.7 s each, 7 switch runs and 12 mismatch runs.
 
 Tables for the unit tests

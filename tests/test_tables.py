@@ -146,6 +146,9 @@ def test_missing_and_garbled_tables_fail(tmp_path):
 
 
 # second simulation
+GOOD_LOG = "id_dc = 1.8e-05\ngm_fd = 1.9e-04\ngds_fd = 1.1e-05\ncgg_ac = 1.6e-15\ncgd_ac = 6.1e-16\n"
+
+
 def second_log(tmp_path, text):
     path = tmp_path / "run.txt"
     path.write_text(text)
@@ -153,15 +156,17 @@ def second_log(tmp_path, text):
 
 
 def test_second_simulation_log(tmp_path):
-    log = second_log(tmp_path, "gm_fd = 1.9e-04\ngds_fd = 1.1e-05\ncgg_ac = 1.6e-15\n")
-    assert crosscheck.read(log) == {"gm": 1.9e-4, "gds": 1.1e-5, "cgg_total": 1.6e-15}
+    log = second_log(tmp_path, GOOD_LOG)
+    assert crosscheck.read(log) == {"ids": 1.8e-5, "gm": 1.9e-4, "gds": 1.1e-5, "cgg_total": 1.6e-15,
+                                    "cgd_total": 6.1e-16}
 
 
 @pytest.mark.parametrize("text, message", [
-    ("gm_fd = 1.9e-04\ngds_fd = 1.1e-05\n", "no cgg_ac"),
-    ("gm_fd = 1.9e-04\ngds_fd = oops\ncgg_ac = 1.6e-15\n", "gds_fd is 'oops'"),
-    ("gm_fd = nan\ngds_fd = 1.1e-05\ncgg_ac = 1.6e-15\n", "not a finite number"),
-], ids=["missing", "garbled", "nan"])
+    (GOOD_LOG.replace("cgd_ac = 6.1e-16\n", ""), "no cgd_ac"),
+    (GOOD_LOG.replace("gds_fd = 1.1e-05", "gds_fd = oops"), "gds_fd is 'oops'"),
+    (GOOD_LOG.replace("gm_fd = 1.9e-04", "gm_fd = nan"), "not a finite number"),
+    ("", "no id_dc, gm_fd, gds_fd, cgg_ac, cgd_ac"),
+], ids=["missing", "garbled", "nan", "empty"])
 def test_second_simulation_bad_log(tmp_path, text, message):
     with pytest.raises(TableError, match=message):
         crosscheck.read(second_log(tmp_path, text))
@@ -173,14 +178,15 @@ def test_second_simulation_bad_log(tmp_path, text, message):
 def test_compare_limit(table, second, passes):
     values = {name: 1.0 for name in crosscheck.CHECKED}
     rows = crosscheck.compare({**values, "gm": table}, {**values, "gm": second})
-    assert rows[0]["figure"] == "gm" and rows[0]["pass"] is passes
-    assert all(row["pass"] for row in rows[1:])
+    row = next(row for row in rows if row["figure"] == "gm")
+    assert row["pass"] is passes
+    assert all(other["pass"] for other in rows if other is not row)
 
 
 def test_compare_refuses_missing_or_negative():
     values = {name: 1.0 for name in crosscheck.CHECKED}
     with pytest.raises(TableError, match="no gds"):
-        crosscheck.compare(values, {"gm": 1.0, "cgg_total": 1.0})
+        crosscheck.compare(values, {name: 1.0 for name in crosscheck.CHECKED if name != "gds"})
     with pytest.raises(TableError, match="must both be positive"):
         crosscheck.compare(values, {**values, "cgg_total": -1.0})
 

@@ -6,6 +6,11 @@ from pathlib import Path
 import numpy
 
 
+# The model's internal nodes settle only to the relative tolerance, and the default of 1e-3
+# leaves a difference of two nearby currents wrong by a percent, so every table deck tightens it.
+ACCURACY = ".option reltol=1e-5"
+
+
 class TableError(Exception):
     pass
 

@@ -5,7 +5,7 @@ import re
 from pathlib import Path
 
 from athwartflash.benches import runner
-from athwartflash.tables.columns import TableError
+from athwartflash.tables.columns import ACCURACY, TableError
 from athwartflash.tables.sweep import DEVICES
 
 # the bias point; vgs and vds lie on the table's grid so that no interpolation enters
@@ -13,12 +13,12 @@ POINT = {"corner": "tt", "temp": 27, "l": 0.13, "vgs": 0.6, "vds": 0.6, "vsb": 0
 DELTA_V = 0.005
 FREQUENCY_HZ = 1e6
 TOLERANCE = 0.02
-CHECKED = ("gm", "gds", "cgg_total")
+CHECKED = ("ids", "gm", "gds", "cgg_total", "cgd_total")
 
 
 def deck(device, point=POINT):
-    """Central differences of the drain current in gate and drain voltage, and the gate's
-    admittance at low frequency, of one device at one bias."""
+    """Drain current and its central differences in gate and drain voltage, and the gate current
+    at low frequency for a signal on the gate and on the drain, of one device at one bias."""
     if device not in DEVICES:
         raise TableError(f"unknown device '{device}'")
     sign = DEVICES[device]
@@ -26,13 +26,16 @@ def deck(device, point=POINT):
     return "\n".join([
         f"* second simulation of {device} at one bias point",
         f"vg g 0 dc {sign * vgs:g} ac 1",
-        f"vd d 0 {sign * vds:g}",
+        f"vd d 0 dc {sign * vds:g} ac 0",
         f"vb b 0 {-sign * point['vsb']:g}",
         f"x1 d g 0 b {device} w=1u l={point['l']:g}u ng=1",
+        ACCURACY,
         ".control",
         "set num_threads=1",
-        f"dc vg {sign * (vgs - DELTA_V):g} {sign * (vgs + DELTA_V):g} {sign * 2 * DELTA_V:g}",
-        f"let gm_fd = {-sign} * (i(vd)[1] - i(vd)[0]) / {2 * DELTA_V:g}",
+        f"dc vg {sign * (vgs - DELTA_V):g} {sign * (vgs + DELTA_V):g} {sign * DELTA_V:g}",
+        f"let id_dc = {-sign} * i(vd)[1]",
+        f"let gm_fd = {-sign} * (i(vd)[2] - i(vd)[0]) / {2 * DELTA_V:g}",
+        "print id_dc",
         "print gm_fd",
         f"dc vd {sign * (vds - DELTA_V):g} {sign * (vds + DELTA_V):g} {sign * 2 * DELTA_V:g}",
         f"let gds_fd = {-sign} * (i(vd)[1] - i(vd)[0]) / {2 * DELTA_V:g}",
@@ -40,17 +43,22 @@ def deck(device, point=POINT):
         f"ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}",
         f"let cgg_ac = -imag(i(vg)) / (2 * pi * {FREQUENCY_HZ:g})",
         "print cgg_ac",
+        "alter vg acmag=0",
+        "alter vd acmag=1",
+        f"ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}",
+        f"let cgd_ac = imag(i(vg)) / (2 * pi * {FREQUENCY_HZ:g})",
+        "print cgd_ac",
         ".endc",
         ".end",
     ]) + "\n"
 
 
 def read(log):
-    """The three figures of a second simulation from its ngspice log."""
-    names = {"gm_fd": "gm", "gds_fd": "gds", "cgg_ac": "cgg_total"}
+    """The figures of a second simulation from its ngspice log."""
+    names = {"id_dc": "ids", "gm_fd": "gm", "gds_fd": "gds", "cgg_ac": "cgg_total", "cgd_ac": "cgd_total"}
     found = {}
     for line in Path(log).read_text(errors="replace").splitlines():
-        match = re.match(r"^\s*(gm_fd|gds_fd|cgg_ac)\s*=\s*(\S+)\s*$", line)
+        match = re.match(r"^\s*(id_dc|gm_fd|gds_fd|cgg_ac|cgd_ac)\s*=\s*(\S+)\s*$", line)
         if match:
             try:
                 value = float(match.group(2))

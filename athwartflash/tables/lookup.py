@@ -16,6 +16,8 @@ DERIVED = {
     "ft": "transit frequency gm / (2 pi Cgg) with overlaps, Hz",
     "cgg_w": "gate capacitance per width with overlaps, F/um",
     "cgg_total": "gate capacitance with overlaps, F",
+    "cgs_total": "gate-source capacitance with overlap, F",
+    "cgd_total": "gate-drain capacitance with overlap, F",
 }
 
 
@@ -75,6 +77,10 @@ class Table:
                 return raw[name]
             if name == "cgg_total":
                 return raw["cgg"] + raw["cgsol"] + raw["cgdol"]
+            if name == "cgs_total":
+                return raw["cgs"] + raw["cgsol"]
+            if name == "cgd_total":
+                return raw["cgd"] + raw["cgdol"]
             if name == "id_w":
                 return raw["ids"] / self.width_um
             if name == "gm_id":

@@ -14,7 +14,7 @@ import numpy
 
 from athwartflash.benches.runner import PROCESS_CORNERS, RunError, run_deck
 from athwartflash.kit import KitError, kit_root
-from athwartflash.tables.columns import TableError, check_scale, grid, read_named
+from athwartflash.tables.columns import ACCURACY, TableError, check_scale, grid, read_named
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 SIZES = ((1.5, 0.13), (4.0, 0.13), (1.0, 1.0), (4.0, 0.5), (5.0, 1.0), (10.0, 1.0))  # w, l in um
@@ -61,7 +61,7 @@ def deck(device, w, l, pairs):
         f"x0 d g 0 0 {device} w={w:g}u l={l:g}u ng=1 mm_ok=0",
     ]
     lines += [f"x{instance} d g 0 0 {device} w={w:g}u l={l:g}u ng=1" for instance in range(1, count)]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    lines += [ACCURACY, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     lines += ["save " + " ".join(probe(device, instance, quantity) for quantity in QUANTITIES)
               for instance in range(count)]
     start, stop, step = (sign * value for value in SWEEP)

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy
 
 from athwartflash.benches import runner
-from athwartflash.tables.columns import TableError, check_scale, grid, read_named
+from athwartflash.tables.columns import ACCURACY, TableError, check_scale, grid, read_named
 
 DEVICES = {"sg13_lv_nmos": 1, "sg13_lv_pmos": -1}
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -52,6 +52,7 @@ def deck(device):
         lines.append(f"{instance(i, j, k)} d{k} g 0 b{j} {device} w={WIDTH_UM:g}u l={LENGTHS_UM[i]:g}u ng=1")
     vectors = " ".join(name for _, _, name in probes(device))
     lines += [
+        ACCURACY,
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

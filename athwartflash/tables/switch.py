@@ -14,7 +14,7 @@ import numpy
 
 from athwartflash.benches.runner import RunError, run_deck
 from athwartflash.kit import KitError
-from athwartflash.tables.columns import TableError, check_scale, grid, read_named
+from athwartflash.tables.columns import ACCURACY, TableError, check_scale, grid, read_named
 
 LIMITS = Path("signoff/flash17.limits.toml")
 SIGNOFF = ("tt", "ss_hot", "ff_cold")
@@ -101,6 +101,7 @@ def sweep_deck(corner):
         f"vlow sig b dc {DELTA / 2:g}",
         f"xn a vdd b 0 sg13_lv_nmos {DEVICE}",
         f"xp a 0 b vdd sg13_lv_pmos {DEVICE}",
+        ACCURACY,
         ".control",
         "set num_threads=1",
         f"dc vsig {START:g} {STOP:g} {STEP:g}",
@@ -151,6 +152,7 @@ def check_deck(corner, vsig, current):
         f"iforce 0 a dc {current:.9g}",
         f"xp b 0 a vdd sg13_lv_pmos {DEVICE}",
         f"xn b vdd a 0 sg13_lv_nmos {DEVICE}",
+        ACCURACY,
         ".control",
         "set num_threads=1",
         "op",
