@@ -74,15 +74,18 @@ Measured on the landing's clean clone with an empty home folder, on a machine wi
    * - Step
      - Time
      - Cores
-   * - Unit tests, 175 tests with seven ngspice runs of the schematic
-     - 65 s
+   * - ``make tables``: gm/ID sweeps, switch table, mismatch Monte Carlo and second simulations
+     - 10 s
+     - 8
+   * - Unit tests, 316 tests with ngspice runs of the schematic and of single devices
+     - 79 s
      - 1
    * - ``signoff run``: DRC, LVS and extraction of the slice, the decision bench at three
        corners and the threshold bench's 40 samples
-     - 190 s for the benches
+     - 181 s for the benches
      - 8
    * - ``.ci/run``, from the virtual environment to the verdict and the offset check
-     - 262 s wall, 1,340 s of processor time
+     - 287 s wall, 1,369 s of processor time
      - 8
 
 On a machine with 2 cores the whole run would take about 13 minutes, since the 40 threshold
