@@ -75,7 +75,7 @@ Measured on the landing's clean clone with an empty home folder, on a machine wi
      - Time
      - Cores
    * - ``make tables``: gm/ID sweeps, switch table, mismatch Monte Carlo and second simulations
-     - 10 s
+     - not timed in this run; 9.4 s in ``make tables-bench`` on the same machine
      - 8
    * - Unit tests, 316 tests with ngspice runs of the schematic and of single devices
      - 79 s
