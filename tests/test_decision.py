@@ -2,8 +2,6 @@
 
 import math
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -247,18 +245,12 @@ CROSSCHECK_TRIAL = 2
 
 
 @pytest.mark.slow
-def test_schematic_matches_ngspice_meas(tmp_path):
-    # build the schematic slice
-    netlist = subprocess.run(
-        [sys.executable, "-m", "athwartflash.cli", "netlist", "--out", str(tmp_path / "flash_slice.spice")],
-        cwd=REPOSITORY, capture_output=True, text=True)
-    assert netlist.returncode == 0, f"netlist failed: {netlist.stderr}"
-
+def test_schematic_matches_ngspice_meas(tmp_path, schematic_netlist):
     # run ngspice
     print(f"running ngspice in {tmp_path}")
     text = deck(slice_index=1, measure_trial=CROSSCHECK_TRIAL)
     try:
-        log = runner.run_deck(text, tmp_path, tmp_path / "flash_slice.spice").read_text()
+        log = runner.run_deck(text, tmp_path, schematic_netlist).read_text()
     except runner.RunError as error:
         pytest.fail(str(error))
 

@@ -1,7 +1,6 @@
 """Sized-slice file checks."""
 
 import re
-import shutil
 from pathlib import Path
 
 import pytest

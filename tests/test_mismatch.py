@@ -168,6 +168,12 @@ def test_measure_refuses_before_running(tmp_path, device, pairs, message):
 
 
 # extraction from currents
+def write_square_law_run(folder, **options):
+    """Three nmos pairs of known shifts, written as a run would write them."""
+    _, _, dvt, dbeta = pair_values()
+    write_run(folder, "sg13_lv_nmos", 3, square_law("sg13_lv_nmos", dvt, dbeta, **options))
+
+
 @pytest.mark.parametrize("device", mismatch.DEVICES)
 def test_extraction_finds_known_shifts(tmp_path, device):
     dvt_pairs, dbeta_pairs, dvt, dbeta = pair_values()
@@ -195,8 +201,7 @@ def test_device_off_fails(tmp_path):
 @pytest.mark.parametrize("vth, inside", [(0.64, True), (0.66, False), (0.05, True), (0.04, False)],
                          ids=["0.64V", "0.66V", "0.05V", "0.04V"])
 def test_gate_points_inside_sweep(tmp_path, vth, inside):
-    _, _, dvt, dbeta = pair_values()
-    write_run(tmp_path, "sg13_lv_nmos", 3, square_law("sg13_lv_nmos", dvt, dbeta, vth=vth))
+    write_square_law_run(tmp_path, vth=vth)
     scale, columns = mismatch.read_run(tmp_path, "sg13_lv_nmos", 3)
     if inside:
         mismatch.extract(scale, columns, 3)
@@ -212,8 +217,7 @@ def test_missing_output_fails(tmp_path):
 
 
 def test_garbled_number_fails(tmp_path):
-    _, _, dvt, dbeta = pair_values()
-    write_run(tmp_path, "sg13_lv_nmos", 3, square_law("sg13_lv_nmos", dvt, dbeta))
+    write_square_law_run(tmp_path)
     path = tmp_path / "gm.txt"
     lines = path.read_text().splitlines()
     fields = lines[40].split()
@@ -225,8 +229,7 @@ def test_garbled_number_fails(tmp_path):
 
 
 def test_missing_column_fails(tmp_path):
-    _, _, dvt, dbeta = pair_values()
-    write_run(tmp_path, "sg13_lv_nmos", 3, square_law("sg13_lv_nmos", dvt, dbeta))
+    write_square_law_run(tmp_path)
     path = tmp_path / "vth.txt"
     path.write_text(path.read_text().replace("@n.x6.nsg13_lv_nmos[vth]", "@n.x6.nsg13_lv_nmos[vgs]"))
     with pytest.raises(TableError, match="no column @n.x6"):

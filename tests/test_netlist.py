@@ -1,7 +1,6 @@
 """Slice netlister checks."""
 
 import re
-from pathlib import Path
 
 from athwartflash.compiler.design import load
 from athwartflash.compiler.netlist import slice_subckt

@@ -2,8 +2,6 @@
 
 import math
 import re
-import subprocess
-import sys
 import time as clock
 from pathlib import Path
 
@@ -349,7 +347,6 @@ RC_GATE = "ga2"
 RC_ANCHOR = 0.2e-9
 RC_FREQUENCY = 10e9
 RC_TOLERANCE = 0.3
-REPOSITORY = Path(__file__).resolve().parents[1]
 
 
 def dc_resistances(folder, voltage, corner):
@@ -417,14 +414,9 @@ def ac_capacitance(folder, netlist, node, corner):
 
 
 @pytest.mark.slow
-def test_residue_matches_rc_estimate(tmp_path):
+def test_residue_matches_rc_estimate(tmp_path, schematic_netlist):
     started = clock.time()
-
-    # build the schematic slice
-    netlist = tmp_path / "flash_slice.spice"
-    built = subprocess.run([sys.executable, "-m", "athwartflash.cli", "netlist", "--out", str(netlist)],
-                           cwd=REPOSITORY, capture_output=True, text=True)
-    assert built.returncode == 0, f"netlist failed: {built.stderr}"
+    netlist = schematic_netlist
 
     # run the bench at tt
     print(f"running the swapper bench in {tmp_path / 'bench'}")

@@ -2,8 +2,6 @@
 
 import math
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +9,7 @@ import pytest
 
 from athwartflash.benches import runner
 from athwartflash.benches.decision import EDGE, PERIOD, SOURCE_CAP, SOURCE_OHM
-from athwartflash.benches.ladder import TAP_CAP_F, midpoint, thevenin
+from athwartflash.benches.ladder import midpoint
 from athwartflash.benches.threshold import (
     BISECTION_STEPS,
     CM_OFFSET,
@@ -34,6 +32,7 @@ from athwartflash.benches.threshold import (
     read_waves,
     schedule,
     stop_time,
+    tap_lines,
 )
 from athwartflash.benches.waves import pwl, step
 
@@ -349,17 +348,11 @@ def open_loop_deck():
         step(ramp, (WARMUP + index) * PERIOD, OPEN_LOOP_START + index * OPEN_LOOP_STEP, EDGE)
     first = PERIOD / 2 + WARMUP * PERIOD
     stop = first + OPEN_LOOP_EDGES * PERIOD
-    tap_p, tap_n = thevenin("p", 1), thevenin("n", 1)
     return "\n".join([
         "* open-loop threshold of flash_slice at the taps of slice 1",
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
-        f"vtapp tapp_src 0 {tap_p[0]:.6f}",
-        f"rtapp tapp_src tapp {tap_p[1]:.3f}",
-        f"ctapp tapp 0 {TAP_CAP_F * 1e15:g}f",
-        f"vtapn tapn_src 0 {tap_n[0]:.6f}",
-        f"rtapn tapn_src tapn {tap_n[1]:.3f}",
-        f"ctapn tapn 0 {TAP_CAP_F * 1e15:g}f",
+        *tap_lines(1),
         f"vclk clk 0 pulse(0 {{vdd}} {PERIOD / 2 * 1e9:g}n {EDGE * 1e9:g}n {EDGE * 1e9:g}n "
         f"{(PERIOD / 2 - EDGE) * 1e9:g}n {PERIOD * 1e9:g}n)",
         "vri ri 0 {vdd}",
@@ -391,12 +384,8 @@ def open_loop_deck():
 
 
 @pytest.mark.slow
-def test_bench_matches_open_loop_ramp(tmp_path):
-    # build the schematic slice
-    netlist = tmp_path / "flash_slice.spice"
-    built = subprocess.run([sys.executable, "-m", "athwartflash.cli", "netlist", "--out", str(netlist)],
-                           cwd=REPOSITORY, capture_output=True, text=True)
-    assert built.returncode == 0, f"netlist failed: {built.stderr}"
+def test_bench_matches_open_loop_ramp(tmp_path, schematic_netlist):
+    netlist = schematic_netlist
 
     # run the bench and the open-loop ramp
     print(f"running the threshold bench in {tmp_path / 'bench'}")

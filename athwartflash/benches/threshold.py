@@ -94,10 +94,22 @@ def _window(points, start, height):
                (start + 2 * UPDATE_RAMP + UPDATE_WIDTH, 0.0)]
 
 
+def tap_lines(slice_index=1):
+    """Both taps of a slice through the ladder's Thevenin resistance, with the tap capacitance."""
+    tap_p, tap_n = thevenin("p", slice_index), thevenin("n", slice_index)
+    return [
+        f"vtapp tapp_src 0 {tap_p[0]:.6f}",
+        f"rtapp tapp_src tapp {tap_p[1]:.3f}",
+        f"ctapp tapp 0 {TAP_CAP_F * 1e15:g}f",
+        f"vtapn tapn_src 0 {tap_n[0]:.6f}",
+        f"rtapn tapn_src tapn {tap_n[1]:.3f}",
+        f"ctapn tapn 0 {TAP_CAP_F * 1e15:g}f",
+    ]
+
+
 def deck(slice_index=1):
     """The threshold bench as ngspice text; the slice sits at the taps of slice_index."""
     slots = schedule()
-    tap_p, tap_n = thevenin("p", slice_index), thevenin("n", slice_index)
     r_in, r_out, cm = [(0, 1)], [(0, 1)], [(0, 1)]
     select = {search.key: [(0, 0)] for search in SEARCHES}
     update = {search.key: [(0, 0)] for search in SEARCHES}
@@ -127,12 +139,7 @@ def deck(slice_index=1):
         "vss vss 0 0",
         "",
         "* taps through the ladder's Thevenin resistance, with the tap capacitance",
-        f"vtapp tapp_src 0 {tap_p[0]:.6f}",
-        f"rtapp tapp_src tapp {tap_p[1]:.3f}",
-        f"ctapp tapp 0 {TAP_CAP_F * 1e15:g}f",
-        f"vtapn tapn_src 0 {tap_n[0]:.6f}",
-        f"rtapn tapn_src tapn {tap_n[1]:.3f}",
-        f"ctapn tapn 0 {TAP_CAP_F * 1e15:g}f",
+        *tap_lines(slice_index),
         "",
         *clock_lines(r_in, r_out),
         "",

@@ -15,6 +15,11 @@ class TableError(Exception):
     pass
 
 
+def probe(device, instance, output):
+    """Operating-point vector of the kit device inside a subcircuit instance (x1, not 1)."""
+    return f"@n.{instance}.n{device}[{output}]"
+
+
 def read_named(path, names):
     """Scale and the named vectors of a wrdata file written with wr_singlescale and wr_vecnames.
     Every name must be there, and every value a finite number."""

@@ -15,6 +15,7 @@ import numpy
 from athwartflash.benches.runner import PROCESS_CORNERS, RunError, run_deck
 from athwartflash.kit import KitError, kit_root
 from athwartflash.tables.columns import ACCURACY, TableError, check_scale, grid, read_named
+from athwartflash.tables.columns import probe as instance_probe
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 SIZES = ((1.5, 0.13), (4.0, 0.13), (1.0, 1.0), (4.0, 0.5), (5.0, 1.0), (10.0, 1.0))  # w, l in um
@@ -45,7 +46,7 @@ def seed_of(device, w, l):
 
 
 def probe(device, instance, quantity):
-    return f"@n.x{instance}.n{device}[{quantity}]"
+    return instance_probe(device, f"x{instance}", quantity)
 
 
 def deck(device, w, l, pairs):

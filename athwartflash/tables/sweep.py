@@ -1,15 +1,11 @@
 """gm/ID sweeps of the kit's low-voltage devices."""
 
-import argparse
-import sys
-import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
 
 from athwartflash.benches import runner
-from athwartflash.tables.columns import ACCURACY, TableError, check_scale, grid, read_named
+from athwartflash.tables.columns import ACCURACY, TableError, check_scale, grid, probe, read_named
 
 DEVICES = {"sg13_lv_nmos": 1, "sg13_lv_pmos": -1}
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -29,10 +25,6 @@ WAVES = "sweep.txt"
 
 def instance(l_index, b_index, d_index):
     return f"xl{l_index}b{b_index}d{d_index}"
-
-
-def probe(device, name, output):
-    return f"@n.{name}.n{device}[{output}]"
 
 
 def probes(device):
