@@ -66,7 +66,8 @@ one gm/ID sweep of under 1 s, so it stays well inside the limit on 2 cores as we
 Whole runs
 ----------
 
-Measured on the landing's clean clone with an empty home folder, on a machine with 8 cores.
+Measured on a clean clone of commit c7ba03c with an empty home folder, on a machine with 8 cores. The
+landing's final clean-clone run took 285 s wall with the unit tests at 75 s.
 
 .. list-table::
    :header-rows: 1
