@@ -67,7 +67,7 @@ Whole runs
 ----------
 
 Measured on a clean clone of commit c7ba03c with an empty home folder, on a machine with 8 cores. The
-landing's final clean-clone run took 285 s wall with the unit tests at 75 s.
+clean-clone run of commit d034783, after a clean-up of the tests, took 285 s wall with the unit tests at 75 s.
 
 .. list-table::
    :header-rows: 1
