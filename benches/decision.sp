@@ -10,38 +10,38 @@ vrefn refn_src 0 0.5
 rbufp refp_src vrefp 50
 rbufn refn_src vrefn 50
 * ladder p
-xrp0 vrefn lp1 0 rppd w=4u l=1.27u
-xrp1 lp1 lp2 0 rppd w=4u l=1.27u
-xrp2 lp2 lp3 0 rppd w=4u l=1.27u
-xrp3 lp3 lp4 0 rppd w=4u l=1.27u
-xrp4 lp4 lp5 0 rppd w=4u l=1.27u
-xrp5 lp5 lp6 0 rppd w=4u l=1.27u
-xrp6 lp6 lp7 0 rppd w=4u l=1.27u
-xrp7 lp7 lp8 0 rppd w=4u l=1.27u
-xrp8 lp8 lp9 0 rppd w=4u l=1.27u
-xrp9 lp9 lp10 0 rppd w=4u l=1.27u
-xrp10 lp10 lp11 0 rppd w=4u l=1.27u
-xrp11 lp11 lp12 0 rppd w=4u l=1.27u
-xrp12 lp12 lp13 0 rppd w=4u l=1.27u
-xrp13 lp13 lp14 0 rppd w=4u l=1.27u
-xrp14 lp14 lp15 0 rppd w=4u l=1.27u
-xrp15 lp15 lp16 0 rppd w=4u l=1.27u
-xrp16 lp16 lp17 0 rppd w=4u l=1.27u
-xrp17 lp17 lp18 0 rppd w=4u l=1.27u
-xrp18 lp18 lp19 0 rppd w=4u l=1.27u
-xrp19 lp19 lp20 0 rppd w=4u l=1.27u
-xrp20 lp20 lp21 0 rppd w=4u l=1.27u
-xrp21 lp21 lp22 0 rppd w=4u l=1.27u
-xrp22 lp22 lp23 0 rppd w=4u l=1.27u
-xrp23 lp23 lp24 0 rppd w=4u l=1.27u
-xrp24 lp24 lp25 0 rppd w=4u l=1.27u
-xrp25 lp25 lp26 0 rppd w=4u l=1.27u
-xrp26 lp26 lp27 0 rppd w=4u l=1.27u
-xrp27 lp27 lp28 0 rppd w=4u l=1.27u
-xrp28 lp28 lp29 0 rppd w=4u l=1.27u
-xrp29 lp29 lp30 0 rppd w=4u l=1.27u
-xrp30 lp30 lp31 0 rppd w=4u l=1.27u
-xrp31 lp31 vrefp 0 rppd w=4u l=1.27u
+xrp0 vrefn lp1 0 rppd w=8u l=1.27u
+xrp1 lp1 lp2 0 rppd w=8u l=1.27u
+xrp2 lp2 lp3 0 rppd w=8u l=1.27u
+xrp3 lp3 lp4 0 rppd w=8u l=1.27u
+xrp4 lp4 lp5 0 rppd w=8u l=1.27u
+xrp5 lp5 lp6 0 rppd w=8u l=1.27u
+xrp6 lp6 lp7 0 rppd w=8u l=1.27u
+xrp7 lp7 lp8 0 rppd w=8u l=1.27u
+xrp8 lp8 lp9 0 rppd w=8u l=1.27u
+xrp9 lp9 lp10 0 rppd w=8u l=1.27u
+xrp10 lp10 lp11 0 rppd w=8u l=1.27u
+xrp11 lp11 lp12 0 rppd w=8u l=1.27u
+xrp12 lp12 lp13 0 rppd w=8u l=1.27u
+xrp13 lp13 lp14 0 rppd w=8u l=1.27u
+xrp14 lp14 lp15 0 rppd w=8u l=1.27u
+xrp15 lp15 lp16 0 rppd w=8u l=1.27u
+xrp16 lp16 lp17 0 rppd w=8u l=1.27u
+xrp17 lp17 lp18 0 rppd w=8u l=1.27u
+xrp18 lp18 lp19 0 rppd w=8u l=1.27u
+xrp19 lp19 lp20 0 rppd w=8u l=1.27u
+xrp20 lp20 lp21 0 rppd w=8u l=1.27u
+xrp21 lp21 lp22 0 rppd w=8u l=1.27u
+xrp22 lp22 lp23 0 rppd w=8u l=1.27u
+xrp23 lp23 lp24 0 rppd w=8u l=1.27u
+xrp24 lp24 lp25 0 rppd w=8u l=1.27u
+xrp25 lp25 lp26 0 rppd w=8u l=1.27u
+xrp26 lp26 lp27 0 rppd w=8u l=1.27u
+xrp27 lp27 lp28 0 rppd w=8u l=1.27u
+xrp28 lp28 lp29 0 rppd w=8u l=1.27u
+xrp29 lp29 lp30 0 rppd w=8u l=1.27u
+xrp30 lp30 lp31 0 rppd w=8u l=1.27u
+xrp31 lp31 vrefp 0 rppd w=8u l=1.27u
 cp1 lp1 0 30f
 cp2 lp3 0 30f
 cp3 lp5 0 30f
@@ -59,38 +59,38 @@ cp14 lp27 0 30f
 cp15 lp29 0 30f
 cp16 lp31 0 30f
 * ladder n
-xrn0 vrefp ln1 0 rppd w=4u l=1.27u
-xrn1 ln1 ln2 0 rppd w=4u l=1.27u
-xrn2 ln2 ln3 0 rppd w=4u l=1.27u
-xrn3 ln3 ln4 0 rppd w=4u l=1.27u
-xrn4 ln4 ln5 0 rppd w=4u l=1.27u
-xrn5 ln5 ln6 0 rppd w=4u l=1.27u
-xrn6 ln6 ln7 0 rppd w=4u l=1.27u
-xrn7 ln7 ln8 0 rppd w=4u l=1.27u
-xrn8 ln8 ln9 0 rppd w=4u l=1.27u
-xrn9 ln9 ln10 0 rppd w=4u l=1.27u
-xrn10 ln10 ln11 0 rppd w=4u l=1.27u
-xrn11 ln11 ln12 0 rppd w=4u l=1.27u
-xrn12 ln12 ln13 0 rppd w=4u l=1.27u
-xrn13 ln13 ln14 0 rppd w=4u l=1.27u
-xrn14 ln14 ln15 0 rppd w=4u l=1.27u
-xrn15 ln15 ln16 0 rppd w=4u l=1.27u
-xrn16 ln16 ln17 0 rppd w=4u l=1.27u
-xrn17 ln17 ln18 0 rppd w=4u l=1.27u
-xrn18 ln18 ln19 0 rppd w=4u l=1.27u
-xrn19 ln19 ln20 0 rppd w=4u l=1.27u
-xrn20 ln20 ln21 0 rppd w=4u l=1.27u
-xrn21 ln21 ln22 0 rppd w=4u l=1.27u
-xrn22 ln22 ln23 0 rppd w=4u l=1.27u
-xrn23 ln23 ln24 0 rppd w=4u l=1.27u
-xrn24 ln24 ln25 0 rppd w=4u l=1.27u
-xrn25 ln25 ln26 0 rppd w=4u l=1.27u
-xrn26 ln26 ln27 0 rppd w=4u l=1.27u
-xrn27 ln27 ln28 0 rppd w=4u l=1.27u
-xrn28 ln28 ln29 0 rppd w=4u l=1.27u
-xrn29 ln29 ln30 0 rppd w=4u l=1.27u
-xrn30 ln30 ln31 0 rppd w=4u l=1.27u
-xrn31 ln31 vrefn 0 rppd w=4u l=1.27u
+xrn0 vrefp ln1 0 rppd w=8u l=1.27u
+xrn1 ln1 ln2 0 rppd w=8u l=1.27u
+xrn2 ln2 ln3 0 rppd w=8u l=1.27u
+xrn3 ln3 ln4 0 rppd w=8u l=1.27u
+xrn4 ln4 ln5 0 rppd w=8u l=1.27u
+xrn5 ln5 ln6 0 rppd w=8u l=1.27u
+xrn6 ln6 ln7 0 rppd w=8u l=1.27u
+xrn7 ln7 ln8 0 rppd w=8u l=1.27u
+xrn8 ln8 ln9 0 rppd w=8u l=1.27u
+xrn9 ln9 ln10 0 rppd w=8u l=1.27u
+xrn10 ln10 ln11 0 rppd w=8u l=1.27u
+xrn11 ln11 ln12 0 rppd w=8u l=1.27u
+xrn12 ln12 ln13 0 rppd w=8u l=1.27u
+xrn13 ln13 ln14 0 rppd w=8u l=1.27u
+xrn14 ln14 ln15 0 rppd w=8u l=1.27u
+xrn15 ln15 ln16 0 rppd w=8u l=1.27u
+xrn16 ln16 ln17 0 rppd w=8u l=1.27u
+xrn17 ln17 ln18 0 rppd w=8u l=1.27u
+xrn18 ln18 ln19 0 rppd w=8u l=1.27u
+xrn19 ln19 ln20 0 rppd w=8u l=1.27u
+xrn20 ln20 ln21 0 rppd w=8u l=1.27u
+xrn21 ln21 ln22 0 rppd w=8u l=1.27u
+xrn22 ln22 ln23 0 rppd w=8u l=1.27u
+xrn23 ln23 ln24 0 rppd w=8u l=1.27u
+xrn24 ln24 ln25 0 rppd w=8u l=1.27u
+xrn25 ln25 ln26 0 rppd w=8u l=1.27u
+xrn26 ln26 ln27 0 rppd w=8u l=1.27u
+xrn27 ln27 ln28 0 rppd w=8u l=1.27u
+xrn28 ln28 ln29 0 rppd w=8u l=1.27u
+xrn29 ln29 ln30 0 rppd w=8u l=1.27u
+xrn30 ln30 ln31 0 rppd w=8u l=1.27u
+xrn31 ln31 vrefn 0 rppd w=8u l=1.27u
 cn1 ln1 0 30f
 cn2 ln3 0 30f
 cn3 ln5 0 30f

@@ -5,11 +5,11 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * taps through the ladder's Thevenin resistance, with the tap capacitance
-vtapp tapp_src 0 0.518182
-rtapp tapp_src tapp 143.182
+vtapp tapp_src 0 0.523529
+rtapp tapp_src tapp 94.118
 ctapp tapp 0 30f
-vtapn tapn_src 0 0.881818
-rtapn tapn_src tapn 143.182
+vtapn tapn_src 0 0.876471
+rtapn tapn_src tapn 94.118
 ctapn tapn 0 30f
 
 * clock, rising edges sample; ri and rq as the driver's flip-flops make them

@@ -115,3 +115,42 @@ Each case below held for the plan as written.
      - Measured. Without mismatch the threshold bench gives a DEM mean of +2.39 mV, -1.85 mV,
        -2.43 mV and -2.93 mV at slices 2, 3, 14 and 15 at ss, -40 °C and 1.08 V.
      - ``build:step:crossings:dem_mean_cold``
+
+Findings from simulating the first drawn slice
+----------------------------------------------
+
+These came from the project's own benches on the slice of the first drawing and are described
+with their runs in the design review of the plan. The slice circuit study answers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8
+     - At ss and 1.08 V the floating tails carry the previous input into the next decision,
+       and the slice decides wrongly after a full-scale cycle at -40 °C and 27 °C.
+     - high
+     - A 1 µm PMOS precharges each tail to vdd while clk is low.
+     - Study run ``chosen``: every case right at ss, 1.08 V, -40 °C and 27 °C at slices 1, 8
+       and 16, the slowest 1.025 ns at -40 °C, over the 1.0 ns that the crossing row would
+       hold (``build:step:crossings:decision_cold``).
+   * - R10
+     - Sixteen slices kick the ladder 44 mV off at the next rising edge at tt, because the
+       100 fF filters slow the ladder about fivefold.
+     - high
+     - Filters of 25 fF, and 50 Ω ladder segments in the benches.
+     - Kick bench and study run ``chosen``: 20.2 mV at tt, 25.7 mV at ss_hot and 17.4 mV at
+       ff_cold. The kickback row stays pending until the ladder issue sizes the segment.
+   * - R11
+     - The mean of the two DEM thresholds strays up to 5.75 mV at slice 1 and 9 mV at slice 8,
+       because the input swapper is outside the chop and recovers the tail kick unequally.
+     - high
+     - A 4x wider swapper (8 µm devices) halves the spread. Sampled gates, channel-charge
+       dummies and a core with grounded input sources were tried and failed the decision.
+     - Study run ``chosen``: 25 of 40 samples outside ±2 mV at slice 1 and 12 of 40 at slice 8,
+       the worst +5.88 mV and +5.96 mV (``flash17:spec:dem_mean``).

@@ -41,21 +41,27 @@ Circuit
 -------
 
 At ri = 1 pair A compares vinp with refp and pair B compares refn with vinn. At ri = 0 the
-eight transmission gates exchange the two gates of each pair, and the output swapper inverts
+eight transmission gates, each with 8 µm NMOS and PMOS devices, exchange the two gates of each
+pair, and the output swapper inverts
 the latch output back, so the threshold becomes ref_k - V_os instead of ref_k + V_os. The
 output swapper is a transmission-gate multiplexer of q and qb, selected by rq, followed by an
 inverter that drives y. The complements of ri and rq are made by local inverters.
 
-Three parts go beyond the plan, each for a failure that simulation of the first schematic
-showed.
+Four parts go beyond the plan, each for a failure that simulation showed. The slice circuit
+study gives the runs behind them.
 
 Input filters
-   Each of vinp, vinn, refp and refn reaches the swapper through 500 Ω of rppd with 100 fF of
+   Each of vinp, vinn, refp and refn reaches the swapper through 500 Ω of rppd with 25 fF of
    NMOS capacitance to vss. The StrongARM kicks both gates of a pair the same way when its
-   tails turn on. With the tap at 143 Ω and the integrator output at a few hundred ohms, the
-   two gates recovered at different rates, and the slice decided wrongly at 10 mV overdrive.
-   Behind equal filters both gates see the same impedance, and the schematic decides correctly
-   at 1 mV with source resistances from 50 Ω to 500 Ω.
+   tails turn on, and behind equal filters both gates see nearly the same impedance, although
+   the input and the tap have different source impedances. Without the capacitors the slice
+   decides wrongly at slices 1 and 16 at ss and 1.08 V. The first drawing had 100 fF, which
+   slowed the ladder about fivefold once sixteen slices load it.
+
+Tail precharge
+   A 1 µm PMOS on each tail holds it at vdd while clk is low. With a floating tail, the tail
+   crept up during the reset phase at a rate set by the previous input and pulled the gates
+   with it, so the slice remembered the previous cycle at ss and 1.08 V.
 
 Isolation inverters
    A NAND latch loads the comparator outputs with a capacitance that depends on its state, so
@@ -84,9 +90,10 @@ edge. Track and column pitch is 500 nm, which keeps every wire and via landing c
 neighbours, so the drawing is clean by construction. The drawing fails with a message when a
 row does not fit the pitch or a net finds no free column.
 
-The pitch is 15.5 µm and the slice is 85.5 µm tall, 1,325 µm² in all. Eighteen slices alone
-would then take 23,900 µm² of the 25,000 µm² that the array may have, so the area of the
-slice is an open concern for the array compiler.
+The pitch is 17.0 µm, which the 8 µm swapper devices need, and the slice is 87.5 µm tall,
+1,487.5 µm² in all (``signoff run`` of this landing). Eighteen slices alone would take
+26,800 µm², more than the 25,000 µm² that the array may have, so the compact drawing must
+roughly halve the slice.
 
 Status
 ------

@@ -43,7 +43,7 @@ def test_garbled_file_names_the_file():
 
 
 @pytest.mark.parametrize("old, new, key", [
-    ("pitch_um = 15.5", "pitch = 15.5", "pitch_um"),
+    ("pitch_um = 17.0", "pitch = 17.0", "pitch_um"),
     ('[devices.in_a1]\ntype = "sg13_lv_nmos"', '[devices.in_a1]\ntype = "sg13_lv_pmos"', "devices.in_a1.type"),
     ('[devices.in_b2]\ntype = "sg13_lv_nmos"\nw_um = 10.0', '[devices.in_b2]\ntype = "sg13_lv_nmos"\nw_um = "ten"',
      "devices.in_b2.w_um"),

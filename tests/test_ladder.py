@@ -6,12 +6,12 @@ from athwartflash.benches.ladder import midpoint, thevenin
 
 
 def test_slice_1_by_hand():
-    # 150 ohm below and 3150 ohm above the tap, 0.4 V across 3300 ohm
+    # 100 ohm below and 1600 ohm above the tap, 0.4 V across 1700 ohm
     voltage, resistance = thevenin("p", 1)
     print(f"tap p1: {voltage:.6f} V through {resistance:.3f} ohm")
-    assert voltage == pytest.approx(0.5 + 0.4 * 150 / 3300, abs=1e-12)
-    assert resistance == pytest.approx(150 * 3150 / 3300, abs=1e-9)
-    assert thevenin("n", 1)[0] == pytest.approx(0.9 - 0.4 * 150 / 3300, abs=1e-12)
+    assert voltage == pytest.approx(0.5 + 0.4 * 100 / 1700, abs=1e-12)
+    assert resistance == pytest.approx(100 * 1600 / 1700, abs=1e-9)
+    assert thevenin("n", 1)[0] == pytest.approx(0.9 - 0.4 * 100 / 1700, abs=1e-12)
 
 
 @pytest.mark.parametrize("slice_index", [1, 8, 16])

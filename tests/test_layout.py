@@ -66,7 +66,7 @@ def test_taps_are_inside_the_cell(built):
 
 
 def test_narrow_pitch_fails_with_the_row(tmp_path):
-    text = open("designs/flash_slice.toml").read().replace("pitch_um = 15.5", "pitch_um = 12.0")
+    text = open("designs/flash_slice.toml").read().replace("pitch_um = 17.0", "pitch_um = 12.0")
     path = tmp_path / "flash_slice.toml"
     path.write_text(text)
     with pytest.raises(LayoutError, match="row of .* needs"):
@@ -75,7 +75,7 @@ def test_narrow_pitch_fails_with_the_row(tmp_path):
 
 def test_command_line_reports_a_row_that_does_not_fit(tmp_path, capsys):
     from athwartflash.cli import main
-    text = open("designs/flash_slice.toml").read().replace("pitch_um = 15.5", "pitch_um = 12.0")
+    text = open("designs/flash_slice.toml").read().replace("pitch_um = 17.0", "pitch_um = 12.0")
     path = tmp_path / "flash_slice.toml"
     path.write_text(text)
     assert main(["draw", "--design", str(path), "--out", str(tmp_path / "slice.gds")]) == 2

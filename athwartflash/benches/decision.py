@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from athwartflash.benches.command import bench_main
-from athwartflash.benches.ladder import ladder_lines, tap_node
+from athwartflash.benches.ladder import NOMINAL, ladder_lines, tap_node
 from athwartflash.benches.waves import MeasureError, crossings, pwl, read_columns, step, value_at
 
 PERIOD = 2.5e-9
@@ -70,7 +70,7 @@ def clock_lines(r_in, r_out):
     ]
 
 
-def deck(slice_index=1, measure_trial=None):
+def deck(slice_index=1, measure_trial=None, segment=NOMINAL):
     """The decision bench as ngspice text; the slice sits at the taps of slice_index."""
     pattern, select, r_in, r_out = [(0, -FULL_SCALE)], [(0, 0)], [(0, 0)], [(0, 0)]
     for trial in trials():
@@ -93,7 +93,7 @@ def deck(slice_index=1, measure_trial=None):
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
         "",
-        *ladder_lines(),
+        *ladder_lines(segment),
         "",
         *clock_lines(r_in, r_out),
         "",

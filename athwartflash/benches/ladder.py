@@ -1,13 +1,57 @@
 """Reference ladders as the benches draw them."""
 
+import math
+from dataclasses import dataclass
+
 SEGMENTS = 32
-SEGMENT_W_UM = 4.0
-SEGMENT_L_UM = 1.27  # 100 ohm of rppd, heads included
-SEGMENT_OHM = 100.0
+SEGMENT_W_UM = 8.0
+SEGMENT_L_UM = 1.27  # 50 ohm of rppd, heads included
+SEGMENT_OHM = 50.0
 BUFFER_OHM = 50.0
 TAP_CAP_F = 30e-15
 VREFP = 0.90
 VREFN = 0.50
+
+# typical rppd, each head adding HEAD_OHM_UM / W
+SHEET_OHM = 260.0
+HEAD_OHM_UM = 35.0
+GRID_UM = 0.005
+MIN_L_UM = 0.5
+MIN_W_UM = 0.5
+
+
+@dataclass(frozen=True)
+class Segment:
+    ohm: float  # nominal, as the Thevenin model takes it
+    w_um: float
+    l_um: float
+
+    @classmethod
+    def of(cls, ohm, w_um):
+        """A segment of about ohm at width w_um, its length on the drawing grid."""
+        return cls(float(ohm), float(w_um), rppd_length(ohm, w_um))
+
+
+NOMINAL = Segment(SEGMENT_OHM, SEGMENT_W_UM, SEGMENT_L_UM)
+
+
+def rppd_ohm(w_um, l_um):
+    """Typical resistance of one rppd resistor, both heads included."""
+    return SHEET_OHM * l_um / w_um + 2 * HEAD_OHM_UM / w_um
+
+
+def rppd_length(ohm, w_um):
+    """Length in um that gives ohm at width w_um, rounded to the grid."""
+    if not math.isfinite(ohm) or ohm <= 0:
+        raise ValueError(f"segment of {ohm} ohm")
+    if not (math.isfinite(w_um) and w_um >= MIN_W_UM):
+        raise ValueError(f"rppd width {w_um:g} um is below the kit's {MIN_W_UM:g} um")
+    exact = (ohm - 2 * HEAD_OHM_UM / w_um) * w_um / SHEET_OHM
+    length = round(round(exact / GRID_UM) * GRID_UM, 3)
+    if not length >= MIN_L_UM:
+        raise ValueError(f"{ohm:g} ohm at {w_um:g} um wide needs {exact:.3f} um of rppd, "
+                         f"below the kit's {MIN_L_UM:g} um (use a wider segment)")
+    return length
 
 
 def tap_node(ladder, slice_index):
@@ -15,14 +59,14 @@ def tap_node(ladder, slice_index):
     return f"l{ladder}{2 * slice_index - 1}"
 
 
-def thevenin(ladder, slice_index):
+def thevenin(ladder, slice_index, segment=NOMINAL):
     """Open-circuit voltage and source resistance of the tap of slice k, at nominal resistance."""
     if ladder not in ("p", "n"):
         raise ValueError(f"no ladder '{ladder}', only p and n")
     if not 1 <= slice_index <= SEGMENTS // 2:
         raise ValueError(f"slice {slice_index} is not on a ladder of {SEGMENTS} segments")
-    below = BUFFER_OHM + (2 * slice_index - 1) * SEGMENT_OHM
-    above = BUFFER_OHM + (SEGMENTS - 2 * slice_index + 1) * SEGMENT_OHM
+    below = BUFFER_OHM + (2 * slice_index - 1) * segment.ohm
+    above = BUFFER_OHM + (SEGMENTS - 2 * slice_index + 1) * segment.ohm
     fraction = below / (below + above)
     voltage = VREFN + (VREFP - VREFN) * fraction if ladder == "p" else VREFP - (VREFP - VREFN) * fraction
     return voltage, below * above / (below + above)
@@ -33,7 +77,7 @@ def midpoint():
     return (VREFP + VREFN) / 2
 
 
-def ladder_lines():
+def ladder_lines(segment=NOMINAL):
     """SPICE lines of both ladders, with the reference buffers' output resistance and tap loads."""
     lines = [
         "* reference buffers",
@@ -47,7 +91,7 @@ def ladder_lines():
         lines.append(f"* ladder {name}")
         nodes = [start] + [f"l{name}{i}" for i in range(1, SEGMENTS)] + [end]
         for i in range(SEGMENTS):
-            lines.append(f"xr{name}{i} {nodes[i]} {nodes[i + 1]} 0 rppd w={SEGMENT_W_UM:g}u l={SEGMENT_L_UM:g}u")
+            lines.append(f"xr{name}{i} {nodes[i]} {nodes[i + 1]} 0 rppd w={segment.w_um:g}u l={segment.l_um:g}u")
         for k in range(1, SEGMENTS // 2 + 1):
             lines.append(f"c{name}{k} {tap_node(name, k)} 0 {TAP_CAP_F * 1e15:g}f")
     return lines

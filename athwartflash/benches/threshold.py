@@ -6,7 +6,7 @@ from pathlib import Path
 
 from athwartflash.benches.command import bench_main
 from athwartflash.benches.decision import CLOCK_TO_Q, EDGE, PERIOD, SOURCE_CAP, SOURCE_OHM, clock_lines
-from athwartflash.benches.ladder import TAP_CAP_F, midpoint, thevenin
+from athwartflash.benches.ladder import NOMINAL, TAP_CAP_F, midpoint, thevenin
 from athwartflash.benches.waves import MeasureError, pwl, read_columns, step, value_at
 
 WARMUP = 2
@@ -94,9 +94,9 @@ def _window(points, start, height):
                (start + 2 * UPDATE_RAMP + UPDATE_WIDTH, 0.0)]
 
 
-def tap_lines(slice_index=1):
+def tap_lines(slice_index=1, segment=NOMINAL):
     """Both taps of a slice through the ladder's Thevenin resistance, with the tap capacitance."""
-    tap_p, tap_n = thevenin("p", slice_index), thevenin("n", slice_index)
+    tap_p, tap_n = thevenin("p", slice_index, segment), thevenin("n", slice_index, segment)
     return [
         f"vtapp tapp_src 0 {tap_p[0]:.6f}",
         f"rtapp tapp_src tapp {tap_p[1]:.3f}",
@@ -107,7 +107,7 @@ def tap_lines(slice_index=1):
     ]
 
 
-def deck(slice_index=1):
+def deck(slice_index=1, segment=NOMINAL):
     """The threshold bench as ngspice text; the slice sits at the taps of slice_index."""
     slots = schedule()
     r_in, r_out, cm = [(0, 1)], [(0, 1)], [(0, 1)]
@@ -139,7 +139,7 @@ def deck(slice_index=1):
         "vss vss 0 0",
         "",
         "* taps through the ladder's Thevenin resistance, with the tap capacitance",
-        *tap_lines(slice_index),
+        *tap_lines(slice_index, segment),
         "",
         *clock_lines(r_in, r_out),
         "",

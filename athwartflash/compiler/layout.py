@@ -28,6 +28,7 @@ ROWS = (
     ("p", ("reset_int1", "iso1_p"), True),
     ("p", ("reset_out1", "regen_p1", "ri_inv_p"), True),
     ("n", ("iso1_n", "regen_n1", "ri_inv_n"), True),
+    ("p", ("precharge_a", "precharge_b"), True),
     ("n", ("in_a1", "tail_a"), True),
     ("n", ("in_b1", "tail_b"), True),
     ("n", ("swap_a1_cross_n", "swap_a1_direct_n"), True),
@@ -39,7 +40,7 @@ ROWS = (
 )
 
 # Nets that cross every slice of an array on Metal5, with the row whose channel carries each
-BUSES = {"rq": 0, "vss": 2, "vdd": 3, "clk": 5, "ri": 10, "vinp": 13, "vinn": 14}
+BUSES = {"rq": 0, "vss": 2, "vdd": 3, "clk": 5, "ri": 11, "vinp": 14, "vinn": 15}
 BUS_WIDTH = {"vss": 600, "vdd": 600}
 # Ports that leave the slice on a Metal4 spine through its top or bottom edge
 EDGE_PORTS = {"refp": "top", "refn": "top", "y": "bottom"}

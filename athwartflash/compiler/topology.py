@@ -79,6 +79,10 @@ def slice_devices():
         _mos("reset_int2", PMOS, "xp", "clk", "vdd"),
     ]
 
+    # tail precharge, so the reset phase starts every pair from the same state
+    devices += [_mos("precharge_a", PMOS, "tail_a", "clk", "vdd"),
+                _mos("precharge_b", PMOS, "tail_b", "clk", "vdd")]
+
     # isolation and buffer inverters, so the latch state never loads the strongarm
     devices += _inverter("iso1", "outn", "outn_b")
     devices += _inverter("iso2", "outp", "outp_b")

@@ -43,7 +43,7 @@ everything that failed is listed in `signoff/pending`, with the reason and the b
 | `benches` | ngspice decks that `signoff` runs; they are generated, so you edit the generator |
 | `signoff` | `flash17.toml`, the locked specification and the list of open items |
 | `tests` | unit tests, own inputs in `tests/cases`, planted faults in `tests/faults` |
-| `doc` | design review, CI budget and characterisation reports |
+| `doc` | design review, slice circuit study, CI budget and characterisation reports |
 
 ## Working on the slice
 
@@ -62,6 +62,18 @@ use the runner on the extracted netlist, one folder for each run:
 `--seed N` adds the kit's mismatch as sign-off's sample N does. `make offset` compares the
 signed-off offset sigma with the hand calculation of `athwartflash.benches.offset`, which takes
 its mismatch coefficients from the Pelgrom fit of `make tables`.
+
+The kick bench puts sixteen schematic slices on both ladders, drives a full-scale input that
+alternates every cycle with r toggling, and prints the worst tap error before each rising edge
+against the taps with the clock stopped:
+
+    python3 -m athwartflash.benches.kick run --netlist build/flash_slice.spice \
+        --dir build/runs/kick_tt --process tt --resistors typ --vdd 1.2 --temp 27
+
+The study driver reruns any attempt of the slice circuit study on the decision, threshold and
+kick benches, and `chosen` is the slice as the design file holds it:
+
+    python3 -m athwartflash.benches.study chosen --dir build/study --seeds 1-8
 
 ## Device tables
 
