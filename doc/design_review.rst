@@ -154,3 +154,77 @@ with their runs in the design review of the plan. The slice circuit study answer
        dummies and a core with grounded input sources were tried and failed the decision.
      - Study run ``chosen``: 25 of 40 samples outside ±2 mV at slice 1 and 12 of 40 at slice 8,
        the worst +5.88 mV and +5.96 mV (``flash17:spec:dem_mean``).
+
+Review of the slice circuit study
+---------------------------------
+
+A reviewer who read only the issue, the specification, the findings above and the change ran
+the benches on the chosen circuit at corners and crossings that the study had left out. The
+figures are from the reviewer's runs on the circuit before its ri inverter grew, and from the
+study driver after the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 27 27
+
+   * - Case
+     - Failing case
+     - Outcome
+     - Covered by
+   * - V1
+     - At ss, 1.08 V and -40 °C the slice decides 3, 7, 7 and 3 of 16 cases wrong at slices 2,
+       3, 14 and 15, which the study had not run.
+     - Partly fixed by the ri inverter (V8): 1, 5, 5 and 1 wrong. The remaining cases follow
+       from a threshold about 3 mV off its tap at slice 3 without mismatch (V2).
+     - Study run ``chosen --conditions ss_cold --slices 2,3,14,15``,
+       ``build:step:crossings:decision_cold``
+   * - V2
+     - Without mismatch the DEM mean at the cold crossing is +2.5 mV at slice 1 and about
+       ±5 mV at slices 3 and 14, and at tt, ss_hot and ff_cold slice 1 already sits at about
+       +1.8 mV.
+     - Open. The common-mode term of Design review R5 and the un-chopped kick residue add at
+       the weak swapper voltages.
+     - Study run ``chosen --benches threshold --nominal``, ``build:step:crossings:dem_mean_cold``
+       and ``flash17:spec:dem_mean``
+   * - V3
+     - The design review claimed that the wider swapper halves the DEM spread, against a
+       figure of the plan's review taken with another bench.
+     - Fixed. The study compares its own runs: sigma 3.86 mV (``landed``, 8 samples) against
+       2.19 mV (``chosen``, 40 samples) at slice 1.
+     - Slice circuit study, Attempts
+   * - V4
+     - The study document held a placeholder instead of its table of attempts, and three claims
+       had no run behind them.
+     - Fixed. Every attempt is listed with its figures and the name the study driver runs it by.
+     - Slice circuit study
+   * - V5
+     - The pending list still carried the figures of the landed slice.
+     - Fixed in this landing.
+     - ``signoff/pending``
+   * - V6
+     - The kick command exited 0 when the figure missed the kickback row.
+     - Fixed. It exits 1 after printing a missed figure and 2 when it cannot measure, and the
+       test just past the limit expects 1.
+     - Kick bench tests
+   * - V7
+     - Holding the input at full scale while r toggles gives 21.1 mV at tt, more than the
+       bench's alternating input (20.2 mV), because the bench locks r to the input sign.
+     - Noted. The bench keeps the stimulus the issue gives, and the study quotes both.
+     - Reviewer's run ``kick_const_tt_plus``
+   * - V8
+     - The ri inverter of the first drawing drove four times more swapper gate than before, so
+       rib lagged ri by 118 ps to 132 ps at tt and up to 228 ps at the cold crossing, and both
+       gates of a pair briefly joined the input to the tap.
+     - Fixed. The inverter is 4 µm and 8 µm wide, rib follows ri by 45 ps at tt and 66 ps at the
+       cold crossing, and the kick fell from 20.2 mV to 16.5 mV at tt.
+     - Study run ``chosen`` against ``chosen_small_ri``
+   * - V9
+     - The tail precharge raises the slice's supply current at tt by 13 %, about 0.2 mW for
+       sixteen slices.
+     - Accepted. The power row belongs to the array bench.
+     - ``flash17:spec:power``
+   * - V10
+     - The study driver's offset sigma is the spread about the mean, not about zero.
+     - Fixed in its description. About zero the chosen slice's figure at slice 1 would be
+       about 0.2 mV higher.
+     - Study driver tests

@@ -45,7 +45,9 @@ eight transmission gates, each with 8 µm NMOS and PMOS devices, exchange the tw
 pair, and the output swapper inverts
 the latch output back, so the threshold becomes ref_k - V_os instead of ref_k + V_os. The
 output swapper is a transmission-gate multiplexer of q and qb, selected by rq, followed by an
-inverter that drives y. The complements of ri and rq are made by local inverters.
+inverter that drives y. The complements of ri and rq are made by local inverters. The ri inverter (4 µm and 8 µm)
+drives the gates of the whole swapper. Its complement follows ri by 45 ps at tt and 66 ps at
+ss, 1.08 V and -40 °C, so the direct and crossed gates of a pair conduct together only briefly.
 
 Four parts go beyond the plan, each for a failure that simulation showed. The slice circuit
 study gives the runs behind them.
@@ -98,15 +100,15 @@ roughly halve the slice.
 Status
 ------
 
-In ``signoff run`` (extracted, every corner) the decision time is 0.866 ns at tt and 0.548 ns
-at ff_cold, and the row misses at ss_hot, where 6 of the 16 cases decide wrongly. Two effects
-add up there. The tail node of the pair at 0.52 V creeps up through subthreshold current
-during the whole reset phase and keeps kicking its gates, whose swapper is weak at that
-voltage, so a large step of the previous cycle is still millivolts off at the next edge. The
-wiring adds about 15 fF to each inner node, which slows the latch from 0.47 ns in the
-schematic to 0.87 ns at tt. The cold crossing fails at slices 1, 2, 3, 14 and 15.
+In ``signoff run`` of this landing (extracted, every corner) the decision time is 0.842 ns at tt
+and 0.546 ns at ff_cold, and the row misses at ss_hot, where 3 of the 16 cases decide wrongly
+and the slowest right one takes 1.43 ns. The schematic decides every case there within
+0.748 ns, so the wiring of the row-and-channel drawing is what misses. The schematic's figures
+at every corner and crossing are in Slice circuit study.
 
-The threshold bench (``doc/threshold.rst``) gives an offset sigma of 7.19 mV over 40 mismatch
-samples at slice 1, inside the 10 mV row. The mean of the two DEM thresholds misses its ±2 mV
-row in 28 of the 40 samples, because the input swapper's switches differ from sample to sample
-and DEM does not chop them. The swapper's settling is studied in ``doc/swapper.rst``.
+The threshold bench (Threshold bench) gives an offset sigma of 8.66 mV over 40 mismatch
+samples at slice 1, inside the 10 mV row and 1.04 times the hand calculation. The mean of the
+two DEM thresholds misses its ±2 mV row in 16 of the 40 samples, from -3.38 mV to +3.01 mV.
+The tail kick recovers through the input swapper, whose switches differ from sample to sample
+and lie outside the chop, and the common mode 1 mV above vmid adds about 1.8 mV at slice 1. The
+swapper's settling before this landing is studied in Input swapper settling.

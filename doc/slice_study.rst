@@ -7,7 +7,9 @@ changed its input network and the ladder that the slice benches assume:
 * a 1 µm PMOS on each tail holds it at vdd while clk is low (tail precharge),
 * the filter capacitors on vinp, vinn, refp and refn are 25 fF (1 µm by 2 µm NMOS) instead of
   100 fF, behind the same 500 Ω of rppd,
-* every device of the input swapper is 8 µm wide in 4 fingers instead of 2 µm, and
+* every device of the input swapper is 8 µm wide in 4 fingers instead of 2 µm,
+* the local ri inverter that drives the swapper is 4 µm and 8 µm wide instead of 1 µm and 2 µm,
+  so its complement follows ri by 45 ps at tt and 66 ps at the cold crossing, and
 * the benches' ladders have 50 Ω segments (rppd 8 µm by 1.27 µm) instead of 100 Ω, so each
   ladder carries 235 µA from its 0.9 V and 0.5 V references (0.40 V across 32 segments and the
   two 50 Ω buffers), 0.56 mW for both ladders counted at vdd.
@@ -26,8 +28,8 @@ Each figure below comes from the schematic, run by the study driver on the chose
 
 This runs the decision bench at 6 conditions and 3 slices, the threshold bench with seeds 1 to
 40 at the taps of slices 1 and 8 at tt, and the sixteen-slice kick bench at tt, ss_hot and
-ff_cold, 101 runs in 364 s on 8 cores (run of 22 December 2026 on the working tree that this
-landing commits).
+ff_cold, 101 runs in 340 s on 8 cores (run of 22 December 2026 on the circuit of this
+landing).
 
 .. list-table::
    :header-rows: 1
@@ -38,51 +40,51 @@ landing commits).
      - Limit
      - Status
    * - Offset sigma, 40 samples, slice 1 and slice 8
-     - 9.15 mV and 8.64 mV
+     - 9.07 mV and 8.87 mV
      - 10 mV
      - met
    * - DEM mean, 40 samples, slice 1
-     - 25 of 40 outside, worst +5.88 mV, sigma 2.18 mV
+     - 23 of 40 outside, worst +5.62 mV, sigma 2.19 mV
      - ±2 mV
      - missed
    * - DEM mean, 40 samples, slice 8
-     - 12 of 40 outside, worst +5.96 mV, sigma 2.08 mV
+     - 11 of 40 outside, worst +6.25 mV, sigma 2.11 mV
      - ±2 mV
      - missed
    * - Decision, tt, slices 1, 8, 16
-     - all right, slowest 0.464 ns
+     - all right, slowest 0.460 ns
      - 1.0 ns
      - met
    * - Decision, ss_hot
-     - all right, slowest 0.749 ns
+     - all right, slowest 0.748 ns
      - 1.0 ns
      - met
    * - Decision, ff_cold
-     - all right, slowest 0.304 ns
+     - all right, slowest 0.303 ns
      - 1.0 ns
      - met
    * - Decision, ss, 1.08 V, -40 °C
-     - all right, slowest 1.025 ns (1.013 ns at slice 8, 1.020 ns at slice 16)
+     - all right, slowest 1.027 ns (1.003 ns at slice 8, 1.018 ns at slice 16)
      - 1.0 ns
-     - missed by 25 ps
+     - missed by 27 ps
    * - Decision, ss, 1.08 V, 27 °C
-     - all right, slowest 0.861 ns
+     - all right, slowest 0.858 ns
      - 1.0 ns
      - met
    * - Decision, ff, 1.08 V, 125 °C
-     - all right, slowest 0.451 ns
+     - all right, slowest 0.449 ns
      - 1.0 ns
      - met
    * - Sixteen slices on the ladder, tt
-     - 20.19 mV
+     - 16.48 mV
      - 6.25 mV
      - missed
    * - Sixteen slices on the ladder, ss_hot
-     - 25.70 mV
+     - 20.37 mV
      - 6.25 mV
      - missed
    * - Sixteen slices on the ladder, ff_cold
-     - 17.43 mV
+     - 14.79 mV
      - 6.25 mV
      - missed
 
@@ -121,14 +123,15 @@ Mechanisms
 ----------
 
 The study started from the three findings on the landed slice (Design review, R8, R10 and R11)
-and probed node voltages in the decision bench before each remedy.
+and looked at node voltages in the decision bench before each remedy. These probes wrote the
+gate, tail and filter nodes of the landed slice at tt and slice 8, and were not kept.
 
 Tail kick
    When a tail turns on, the channels of its input devices form and draw their charge through
-   the gates. At tt, slice 8, the four gates drop by about 200 mV in common mode within 50 ps
-   and recover through the swapper during the integration. The recovery differs between the
+   the gates. In the probe the four gates dropped by about 200 mV in common mode within 50 ps
+   and recovered through the swapper during the integration. The recovery differs between the
    direct and crossed switches, which DEM does not chop, so the residue appears in the DEM mean.
-   This is why a stronger swapper shrinks the DEM spread.
+   A stronger swapper recovers faster and shrinks the DEM spread.
 
 Memory
    With a floating tail, the tail creeps up during the reset phase at a rate set by the
@@ -137,20 +140,19 @@ Memory
    kick.
 
 Tap recovery and feedthrough
-   At slice 8 of the landed slice, with one slice on a 100 Ω ladder, refp behind its filter is
-   still 3.7 mV high 50 ps before the sampling edge after an r toggle, because the 100 fF filter
-   and the ladder's 850 Ω at the middle tap recover slowly. With sixteen slices the error at
-   the next edge has the same sign at every edge. Each toggle carries gate charge between the
-   input and the taps, so the swapper acts as a switched capacitor between them and shifts the
-   taps by a steady amount at a full-scale square wave. The sixteen-slice error therefore grows
-   with the swapper's capacitance and the ladder's resistance, and 50 Ω segments are the
-   largest that the 25 fF filters and a 2 µm swapper nearly allow.
+   In the probe, refp behind its filter was still 3.7 mV high 50 ps before the sampling edge
+   after an r toggle, because the 100 fF filter and the ladder's 820 Ω at the middle tap
+   recover slowly. With sixteen slices the error has the same sign at every read edge. Each
+   toggle carries gate charge between the input and the taps, so the swapper acts as a switched
+   capacitor between them and shifts the taps by a steady amount under a full-scale square
+   wave. The sixteen-slice error therefore grows with the capacitance that the swapper moves and
+   with the ladder's resistance.
 
 Common mode
-   Without mismatch, the chosen slice's threshold at slice 1 moves about 1.3 mV per mV of input
-   common mode at both r, as Design review R5 predicts from the pairs' transconductance ratio.
-   With the input 1 mV above vmid, this alone puts the DEM mean near +2 mV, so the mismatch part
-   has almost no room at slice 1.
+   Without mismatch, the chosen slice's threshold at slice 1 sits about +1.8 mV from its tap
+   with the input 1 mV above vmid, at both r. Design review R5 predicts 1.3 mV per mV from the
+   pairs' transconductance ratio. The mismatch part of the DEM mean therefore has almost no room
+   at slice 1, and at the cold crossing the same term is larger.
 
 Attempts
 --------
@@ -159,7 +161,111 @@ Each attempt is named as the study driver knows it. The screens ran the decision
 and at ss 1.08 V -40 °C (all six conditions for the 50 Ω attempts), and the threshold bench
 with seeds 1 to 8.
 
-ATTEMPTS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 22 18 12
+
+   * - Attempt
+     - Change
+     - Decision bench
+     - DEM mean, slice 1 and 8 (sigma, worst)
+     - Kick, tt and ss_hot
+   * - ``landed``
+     - the slice before the study, 100 Ω ladder
+     - wrong at tt slice 8 (2) and at ss -40 °C (4, 6, 4)
+     - 3.86 and 4.71 mV, +8.75 and +10.87 mV
+     - 42.6 mV at tt
+   * - ``precharge``
+     - tail precharge (R8)
+     - right at ss -40 °C slices 1 and 16 (1.04 ns), wrong at slice 8
+     - 6.12 and 9.61 mV, +12.75 and +22.00 mV
+     - 42.9 mV at tt
+   * - ``sampled``
+     - no filters, a sample gate in series with each input gate, tails on a delayed clock
+     - 8 of 16 wrong at slice 8 tt and everywhere at ss -40 °C
+     - 1.72 and 0.37 mV, -2.00 and -1.13 mV
+     -
+   * - ``sampled_precharge``
+     - the same with tail precharge
+     - 8 of 16 wrong everywhere
+     - window edges
+     -
+   * - ``sampled_dummy``, ``sampled_precharge_dummy``
+     - sampled gates with channel-charge dummies on the delayed clock
+     - 4 to 8 of 16 wrong at tt
+     - 1.10 and 0.88 mV; 0.28 and 0.88 mV
+     -
+   * - ``dummy``, ``dummy_half``, ``precharge_dummy``
+     - a clocked NMOS dummy (10 µm or 5 µm by 0.2 µm) on each input gate
+     - 6 or 8 of 16 wrong at slice 8 tt, 8 at ss -40 °C
+     - 3.30 and 3.04 mV (10 µm), 2.28 and 1.65 mV (5 µm)
+     -
+   * - ``drain_switched``
+     - input sources on vss, the clocked devices above the pairs
+     - 8 of 16 wrong at slice 8 tt and everywhere at ss -40 °C
+     - window edges
+     -
+   * - ``precharge_no_filter_50``
+     - precharge, no filters, 50 Ω ladder
+     - 8 of 16 wrong at slices 1 and 16 at tt, ss_hot and ss 1.08 V
+     - 7.01 and 11.83 mV
+     - 3.7 mV at tt
+   * - ``precharge_c25_50``
+     - precharge, 25 fF filters, 50 Ω ladder
+     - 7 or 8 of 16 wrong at slices 1 and 16 at ss 1.08 V
+     - 5.89 and 9.65 mV
+     -
+   * - ``precharge_c25_sw2_50``
+     - the same with a 4 µm swapper
+     - every case right, 1.083 ns to 1.131 ns at ss -40 °C
+     - 3.49 and 4.92 mV, +8.75 and +11.87 mV
+     - 11.1 and 14.2 mV
+   * - ``precharge_c25_sw15_50``
+     - a 3 µm swapper
+     - every case right, up to 1.340 ns at ss -40 °C
+     -
+     - 9.8 and 12.9 mV
+   * - ``precharge_r_sw2_50``
+     - 4 µm swapper, filter resistors without capacitors
+     - 8 of 16 wrong at slices 1 and 16 at ss 1.08 V
+     -
+     - 5.9 and 8.2 mV
+   * - ``precharge_c12_sw2_50``
+     - 4 µm swapper, 12.5 fF filters
+     - 6 of 16 wrong at slices 1 and 16 at ss -40 °C
+     -
+     - 8.4 and 11.1 mV
+   * - ``precharge_c25_sw2_in8_50``
+     - 4 µm swapper, 8 µm input devices
+     - every case right, up to 1.095 ns at ss -40 °C
+     - 3.37 and 4.26 mV
+     - 8.6 and 11.0 mV
+   * - ``precharge_c25_sw4_50``
+     - an 8 µm swapper in 8 fingers
+     - every case right, up to 1.021 ns at ss -40 °C
+     - 2.09 and 2.02 mV, +5.62 and +5.00 mV
+     - 19.3 and 24.5 mV
+   * - ``precharge_c25_sw4_in8_50``
+     - 8 µm swapper, 8 µm input devices
+     - every case right, up to 1.069 ns at ss -40 °C
+     - 2.21 and 1.71 mV
+     -
+   * - ``precharge_c25_sw6_in8_50``
+     - 12 µm swapper, 8 µm input devices
+     - 2 of 16 wrong at slices 1 and 16 at ss -40 °C
+     - 1.44 and 1.08 mV, +3.62 and +2.50 mV
+     -
+   * - ``chosen_small_ri``
+     - 8 µm swapper in 4 fingers with the first ri inverter
+     - every case right at slices 1, 8 and 16, up to 1.025 ns at ss -40 °C; at the cold crossing
+       3, 7, 7 and 3 of 16 wrong at slices 2, 3, 14 and 15 (review)
+     - 2.18 and 2.08 mV with 40 samples
+     - 20.2 and 25.7 mV
+   * - ``chosen``
+     - the same with the ri inverter 4 times wider (4 µm and 8 µm)
+     - see Targets and figures
+     - see Targets and figures
+     - see Targets and figures
 
 What remains
 ------------
@@ -168,19 +274,21 @@ DEM mean
    The residue of the tail kick needs about a sevenfold cut to keep every sample of 40 within
    ±2 mV beside the common-mode term. The swapper's relative mismatch only falls with the
    square root of its area, while its capacitance, the charge it moves into the ladder and the
-   drive on ri grow with its width. Sampling the gates removes the residue (sigma 1.7 mV and
-   0.4 mV with 8 samples) but leaves each held gate to follow its falling tail, so the pair
-   loses its overdrive and the decision fails. Dummy devices that cancel the channel charge,
-   and a core whose input sources sit on vss, both failed the decision bench. The row stays on
-   the pending list with the chosen circuit's figures.
+   drive on ri grow with its width, and a 12 µm swapper already loads itself into wrong
+   decisions at the cold crossing. Sampling the gates removes most of the residue (``sampled``)
+   but leaves each held gate to follow its falling tail, so the pair loses its overdrive and the
+   decision fails. Dummy devices that cancel the channel charge, and a core whose input sources
+   sit on vss, both failed the decision bench. The row stays on the pending list with the
+   chosen circuit's figures.
 
 Sixteen-slice kick
-   The chosen circuit misses at 50 Ω segments by a factor of three to four. 25 Ω segments would
-   roughly halve the error and double the ladder power to about 1.1 mW, which the power row
-   cannot hold beside sixteen slices. The ladder issue sizes the segment with the array's own
-   bench, and the kickback row stays pending.
+   The chosen circuit misses at 50 Ω segments by a factor of about three. KICK_25 The ladder
+   issue sizes the segment with the array's own bench, and the kickback row stays pending. A
+   full-scale input held while r toggles gave 21.1 mV at tt on the circuit before its ri
+   inverter grew, against 20.2 mV for the bench's alternating input (Design review, V7).
 
 Decision at the cold crossing
-   The chosen circuit decides every case right at ss, 1.08 V and -40 °C, 13 ps to 25 ps later
-   than 1.0 ns. A 12 µm swapper loads itself and decides 2 of 16 cases wrong at slices 1 and 16.
-   The crossing stays listed with this figure.
+   At ss, 1.08 V and -40 °C the chosen circuit decides every case right at slices 1, 8 and 16,
+   3 ps to 27 ps later than 1.0 ns. At slices 2, 3, 14 and 15 it decides CROSSING_WRONG of 16
+   cases wrong, because the threshold there sits about 3 mV off its tap without mismatch
+   (Design review, V1 and V2). The crossing stays listed with these figures.

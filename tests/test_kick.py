@@ -21,7 +21,6 @@ from athwartflash.benches.kick import (
     deck,
     gate_capacitance,
     hand_charge,
-    input_load,
     kick_limit,
     main,
     measure,
@@ -210,7 +209,7 @@ def test_either_side_of_limit(tmp_path, capsys, built, passes):
     assert verdict == passes, f"{result.kick_mv} mV against {limit} mV gave {verdict}"
 
     # the command says the same
-    assert main(["post", "--dir", str(folder)]) == 0
+    assert main(["post", "--dir", str(folder)]) == (0 if passes else 1)
     lines = capsys.readouterr().out.splitlines()
     assert lines[-1] == f"kick_mv = {abs(built) * 1e3:.4f}", f"last line '{lines[-1]}'"
     assert (" pass against " in lines[-2]) == passes, f"verdict line '{lines[-2]}'"
@@ -324,7 +323,7 @@ def test_edge_count_must_match(tmp_path, capsys):
         measure(folder, 1)
     with pytest.raises(MeasureError, match=f"{WARMUP + CYCLES} rising clock edges, expected {WARMUP + 2}"):
         measure(folder, 2)
-    assert main(["post", "--dir", str(folder), "--cycles", str(CYCLES + 1)]) == 1
+    assert main(["post", "--dir", str(folder), "--cycles", str(CYCLES + 1)]) == 2
     output = capsys.readouterr()
     print(output.err)
     assert "rising clock edges" in output.err and output.out == ""
@@ -357,7 +356,7 @@ def test_post_prints_no_figure_on_failure(tmp_path, capsys):
     status = main(["post", "--dir", str(folder)])
     output = capsys.readouterr()
     print(output.err)
-    assert status == 1, f"post returned {status} without settled taps"
+    assert status == 2, f"post returned {status} without settled taps"
     assert "no settled taps" in output.err
     assert output.out == "", f"post printed '{output.out}'"
 
@@ -452,7 +451,7 @@ def test_deck_command(tmp_path, capsys):
     out = tmp_path / "kick.sp"
     assert main(["deck", "--out", str(out), "--segment-ohm", "200", "--cycles", "3"]) == 0
     assert out.read_text() == deck(Segment.of(200, NOMINAL.w_um), 3)
-    assert main(["deck", "--out", str(out), "--segment-ohm", "20"]) == 1
+    assert main(["deck", "--out", str(out), "--segment-ohm", "20"]) == 2
     assert "below the kit's 0.5 um" in capsys.readouterr().err
     with pytest.raises(SystemExit):
         main(["post", "--dir", str(tmp_path), "--cycles", "1"])
@@ -508,17 +507,50 @@ def test_hand_charge_by_hand():
         hand_charge([20e-15] * 15, 0.9, levels)
 
 
-def test_input_load_from_tables():
+def test_gate_load_curve_integrates_by_hand():
+    flat = kick.GateLoad((0.5, 0.7, 0.9), (20e-15,) * 3, (0.0,) * 3)
+    assert flat.charge(0.55, 0.85) == pytest.approx(20e-15 * 0.3, rel=1e-12)
+    assert flat.charge(0.85, 0.55) == pytest.approx(-20e-15 * 0.3, rel=1e-12)
+    # 10 fF at 0.5 V rising to 30 fF at 0.9 V, plus 2 fF injected: 22 fF mean over 0.5 V to 0.9 V
+    ramp = kick.GateLoad((0.5, 0.7, 0.9), (10e-15, 20e-15, 30e-15), (2e-15,) * 3)
+    assert ramp.charge(0.5, 0.9) == pytest.approx(22e-15 * 0.4, rel=1e-12)
+    assert hand_charge(ramp, 0.9, [0.5, 0.7]) == pytest.approx(22e-15 * 0.4 + 27e-15 * 0.2, rel=1e-12)
+    with pytest.raises(kick.KickError, match="outside the load curve"):
+        ramp.charge(0.45, 0.9)
+
+
+@pytest.mark.slow
+def test_gate_load_from_the_kit_models(tmp_path):
+    load = gate_capacitance(DESIGN, tmp_path / "ac", 0.5, 0.9)
+    print(f"gate node {load.node * 1e15:.2f} fF, injection {load.injection * 1e15:.2f} fF")
+    # 3 um2 of conducting gate and the off switches, about 30 fF to 70 fF, and the injected share
+    # of the direct gate's channel, at most half of 2 x 8 um x 0.13 um of oxide
+    assert 30e-15 < load.node < 70e-15
+    assert 0 < load.injection < 16e-15
+
+
+def test_gate_load_refuses_a_missing_device(tmp_path):
+    text = DESIGN.read_text()
+    broken = tmp_path / "flash_slice.toml"
+    broken.write_text(text)
     design = load_design(DESIGN)
-    loads = input_load(design, CASES.parent / "tables", [0.5, 0.7, 0.9])
-    print("input device: " + ", ".join(f"{load * 1e15:.2f} fF" for load in loads))
-    # 3 um2 of gate, so at most about 50 fF with the overlaps, and more as the channel forms
-    assert 10e-15 < loads[0] < loads[1] < loads[2] < 50e-15
+    sizes = dict(design.sizes)
+    del sizes["in_a1"]
+    with pytest.raises(kick.KickError, match="no device 'in_a1'"):
+        kick.load_deck(type(design)(design.path, design.kit, design.cell, design.pitch, sizes), [0.5, 0.9])
+
+
+def test_garbled_load_log_fails(tmp_path):
+    log = tmp_path / "run.txt"
+    log.write_text("node0 = 3.1e-14\nnode1 = nan\n")
+    with pytest.raises(kick.KickError, match="node1 is nan F"):
+        kick._values(log, ["node0", "node1"])
+    with pytest.raises(kick.KickError, match="no value of node2"):
+        kick._values(log, ["node2"])
 
 
 # run the bench
 SLOW_CYCLES = 2
-TABLES = REPOSITORY / "build" / "tables"
 # measured over hand; a factor of 2 or a swapped sign falls outside
 BAND = (0.75, 1.33)
 
@@ -539,10 +571,10 @@ def test_toggle_charge_matches_hand_estimate(tmp_path, schematic_netlist):
     settled = read_settled(folder / SETTLED)
     levels = [settled[tap_node("p", k)] for k in range(1, SLICES + 1)]
     inputs = [toggle.inputs["p"] for toggle in result.toggles]
-    load = gate_capacitance(DESIGN, TABLES, tmp_path / "ac", min(inputs), max(inputs))
-    print(f"gate node {load.total * 1e15:.2f} fF: input device {load.input * 1e15:.2f} fF, "
-          f"switches {load.swapper * 1e15:.2f} fF")
-    hand = [hand_charge(load.total, toggle.inputs["p"], levels) for toggle in result.toggles]
+    load = gate_capacitance(DESIGN, tmp_path / "ac", min(levels + inputs), max(levels + inputs))
+    print(f"gate node {load.total * 1e15:.2f} fF: input device and switches {load.node * 1e15:.2f} fF, "
+          f"channel injection {load.injection * 1e15:.2f} fF")
+    hand = [hand_charge(load, toggle.inputs["p"], levels) for toggle in result.toggles]
     for toggle, estimate in zip(result.toggles, hand):
         print(f"toggle after {toggle.sign:+d} FS, vinp {toggle.inputs['p']:.4f} V: "
               f"{toggle.charge['p'] * 1e15:+.2f} fC into ladder p, hand {estimate * 1e15:+.2f} fC")

@@ -28,7 +28,7 @@ def test_decision_line_with_every_case_wrong():
     [(-1.0, 1.9), (3.0, 0.5), (1.0, -2.5)],
 ])
 def test_threshold_line_takes_the_worst_mean_in_either_order(pairs):
-    line = threshold_line(1, pairs)
+    line = threshold_line("tt", 1, pairs)
     print(line)
     assert "DEM mean worst -2.50 mV, 1 outside 2 mV" in line
     # population sigma of 1, 3 and -1 is 1.633 mV
@@ -36,13 +36,20 @@ def test_threshold_line_takes_the_worst_mean_in_either_order(pairs):
 
 
 def test_threshold_line_counts_just_past_the_row():
-    line = threshold_line(8, [(0.0, 2.01), (0.0, -1.99), (0.0, 2.0)])
+    line = threshold_line("tt", 8, [(0.0, 2.01), (0.0, -1.99), (0.0, 2.0)])
     assert "1 outside 2 mV" in line
 
 
 def test_threshold_line_needs_two_samples():
     with pytest.raises(StudyError, match="1 threshold samples"):
-        threshold_line(1, [(1.0, 1.0)])
+        threshold_line("tt", 1, [(1.0, 1.0)])
+
+
+def test_nominal_runs_print_their_own_figures():
+    job = Job("threshold", "n", "f", "ss_cold", 3, None)
+    lines, failures = summary([(job, (3.4, 5.25))])
+    assert lines == ["threshold ss_cold slice 3: no mismatch, offset +3.40 mV, DEM mean +5.25 mV"]
+    assert failures == []
 
 
 def test_failed_runs_are_named_and_not_counted():
@@ -87,6 +94,12 @@ def test_garbled_seed_range_fails(text):
 def test_seed_range():
     assert list(study._seeds("3-5")) == [3, 4, 5]
     assert list(study._seeds("7")) == [7]
+
+
+@pytest.mark.parametrize("text", ["0", "17", "1,x"])
+def test_garbled_slices_fail(text):
+    with pytest.raises(argparse.ArgumentTypeError):
+        study._slices(text)
 
 
 def test_unknown_condition_fails(capsys):

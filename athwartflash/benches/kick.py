@@ -16,7 +16,6 @@ from athwartflash.benches.ladder import NOMINAL, SEGMENTS, Segment, ladder_lines
 from athwartflash.benches.swapper import integral
 from athwartflash.benches.waves import MeasureError, crossings, pwl, read_columns, step, value_at
 from athwartflash.compiler.design import load as load_design
-from athwartflash.tables.lookup import load as load_table
 
 SLICES = SEGMENTS // 2
 INPUT_CM = 0.70
@@ -32,8 +31,6 @@ LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "flash17.limits.toml"
 LIMIT_ROW = "kickback"
 INPUT_DEVICE = "in_a1"
 SWAPPER_DEVICES = ("swap_a1_direct_n", "swap_a1_direct_p", "swap_a1_cross_n", "swap_a1_cross_p")
-# ri moves CLOCK_TO_Q after the falling edge, when the reset has lifted the tails to about 0.3 V
-TOGGLE_SOURCE = 0.3
 AC_FREQUENCY = 100e6
 
 
@@ -286,18 +283,47 @@ def check(kick_mv, path=LIMITS):
 # hand estimate
 @dataclass(frozen=True)
 class GateLoad:
-    input: float    # input device, F
-    swapper: float  # overlap and junctions of the switches on the node, F
+    levels: tuple      # gate voltages, V
+    nodes: tuple       # input device, conducting, and the four switches, off, F
+    injections: tuple  # half the channel of the direct gate, released into the node as it opens, F
+
+    @property
+    def node(self):
+        return _mean(self.nodes)
+
+    @property
+    def injection(self):
+        return _mean(self.injections)
 
     @property
     def total(self):
-        return self.input + self.swapper
+        return self.node + self.injection
+
+    def charge(self, low, high):
+        """Charge in C that moves the node from low to high, by the trapezoidal rule on the curve."""
+        if not self.levels[0] - 1e-9 <= min(low, high) and max(low, high) <= self.levels[-1] + 1e-9:
+            raise KickError(f"{low:.3f} V to {high:.3f} V lies outside the load curve "
+                            f"({self.levels[0]:.3f} V to {self.levels[-1]:.3f} V)")
+        caps = [node + injection for node, injection in zip(self.nodes, self.injections)]
+        points = sorted({low, high, *(level for level in self.levels if min(low, high) < level < max(low, high))})
+        values = [_interpolate(self.levels, caps, level) for level in points]
+        area = sum((b - a) * (c + d) / 2 for a, b, c, d in zip(points, points[1:], values, values[1:]))
+        return area if high >= low else -area
+
+
+def _interpolate(levels, values, level):
+    for a, b, c, d in zip(levels, levels[1:], values, values[1:]):
+        if a - 1e-9 <= level <= b + 1e-9:
+            return c + (d - c) * (level - a) / (b - a)
+    raise KickError(f"{level:.3f} V lies outside the load curve")
 
 
 def hand_charge(gate_cap, vinp, tap_voltages):
     """Charge in C that one r toggle pushes into a ladder: each gate that held vinp lands on its tap.
-    gate_cap is one capacitance for every slice or one per slice."""
+    gate_cap is one capacitance for every slice, one per slice, or a GateLoad curve."""
     tap_voltages = list(tap_voltages)
+    if isinstance(gate_cap, GateLoad):
+        return sum(gate_cap.charge(tap, vinp) for tap in tap_voltages)
     caps = [gate_cap] * len(tap_voltages) if isinstance(gate_cap, (int, float)) else list(gate_cap)
     if len(caps) != len(tap_voltages):
         raise ValueError(f"{len(caps)} gate capacitances for {len(tap_voltages)} taps")
@@ -313,67 +339,86 @@ def _mean(values):
     return (sum(values) - (values[0] + values[-1]) / 2) / (len(values) - 1)
 
 
-def _size(design, name):
+def _device(design, instance, name, drain, gate, source, bulk):
     if name not in design.sizes:
         raise KickError(f"{design.path}: no device '{name}'")
-    return design.sizes[name]
+    size = design.sizes[name]
+    return f"x{instance} {drain} {gate} {source} {bulk} {size.kind} w={size.w:g}u l={size.l:g}u ng={size.fingers}"
 
 
-def input_load(design, tables, levels, source=TOGGLE_SOURCE, drain=1.2, corner="tt", temp=27.0):
-    """Gate capacitance of the input device at each gate level, from the gm/ID tables."""
-    size = _size(design, INPUT_DEVICE)
-    table = load_table(tables, size.kind)
-    scale = size.w / table.width_um
-    return [table.look("cgg_total", corner=corner, temp=temp, l=size.l, vds=drain - source, vsb=source,
-                       vgs=level - source) * scale for level in levels]
+def _bulk(design, name):
+    return "0" if design.sizes[name].kind == "sg13_lv_nmos" else "vdd"
 
 
-def swapper_deck(design, levels):
-    """AC deck of the switches on one gate node, all off, one copy at each gate level."""
-    lines = ["* switch load on a gate node of pair A", "vdd vdd 0 {vdd}", "vlo lo 0 0"]
+def load_deck(design, levels):
+    """AC deck of a pair A gate node as an r toggle finds it, one copy at each gate level. Node g
+    holds the input device and the four switches, all off; each direct switch is also driven from
+    its gate with its channel at the level, once conducting and once not."""
+    lines = ["* gate node load of pair A at an r toggle", "vdd vdd 0 {vdd}", "vlo lo 0 0"]
     for index, level in enumerate(levels):
-        lines += [f"vg{index} g{index} 0 dc {level:.6f} ac 1", f"vs{index} s{index} 0 {level:.6f}"]
+        node, side = f"g{index}", f"s{index}"
+        lines += [f"vg{index} {node} 0 dc {level:.6f} ac 1", f"vs{index} {side} 0 {level:.6f}"]
+
+        # input device as the falling edge finds it: decided, with tail and drain near vss
+        lines.append(_device(design, f"input{index}", INPUT_DEVICE, "0", node, "0", "0"))
+
+        # switches off
         for name in SWAPPER_DEVICES:
-            size = _size(design, name)
-            gate, bulk = ("lo", "0") if size.kind == "sg13_lv_nmos" else ("vdd", "vdd")
-            lines.append(f"x{name}_{index} s{index} {gate} g{index} {bulk} {size.kind} "
-                         f"w={size.w:g}u l={size.l:g}u ng={size.fingers}")
-    lines += [
-        ".control",
-        "set num_threads=1",
-        f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
-        *(f"let load{index} = -imag(i(vg{index})) / (2 * pi * {AC_FREQUENCY:g})" for index in range(len(levels))),
-        f"print {' '.join(f'load{index}' for index in range(len(levels)))}",
-        ".endc",
-        ".end",
-    ]
+            off = "lo" if _bulk(design, name) == "0" else "vdd"
+            lines.append(_device(design, f"{name}_{index}", name, side, off, node, _bulk(design, name)))
+
+        # direct switches from their gates
+        for name in SWAPPER_DEVICES[:2]:
+            nmos = _bulk(design, name) == "0"
+            for state, high in (("on", nmos), ("off", not nmos)):
+                gate = f"{state}_{name}_{index}"
+                lines.append(f"v{gate} {gate} 0 dc {'{vdd}' if high else 0} ac 1")
+                lines.append(_device(design, gate, name, side, gate, side, _bulk(design, name)))
+    lines += [".control", "set num_threads=1", f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}"]
+    names = []
+    for index in range(len(levels)):
+        sources = [(f"node{index}", f"vg{index}")]
+        sources += [(f"c{state}_{name}_{index}", f"v{state}_{name}_{index}")
+                    for name in SWAPPER_DEVICES[:2] for state in ("on", "off")]
+        for label, source in sources:
+            lines.append(f"let {label} = -imag(i({source})) / (2 * pi * {AC_FREQUENCY:g})")
+            names.append(label)
+    lines += [f"print {' '.join(names)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def swapper_load(design, levels, folder, process="tt", vdd=1.2, temp=27.0):
-    """Capacitance of the switches on one gate node at each level, from a small AC run of the kit's models."""
-    log = runner.run_deck(swapper_deck(design, levels), folder, None, process, "typ", vdd, temp)
-    found = dict(re.findall(r"^load(\d+)\s*=\s*(\S+)\s*$", Path(log).read_text(), re.MULTILINE))
-    loads = []
-    for index in range(len(levels)):
+def _values(log, names):
+    found = dict(re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", Path(log).read_text(), re.MULTILINE))
+    values = {}
+    for name in names:
         try:
-            value = float(found[str(index)])
+            value = float(found[name])
         except (KeyError, ValueError):
-            raise KickError(f"{log}: no switch load at {levels[index]:.3f} V") from None
+            raise KickError(f"{log}: no value of {name}") from None
         if not math.isfinite(value) or value <= 0:
-            raise KickError(f"{log}: switch load {value} F at {levels[index]:.3f} V")
-        loads.append(value)
-    return loads
+            raise KickError(f"{log}: {name} is {value} F")
+        values[name] = value
+    return values
 
 
-def gate_capacitance(design_path, tables, folder, low, high, process="tt", vdd=1.2, temp=27.0,
-                     source=TOGGLE_SOURCE, points=5):
-    """Mean capacitance of a pair A gate node while it moves between low and high, the drain at vdd."""
+def gate_capacitance(design_path, folder, low, high, process="tt", vdd=1.2, temp=27.0, points=9):
+    """Mean load of a pair A gate node while an r toggle moves it between low and high, from a
+    small AC run of the kit's models."""
     design = load_design(design_path)
     levels = _levels(low, high, points)
-    device = input_load(design, tables, levels, source, vdd, process, temp)
-    switches = swapper_load(design, levels, folder, process, vdd, temp)
-    return GateLoad(_mean(device), _mean(switches))
+    log = runner.run_deck(load_deck(design, levels), folder, None, process, "typ", vdd, temp)
+    names = [f"node{index}" for index in range(points)]
+    names += [f"c{state}_{name}_{index}" for index in range(points) for name in SWAPPER_DEVICES[:2]
+              for state in ("on", "off")]
+    values = _values(log, names)
+    nodes = [values[f"node{index}"] for index in range(points)]
+    injections = []
+    for index in range(points):
+        channel = sum(values[f"con_{name}_{index}"] - values[f"coff_{name}_{index}"] for name in SWAPPER_DEVICES[:2])
+        if channel < 0:
+            raise KickError(f"{log}: the direct switches hold less charge on than off at {levels[index]:.3f} V")
+        injections.append(channel / 2)
+    return GateLoad(tuple(levels), tuple(nodes), tuple(injections))
 
 
 # report
@@ -391,6 +436,7 @@ def report(result, path=LIMITS):
     print(f"kick: worst tap {result.worst.tap} at {result.worst.time * 1e9:.4f} ns, "
           f"{'pass' if passed else 'miss'} against the {limit:g} mV limit of {LIMIT_ROW}")
     print(f"kick_mv = {result.kick_mv:.4f}")
+    return passed
 
 
 # command line
@@ -442,11 +488,12 @@ def main(argv=None):
             runner.run_deck(deck(segment, args.cycles), args.dir, args.netlist, args.process, args.resistors,
                             args.vdd, args.temp)
             print(f"kick: ngspice finished in {clock.time() - started:.0f} s", flush=True)
-        report(measure(args.dir, args.cycles))
+        passed = report(measure(args.dir, args.cycles))
     except (ValueError, MeasureError, runner.RunError) as error:
         print(f"kick: {error}", file=sys.stderr)
-        return 1
-    return 0
+        return 2
+    # a missed limit fails the command, after its figure is printed
+    return 0 if passed else 1
 
 
 if __name__ == "__main__":

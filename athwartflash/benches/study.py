@@ -48,7 +48,8 @@ def _rename(devices, mapping, names=None):
 
 
 def landed(devices, sizes):
-    """The slice as it landed before the study: no tail precharge, 100 fF filters, 2 um swapper."""
+    """The slice as it landed before the study: no tail precharge, 100 fF filters, 2 um swapper and
+    its small ri inverter."""
     devices = [d for d in devices if not d.name.startswith("precharge_")]
     sizes = {name: size for name, size in sizes.items() if not name.startswith("precharge_")}
     for name in sizes:
@@ -58,6 +59,14 @@ def landed(devices, sizes):
             sizes[name] = slice_design.Size(sizes[name].kind, 2.0, 0.13, 2)
         if name in INPUTS:
             sizes[name] = slice_design.Size(NMOS, 10.0, 0.3, 4)
+    sizes["ri_inv_n"] = slice_design.Size(NMOS, 1.0, 0.13, 2)
+    sizes["ri_inv_p"] = slice_design.Size(PMOS, 2.0, 0.13, 2)
+    return devices, sizes
+
+
+def small_ri_inverter(devices, sizes):
+    """The ri inverter of the first drawing, 1 um and 2 um."""
+    sizes = dict(sizes, ri_inv_n=slice_design.Size(NMOS, 1.0, 0.13, 2), ri_inv_p=slice_design.Size(PMOS, 2.0, 0.13, 2))
     return devices, sizes
 
 
@@ -204,13 +213,15 @@ VARIANTS = {v.name: v for v in (
     Variant("precharge_c25_sw4_50", (landed, precharge, filter_cap(1.0), swapper(8.0, 8)), 50.0),
     Variant("precharge_c25_sw4_in8_50", (landed, precharge, filter_cap(1.0), swapper(8.0, 4), inputs(8.0)), 50.0),
     Variant("precharge_c25_sw6_in8_50", (landed, precharge, filter_cap(1.0), swapper(12.0, 6), inputs(8.0)), 50.0),
+    Variant("chosen_small_ri", (small_ri_inverter,), 50.0, about="the chosen circuit before its ri inverter grew"),
     Variant("chosen", (), 50.0, about="designs/flash_slice.toml as it stands"),
+    Variant("chosen_25", (), 25.0, about="the chosen circuit on 25 ohm segments"),
 )}
 
 
 def segment_of(ohm):
-    """Ladder segment of the benches: 4 um wide at 100 ohm, 8 um below."""
-    return Segment.of(ohm, 4.0 if ohm >= 100 else 8.0)
+    """Ladder segment of the benches: 4 um wide at 100 ohm, 8 um at 50 ohm, 10 um below."""
+    return Segment.of(ohm, 4.0 if ohm >= 100 else 8.0 if ohm >= 50 else 10.0)
 
 
 def build(variant, design_path="designs/flash_slice.toml"):
@@ -277,8 +288,8 @@ def decision_line(condition, slice_index, times):
     return f"decision {condition} slice {slice_index}: {wrong} of {len(times)} wrong, slowest right {slowest}"
 
 
-def threshold_line(slice_index, pairs):
-    """Offset sigma about zero and the DEM means of a set of mismatch samples."""
+def threshold_line(condition, slice_index, pairs):
+    """Offset sigma (population, about the mean) and the DEM means of a set of mismatch samples."""
     if len(pairs) < 2:
         raise StudyError(f"slice {slice_index}: {len(pairs)} threshold samples, at least 2 needed")
     offsets = [vos for vos, _ in pairs]
@@ -286,43 +297,54 @@ def threshold_line(slice_index, pairs):
     sigma = statistics.pstdev(offsets)
     worst = max(means, key=abs)
     outside = sum(1 for mean in means if abs(mean) > DEM_LIMIT_MV)
-    return (f"threshold slice {slice_index}: {len(pairs)} samples, offset sigma {sigma:.2f} mV, "
+    return (f"threshold {condition} slice {slice_index}: {len(pairs)} samples, offset sigma {sigma:.2f} mV, "
             f"DEM mean worst {worst:+.2f} mV, {outside} outside {DEM_LIMIT_MV:g} mV, "
             f"sigma {statistics.pstdev(means):.2f} mV")
+
+
+def nominal_line(condition, slice_index, pair):
+    vos, mean = pair
+    return f"threshold {condition} slice {slice_index}: no mismatch, offset {vos:+.2f} mV, DEM mean {mean:+.2f} mV"
 
 
 def summary(results):
     """Summary lines of a study run, each failed run named."""
     lines, failures = [], []
-    decisions, thresholds, kicks = {}, {}, {}
+    decisions, thresholds, nominal, kicks = {}, {}, {}, {}
     for job, value in results:
         if isinstance(value, Exception):
             failures.append(str(value))
         elif job.bench == "decision":
             decisions[(job.condition, job.slice_index)] = value
+        elif job.bench == "threshold" and job.seed is None:
+            nominal[(job.condition, job.slice_index)] = value
         elif job.bench == "threshold":
-            thresholds.setdefault(job.slice_index, []).append(value)
+            thresholds.setdefault((job.condition, job.slice_index), []).append(value)
         else:
             kicks[job.condition] = value
     for (condition, slice_index), times in decisions.items():
         lines.append(decision_line(condition, slice_index, times))
-    for slice_index, pairs in sorted(thresholds.items()):
-        lines.append(threshold_line(slice_index, pairs))
+    for (condition, slice_index), pair in nominal.items():
+        lines.append(nominal_line(condition, slice_index, pair))
+    for (condition, slice_index), pairs in thresholds.items():
+        lines.append(threshold_line(condition, slice_index, pairs))
     for condition, value in kicks.items():
         lines.append(f"kick {condition}: {value:.2f} mV")
     return lines, failures
 
 
-def jobs(variant, root, benches, seeds, conditions):
+def jobs(variant, root, benches, seeds, conditions, decision_slices=DECISION_SLICES,
+         threshold_slices=THRESHOLD_SLICES, threshold_conditions=("tt",)):
     folder = Path(root) / variant.name
     net = str(netlist(variant, folder / "flash_slice.spice"))
     found = []
     if "decision" in benches:
         found += [Job("decision", net, str(folder / f"decision_{c}_{s}"), c, s, None, variant.segment_ohm)
-                  for c in conditions for s in DECISION_SLICES]
+                  for c in conditions for s in decision_slices]
     if "threshold" in benches:
-        found += [Job("threshold", net, str(folder / f"threshold_{s}_{seed}"), "tt", s, seed, variant.segment_ohm)
-                  for s in THRESHOLD_SLICES for seed in seeds]
+        found += [Job("threshold", net, str(folder / f"threshold_{c}_{s}_{seed or 'nominal'}"), c, s, seed,
+                      variant.segment_ohm)
+                  for c in threshold_conditions for s in threshold_slices for seed in seeds]
     if "kick" in benches:
         found += [Job("kick", net, str(folder / f"kick_{c}"), c, 1, None, variant.segment_ohm)
                   for c in KICK_CONDITIONS]
@@ -340,37 +362,64 @@ def _seeds(text):
     return range(low, high + 1)
 
 
+def _slices(text):
+    try:
+        found = tuple(int(part) for part in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"slices '{text}' are not numbers separated by commas") from None
+    if not all(1 <= k <= 16 for k in found):
+        raise argparse.ArgumentTypeError(f"slices '{text}' must lie from 1 to 16")
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m athwartflash.benches.study")
-    parser.add_argument("variant", choices=sorted(VARIANTS))
+    parser.add_argument("variants", nargs="+", choices=sorted(VARIANTS), metavar="variant")
     parser.add_argument("--dir", default="build/study")
     parser.add_argument("--benches", default="decision,threshold,kick")
     parser.add_argument("--seeds", type=_seeds, default=range(1, 41))
     parser.add_argument("--conditions", default=",".join(CONDITIONS))
+    parser.add_argument("--slices", type=_slices, default=DECISION_SLICES, help="slices of the decision bench")
+    parser.add_argument("--threshold-slices", type=_slices, default=THRESHOLD_SLICES)
+    parser.add_argument("--threshold-conditions", default="tt")
+    parser.add_argument("--nominal", action="store_true", help="threshold bench without mismatch")
     parser.add_argument("--jobs", type=int, default=8)
     args = parser.parse_args(argv)
     benches = set(args.benches.split(","))
     conditions = args.conditions.split(",")
-    unknown = (benches - {"decision", "threshold", "kick"}) | (set(conditions) - set(CONDITIONS))
+    threshold_conditions = args.threshold_conditions.split(",")
+    unknown = (benches - {"decision", "threshold", "kick"}) | (set(conditions + threshold_conditions) - set(CONDITIONS))
     if unknown:
         parser.error(f"unknown bench or condition: {', '.join(sorted(unknown))}")
-    variant = VARIANTS[args.variant]
+
+    # every run of every variant goes into one pool
+    work = {}
     try:
-        work = jobs(variant, args.dir, benches, args.seeds, conditions)
+        for name in args.variants:
+            work[name] = jobs(VARIANTS[name], args.dir, benches, [None] if args.nominal else args.seeds,
+                              conditions, args.slices, args.threshold_slices, threshold_conditions)
     except (StudyError, slice_design.DesignError) as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
-    print(f"study: {variant.name}, {len(work)} runs on {args.jobs} jobs, segment {variant.segment_ohm:g} ohm")
+    for name, found in work.items():
+        print(f"study: {name}, {len(found)} runs, segment {VARIANTS[name].segment_ohm:g} ohm")
+    print(f"study: {sum(len(found) for found in work.values())} runs on {args.jobs} jobs", flush=True)
     start = time.monotonic()
     with ProcessPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(_run, work))
-    lines, failures = summary(results)
-    for line in lines:
-        print(f"study: {variant.name}: {line}")
-    for failure in failures:
-        print(f"study: {variant.name}: failed: {failure}", file=sys.stderr)
-    print(f"study: {variant.name}: {time.monotonic() - start:.0f} s")
-    return 1 if failures else 0
+        results = list(pool.map(_run, [job for found in work.values() for job in found]))
+
+    # summarise each variant
+    failed = False
+    for name, found in work.items():
+        folders = {job.folder for job in found}
+        lines, failures = summary([(job, value) for job, value in results if job.folder in folders])
+        for line in lines:
+            print(f"study: {name}: {line}")
+        for failure in failures:
+            print(f"study: {name}: failed: {failure}", file=sys.stderr)
+        failed = failed or bool(failures)
+    print(f"study: {time.monotonic() - start:.0f} s")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
