@@ -55,6 +55,14 @@ understood.
 Sign-off runs the threshold bench 40 times at tt, 13 core-minutes in all, against the 21 that
 the plan gives the bench with two corners.
 
+Kick bench
+----------
+
+The sixteen-slice kick bench runs on the schematic and is not part of ``signoff run``. One run
+at tt with 4 read edges after 3 warmup edges (16.35 ns of sixteen slices and both ladders) took
+109 s on one core with other runs on the machine. CI runs it once, with 2 read edges, in the
+slow test that compares the charge of a toggle with the hand calculation.
+
 Tables
 ------
 

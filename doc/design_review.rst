@@ -174,14 +174,16 @@ study driver after the fixes.
    * - V1
      - At ss, 1.08 V and -40 °C the slice decides 3, 7, 7 and 3 of 16 cases wrong at slices 2,
        3, 14 and 15, which the study had not run.
-     - Partly fixed by the ri inverter (V8): 1, 5, 5 and 1 wrong. The remaining cases follow
-       from a threshold about 3 mV off its tap at slice 3 without mismatch (V2).
-     - Study run ``chosen --conditions ss_cold --slices 2,3,14,15``,
+     - Partly fixed by the ri inverter (V8): 1, 5, 5 and 1 wrong, and 1 wrong at slices 3 and
+       14 at 27 °C. The remaining cases follow from a threshold 3.9 mV to 4.9 mV off its tap
+       without mismatch (V2).
+     - Study run ``chosen --benches decision --conditions ss_cold,ss_27 --slices 2,3,14,15``,
        ``build:step:crossings:decision_cold``
    * - V2
      - Without mismatch the DEM mean at the cold crossing is +2.5 mV at slice 1 and about
        ±5 mV at slices 3 and 14, and at tt, ss_hot and ff_cold slice 1 already sits at about
-       +1.8 mV.
+       +1.8 mV. After the fix of V8 these are +2.25 mV and ±4.75 mV at the cold crossing, and
+       +1.75 mV, +1.87 mV and +1.59 mV at tt, ss_hot and ff_cold.
      - Open. The common-mode term of Design review R5 and the un-chopped kick residue add at
        the weak swapper voltages.
      - Study run ``chosen --benches threshold --nominal``, ``build:step:crossings:dem_mean_cold``

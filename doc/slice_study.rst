@@ -174,12 +174,12 @@ with seeds 1 to 8.
      - the slice before the study, 100 Ω ladder
      - wrong at tt slice 8 (2) and at ss -40 °C (4, 6, 4)
      - 3.86 and 4.71 mV, +8.75 and +10.87 mV
-     - 42.6 mV at tt
+     - 42.6 and 46.8 mV
    * - ``precharge``
      - tail precharge (R8)
      - right at ss -40 °C slices 1 and 16 (1.04 ns), wrong at slice 8
      - 6.12 and 9.61 mV, +12.75 and +22.00 mV
-     - 42.9 mV at tt
+     - 42.8 and 45.8 mV
    * - ``sampled``
      - no filters, a sample gate in series with each input gate, tails on a delayed clock
      - 8 of 16 wrong at slice 8 tt and everywhere at ss -40 °C
@@ -213,27 +213,27 @@ with seeds 1 to 8.
    * - ``precharge_c25_50``
      - precharge, 25 fF filters, 50 Ω ladder
      - 7 or 8 of 16 wrong at slices 1 and 16 at ss 1.08 V
-     - 5.89 and 9.65 mV
-     -
+     - 5.89 and 9.59 mV
+     - 7.8 and 10.9 mV
    * - ``precharge_c25_sw2_50``
      - the same with a 4 µm swapper
-     - every case right, 1.083 ns to 1.131 ns at ss -40 °C
-     - 3.49 and 4.92 mV, +8.75 and +11.87 mV
-     - 11.1 and 14.2 mV
+     - every case right, 1.084 ns to 1.131 ns at ss -40 °C
+     - 3.49 and 4.91 mV, +8.75 and +11.87 mV
+     - 11.1 and 14.1 mV
    * - ``precharge_c25_sw15_50``
      - a 3 µm swapper
-     - every case right, up to 1.340 ns at ss -40 °C
-     -
-     - 9.8 and 12.9 mV
+     - every case right, up to 1.348 ns at ss -40 °C
+     - 4.43 and 6.43 mV
+     - 9.7 and 12.9 mV
    * - ``precharge_r_sw2_50``
      - 4 µm swapper, filter resistors without capacitors
      - 8 of 16 wrong at slices 1 and 16 at ss 1.08 V
-     -
-     - 5.9 and 8.2 mV
+     - 4.16 and 4.51 mV
+     - 5.9 and 8.1 mV
    * - ``precharge_c12_sw2_50``
      - 4 µm swapper, 12.5 fF filters
      - 6 of 16 wrong at slices 1 and 16 at ss -40 °C
-     -
+     - 3.48 and 4.90 mV
      - 8.4 and 11.1 mV
    * - ``precharge_c25_sw2_in8_50``
      - 4 µm swapper, 8 µm input devices
@@ -243,23 +243,23 @@ with seeds 1 to 8.
    * - ``precharge_c25_sw4_50``
      - an 8 µm swapper in 8 fingers
      - every case right, up to 1.021 ns at ss -40 °C
-     - 2.09 and 2.02 mV, +5.62 and +5.00 mV
+     - 2.09 and 2.05 mV, +5.62 and +5.00 mV
      - 19.3 and 24.5 mV
    * - ``precharge_c25_sw4_in8_50``
      - 8 µm swapper, 8 µm input devices
      - every case right, up to 1.069 ns at ss -40 °C
-     - 2.21 and 1.71 mV
-     -
+     - 2.24 and 1.76 mV
+     - 17.0 and 21.9 mV
    * - ``precharge_c25_sw6_in8_50``
      - 12 µm swapper, 8 µm input devices
-     - 2 of 16 wrong at slices 1 and 16 at ss -40 °C
-     - 1.44 and 1.08 mV, +3.62 and +2.50 mV
-     -
+     - 2 of 16 wrong at slices 1 and 16 at ss -40 °C, 1 at ss 27 °C
+     - 1.50 and 1.05 mV, +3.75 and +2.37 mV
+     - 26.2 and 34.3 mV
    * - ``chosen_small_ri``
      - 8 µm swapper in 4 fingers with the first ri inverter
      - every case right at slices 1, 8 and 16, up to 1.025 ns at ss -40 °C; at the cold crossing
-       3, 7, 7 and 3 of 16 wrong at slices 2, 3, 14 and 15 (review)
-     - 2.18 and 2.08 mV with 40 samples
+       3, 7, 7 and 3 of 16 wrong at slices 2, 3, 14 and 15
+     - 2.40 and 2.05 mV, +5.50 and +4.87 mV
      - 20.2 and 25.7 mV
    * - ``chosen``
      - the same with the ri inverter 4 times wider (4 µm and 8 µm)
@@ -282,13 +282,65 @@ DEM mean
    chosen circuit's figures.
 
 Sixteen-slice kick
-   The chosen circuit misses at 50 Ω segments by a factor of about three. KICK_25 The ladder
-   issue sizes the segment with the array's own bench, and the kickback row stays pending. A
+   The chosen circuit misses at 50 Ω segments by a factor of about three. On 25 Ω segments
+   (rppd 10 µm by 0.69 µm) it gives 3.90 mV, 4.92 mV and 3.69 mV at tt, ss_hot and ff_cold
+   (``study chosen_25 --benches kick``), inside the row. The two ladders then draw 444 µA each,
+   1.07 mW at vdd, which leaves less than 1.5 mW of the power row for sixteen slices, the clock
+   tree and the driver, while the slices of the first drawing alone drew 1.25 mW to 1.74 mW
+   (Design review of the plan, R10). The ladder issue sizes the segment against kickback,
+   feedthrough and power with the array's own bench, and the kickback row stays pending. A
    full-scale input held while r toggles gave 21.1 mV at tt on the circuit before its ri
    inverter grew, against 20.2 mV for the bench's alternating input (Design review, V7).
 
 Decision at the cold crossing
    At ss, 1.08 V and -40 °C the chosen circuit decides every case right at slices 1, 8 and 16,
-   3 ps to 27 ps later than 1.0 ns. At slices 2, 3, 14 and 15 it decides CROSSING_WRONG of 16
-   cases wrong, because the threshold there sits about 3 mV off its tap without mismatch
-   (Design review, V1 and V2). The crossing stays listed with these figures.
+   3 ps to 27 ps later than 1.0 ns. At slices 2, 3, 14 and 15 it decides 1, 5, 5 and 1 of 16
+   cases wrong, and at 27 °C slices 3 and 14 still decide 1 case wrong each. Without mismatch
+   the threshold there sits 3.9 mV to 4.9 mV off its tap at -40 °C (see the table below), more
+   than the bench's 1 mV overdrive (Design review, V1 and V2). The crossing stays listed with
+   these figures, from ``study chosen --benches decision --conditions ss_cold,ss_27 --slices
+   2,3,14,15``.
+
+Without mismatch, the chosen circuit's thresholds sit off their taps by the amounts below, at
+r = +1 with the input common mode 1 mV above vmid (``study chosen --benches threshold --nominal
+--threshold-conditions tt,ss_hot,ff_cold,ss_cold --threshold-slices 1,2,3,8,14,15``). The DEM
+means differ from them by at most 0.13 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Slice 1
+     - Slice 2
+     - Slice 3
+     - Slice 8
+     - Slice 14
+     - Slice 15
+   * - tt
+     - +1.62 mV
+     - +2.13 mV
+     - +2.13 mV
+     - +0.38 mV
+     - -2.13 mV
+     - -2.13 mV
+   * - ss_hot
+     - +1.87 mV
+     - +2.62 mV
+     - +2.87 mV
+     - +0.37 mV
+     - -2.87 mV
+     - -2.62 mV
+   * - ff_cold
+     - +1.62 mV
+     - +1.87 mV
+     - +1.62 mV
+     - +0.12 mV
+     - -1.62 mV
+     - -1.87 mV
+   * - ss, 1.08 V, -40 °C
+     - +2.37 mV
+     - +3.87 mV
+     - +4.87 mV
+     - +1.12 mV
+     - -4.87 mV
+     - -3.87 mV

@@ -62,7 +62,10 @@ The stimulus is held for the whole deck.
      - 1.4 V less refp
      - as refp
 
-The Thevenin resistance comes from ``ladder.thevenin`` with nominal 100 Ω segments. It is
+The study below ran on the slice before the slice circuit study, whose swapper had 2 µm
+devices, with the 100 Ω segments that the benches then assumed. The bench now takes the
+benches' 50 Ω segments, and it has not been rerun on the chosen circuit. The Thevenin resistance
+came from ``ladder.thevenin`` with 100 Ω segments. It was
 143 Ω at 0.45 V, 0.50 V, 0.90 V and 0.95 V, 313 Ω at 0.55 V and 0.85 V, 580 Ω at 0.60 V and
 0.80 V, 749 Ω at 0.65 V and 0.75 V, and 822 Ω at 0.70 V. Every read gate thus steps from its
 own input at full scale to its own tap. Pair B's tap is 1.4 V less pair A's, and the tables

@@ -339,9 +339,9 @@ Where the coefficients are used
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``athwartflash.benches.offset`` reads ``pelgrom.json`` and takes A_VT / √2 as the coefficient of
-one device. With the fitted values the hand estimate of the offset sigma at slice 1 is 8.40 mV
-(pairs 5.46 mV, latch 6.39 mV). The signed-off 7.19 mV is 0.86 times that, inside the band that
-``make test`` holds. The input pairs have L = 0.3 µm, between the two groups above, and the pairs
+one device. With the fitted values the hand estimate of the offset sigma at slice 1 is 8.36 mV
+(pairs 5.44 mV, latch 6.35 mV). The signed-off 8.66 mV of the slice circuit study's chosen
+circuit is 1.04 times that, inside the band that ``make test`` holds. The input pairs have L = 0.3 µm, between the two groups above, and the pairs
 measured alone gave 4.56 mV (Threshold bench, section "Where the offset comes from"), so the single coefficient overstates
 them by about 20 %.
 

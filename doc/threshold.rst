@@ -3,7 +3,7 @@ Threshold bench
 
 The threshold bench measures the two thresholds of one slice, at r = +1 and at r = -1, in one
 ngspice transient. The slice sits at the taps of slice 1, each driven through the ladder's
-Thevenin resistance (143 Ω) with 30 fF of tap capacitance, and the input comes through 300 Ω and
+Thevenin resistance (94 Ω with the benches' 50 Ω segments) with 30 fF of tap capacitance, and the input comes through 300 Ω and
 200 fF on each side, as in the decision bench. Every threshold is read against the tap
 difference of an operating point of the same netlist with the clock stopped, and the input
 common mode sits 1 mV above or below vmid (0.70 V). The deck is ``benches/threshold.sp``, written
@@ -82,8 +82,8 @@ One run simulates 216 ns. Its time on one core is in CI budget.
 Results at slice 1
 ------------------
 
-From ``signoff sim signoff/flash17.toml threshold`` on the netlist that sign-off extracted from
-the drawing of this landing, 40 samples at tt with the kit's mismatch libraries, seeds 1 to 40.
+From ``signoff run`` on the netlist that sign-off extracted from the drawing of the slice circuit
+study's chosen circuit, 40 samples at tt with the kit's mismatch libraries, seeds 1 to 40.
 
 .. list-table::
    :header-rows: 1
@@ -94,16 +94,20 @@ the drawing of this landing, 40 samples at tt with the kit's mismatch libraries,
      - Status
    * - Offset sigma without DEM
      - 10 mV
-     - 7.19 mV
+     - 8.66 mV
      - met
    * - DEM mean, every sample
      - ±2 mV
-     - -4.13 mV to +4.87 mV, 28 of 40 outside
+     - -3.38 mV to +3.01 mV, 16 of 40 outside
      - missed
 
-Without mismatch the thresholds at slice 1 are 1.375 mV (r = +1) and 1.875 mV (r = -1) at
-common mode +1 mV, and -1.125 mV and -0.625 mV at -1 mV. The common-mode error therefore moves
-both thresholds by 1.25 mV per mV, close to the 1.3 mV per mV of the plan, and leaves 0.75 mV of
+The slice before the study gave 7.19 mV and 28 of 40 outside (-4.13 mV to +4.87 mV). In the
+schematic of the chosen circuit, without mismatch, the threshold at r = +1 sits 1.62 mV from the
+tap at common mode +1 mV, and the DEM mean is +1.75 mV (Slice circuit study). The rest of this
+section and the next describe the slice before the study. Without mismatch its thresholds at
+slice 1 were 1.375 mV (r = +1) and 1.875 mV (r = -1) at
+common mode +1 mV, and -1.125 mV and -0.625 mV at -1 mV. The common-mode error therefore moved
+both thresholds by 1.25 mV per mV, close to the 1.3 mV per mV of the plan, and left 0.75 mV of
 the ±2 mV row for everything else.
 
 Where the offset comes from
@@ -182,11 +186,11 @@ its source at the turn-on point, and g and I belong to one device of each pair.
    * - Integration gain
      - 1.60
    * - Input pairs
-     - 5.46 mV (4.56 mV measured with the pairs alone)
+     - 5.44 mV (4.56 mV measured with the pairs alone before the study)
    * - Latch
-     - 6.39 mV
+     - 6.35 mV
    * - Total
-     - 8.40 mV (7.19 mV signed off, 0.86 times the estimate)
+     - 8.36 mV (8.66 mV signed off, 1.04 times the estimate)
 
 ``make test`` runs this check after sign-off and fails when the signed-off sigma lies outside
 0.75 to 1.33 times the hand estimate. A bench that referred the offset to one side of the input,

@@ -22,6 +22,7 @@ from athwartflash.benches.decision import (
     trials,
 )
 from athwartflash.benches import runner
+from waveforms import clock_points, edit_line, replace_field
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 SUPPLY = 1.2
@@ -37,16 +38,6 @@ def clock_crossing(trial):
 
 def level(trial, right):
     return SUPPLY if (trial.expected == 1) == right else 0.0
-
-
-def clock_points(stop):
-    points = [(0.0, 0.0)]
-    rise = PERIOD / 2
-    while rise < stop:
-        points += [(rise, 0.0), (rise + EDGE, SUPPLY),
-                   (rise + PERIOD / 2, SUPPLY), (rise + PERIOD / 2 + EDGE, 0.0)]
-        rise += PERIOD
-    return points
 
 
 def output_points(moves):
@@ -96,12 +87,6 @@ def result_of(results, index):
 
 def first_trial(expected):
     return next(i for i, trial in enumerate(trials()) if trial.expected == expected)
-
-
-def edit_line(path, number, change):
-    lines = Path(path).read_text().splitlines(keepends=True)
-    lines[number] = change(lines[number])
-    Path(path).write_text("".join(lines))
 
 
 # check clean trials
@@ -180,14 +165,6 @@ def test_output_cases(tmp_path, plan, expected):
 def test_missing_file(tmp_path):
     with pytest.raises(MeasureError, match="no waveform file"):
         measure(tmp_path / WAVES)
-
-
-def replace_field(column, text):
-    def change(line):
-        fields = line.split()
-        fields[column] = text
-        return " ".join(fields) + "\n"
-    return change
 
 
 @pytest.mark.parametrize("change, message", [

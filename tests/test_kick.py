@@ -39,6 +39,7 @@ from athwartflash.benches.ladder import (
     thevenin,
 )
 from athwartflash.compiler.design import load as load_design
+from waveforms import clock_points, edit_line, replace_field
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 CASES = REPOSITORY / "tests" / "cases" / "kick"
@@ -55,15 +56,6 @@ DRIFT = 10e-3 / 1e-9  # of the input after each step, V/s
 # build synthetic run folders
 def settled_taps():
     return read_settled(CASES / SETTLED)
-
-
-def clock_points(stop):
-    points = [(0.0, 0.0)]
-    rise = PERIOD / 2
-    while rise < stop:
-        points += [(rise, 0.0), (rise + EDGE, SUPPLY), (rise + PERIOD / 2, SUPPLY), (rise + PERIOD / 2 + EDGE, 0.0)]
-        rise += PERIOD
-    return points
 
 
 def pulse(start, width, height):
@@ -141,20 +133,6 @@ def write_case(folder, errors=None, charges=None, cycles=CYCLES, stop=None, sett
         for index, t in enumerate(times):
             handle.write(" ".join(f"{t:.12e} {waves[name][index]:.12e}" for name in columns()) + "\n")
     return folder
-
-
-def edit_line(path, number, change):
-    lines = Path(path).read_text().splitlines(keepends=True)
-    lines[number] = change(lines[number])
-    Path(path).write_text("".join(lines))
-
-
-def replace_field(column, text):
-    def change(line):
-        fields = line.split()
-        fields[column] = text
-        return " ".join(fields) + "\n"
-    return change
 
 
 # read the taps at each edge

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from athwartflash.benches import runner, swapper
+from athwartflash.benches import runner, study, swapper
 from athwartflash.benches.decision import CLOCK_TO_Q, EDGE, PERIOD
 from athwartflash.benches.waves import crossings, read_columns, value_at
 from athwartflash.benches.swapper import (
@@ -29,6 +29,7 @@ from athwartflash.benches.swapper import (
     within_budget,
     worst,
 )
+from waveforms import clock_points, edit_line
 
 SUPPLY = 1.2
 TAP = 0.55
@@ -41,15 +42,6 @@ GRID = 5e-12
 def sampling_times():
     """Where a clock with straight edges leaves the low rail on each read edge."""
     return [nominal + RESET_END * EDGE for nominal in read_edges()]
-
-
-def clock_points(stop):
-    points = [(0.0, 0.0)]
-    rise = PERIOD / 2
-    while rise < stop:
-        points += [(rise, 0.0), (rise + EDGE, SUPPLY), (rise + PERIOD / 2, SUPPLY), (rise + PERIOD / 2 + EDGE, 0.0)]
-        rise += PERIOD
-    return points
 
 
 def write_waves(path, targets, stop=None, clock_runs=True):
@@ -148,12 +140,6 @@ def test_either_side_of_budget(tmp_path, built, inside):
 def test_missing_file(tmp_path):
     with pytest.raises(MeasureError, match="no waveform file"):
         measure(tmp_path / WAVES, TAP, LEVEL)
-
-
-def edit_line(path, number, change):
-    lines = Path(path).read_text().splitlines(keepends=True)
-    lines[number] = change(lines[number])
-    Path(path).write_text("".join(lines))
 
 
 @pytest.mark.parametrize("change, message", [
@@ -295,7 +281,6 @@ def test_sweep_refuses_missing_netlist(tmp_path):
         swapper.sweep(tmp_path / "none.spice", tmp_path / "sweep", "cold")
 
 
-
 # run a sweep without ngspice
 def fake_run(text, folder, netlist, *corner):
     """Stand in for ngspice: write a waveform whose residue on ga1 is the tap in mV."""
@@ -414,9 +399,13 @@ def ac_capacitance(folder, netlist, node, corner):
 
 
 @pytest.mark.slow
-def test_residue_matches_rc_estimate(tmp_path, schematic_netlist):
+def test_residue_matches_rc_estimate(tmp_path):
     started = clock.time()
-    netlist = schematic_netlist
+
+    # The chosen slice's 8 um swapper leaves microvolts at tt, below what the comparison can
+    # resolve, so the bench is checked on the slice before the study, whose 2 um gates the RC
+    # estimate below also assumes.
+    netlist = study.netlist(study.VARIANTS["landed"], tmp_path / "landed.spice")
 
     # run the bench at tt
     print(f"running the swapper bench in {tmp_path / 'bench'}")

@@ -35,6 +35,7 @@ from athwartflash.benches.threshold import (
     tap_lines,
 )
 from athwartflash.benches.waves import pwl, step
+from waveforms import edit_line, replace_field
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 SUPPLY = 1.2
@@ -118,12 +119,6 @@ def write_waves(path, decide, stop=None, missing=()):
             handle.write(f" {t:.10e}  {c:.10e}  {t:.10e}  {v:.10e}  {t:.10e}  {SUPPLY:.10e}"
                          f"  {t:.10e}  {d:.10e}  {t:.10e}  {TAP_DIFFERENCE:.10e} \n")
     return path
-
-
-def edit_line(path, number, change):
-    lines = Path(path).read_text().splitlines(keepends=True)
-    lines[number] = change(lines[number])
-    Path(path).write_text("".join(lines))
 
 
 def post_output(folder, capsys):
@@ -281,14 +276,6 @@ def test_ramp_without_crossing(tmp_path, capsys):
 
 
 # reject bad input
-def replace_field(column, text):
-    def change(line):
-        fields = line.split()
-        fields[column] = text
-        return " ".join(fields) + "\n"
-    return change
-
-
 def swap_rows(path):
     lines = path.read_text().splitlines(keepends=True)
     lines[100], lines[101] = lines[101], lines[100]
