@@ -99,3 +99,9 @@ clean-clone run of commit d034783, after a clean-up of the tests, took 285 s wal
 
 On a machine with 2 cores the whole run would take about 13 minutes, since the 40 threshold
 runs take about 7 minutes there.
+
+The clean-clone run of commit 16ac7aa, after the slice circuit study, took 546 s wall and
+2,494 s of processor time on the same machine, with 409 unit tests in 189 s and the sign-off
+benches in 320 s. The unit tests grew by the kick bench's slow test, which runs sixteen slices,
+and now exceed the 3 minutes that the plan gives them. On 2 cores the whole run would take
+about 21 minutes.

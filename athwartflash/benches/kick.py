@@ -456,12 +456,7 @@ def main(argv=None):
     read = commands.add_parser("post", help="print the bench's figures from a run folder")
     read.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     run = commands.add_parser("run", help="write, run and measure the bench at one corner")
-    run.add_argument("--netlist", default="build/signoff/flash17/netlists/flash_slice.spice")
-    run.add_argument("--dir", required=True, help="run folder, one for each run")
-    run.add_argument("--process", default="tt")
-    run.add_argument("--resistors", default="typ")
-    run.add_argument("--vdd", type=float, default=1.2)
-    run.add_argument("--temp", type=float, default=27.0)
+    runner.run_options(run)
     for command in (write, run):
         command.add_argument("--segment-ohm", type=float, help="ladder segment, ohm")
         command.add_argument("--segment-w", type=float, help="ladder segment width, um")

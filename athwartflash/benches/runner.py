@@ -89,15 +89,20 @@ def run_threshold(netlist, folder, process="tt", resistors="typ", vdd=1.2, temp=
     return threshold.measure(Path(folder) / threshold.WAVES)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m athwartflash.benches.runner")
-    parser.add_argument("bench", choices=["decision", "threshold"])
+def run_options(parser):
+    """Netlist, run folder and corner of one bench run."""
     parser.add_argument("--netlist", default="build/signoff/flash17/netlists/flash_slice.spice")
     parser.add_argument("--dir", required=True, help="run folder, one for each run")
     parser.add_argument("--process", default="tt")
     parser.add_argument("--resistors", default="typ")
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--temp", type=float, default=27.0)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m athwartflash.benches.runner")
+    parser.add_argument("bench", choices=["decision", "threshold"])
+    run_options(parser)
     parser.add_argument("--slice", type=int, default=1)
     parser.add_argument("--seed", type=int, help="mismatch sample; without it the corner runs without mismatch")
     args = parser.parse_args(argv)
