@@ -210,6 +210,21 @@ def test_limit_comes_from_the_limits_file(tmp_path):
         check(1.0, tmp_path / "none.toml")
 
 
+def test_row_bounds_read_both_sides(tmp_path):
+    assert kick.row_bounds("dem_mean") == (-2.0, 2.0)
+    assert kick.row_bounds("kickback") == (None, kick_limit())
+    changed = tmp_path / "limits.toml"
+    changed.write_text(Path(kick.LIMITS).read_text().replace('max = 6.25\nunit = "mV"', 'unit = "mV"'))
+    with pytest.raises(MeasureError, match="no limit in mV"):
+        kick.row_bounds("kickback", changed)
+    changed.write_text(Path(kick.LIMITS).read_text().replace('name = "kickback"\nfigure = "array.kick_mv"\n'
+                                                             'cell = "flash17"\nmax = 6.25',
+                                                             'name = "kickback"\nfigure = "array.kick_mv"\n'
+                                                             'cell = "flash17"\nmin = 1.0'))
+    with pytest.raises(MeasureError, match="no maximum in mV"):
+        kick_limit(changed)
+
+
 # integrate the charge
 def test_charge_per_toggle(tmp_path):
     charges = {(0, "p"): 211e-15, (0, "n"): 103e-15, (1, "p"): 85e-15, (1, "n"): 222e-15,

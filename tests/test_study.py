@@ -30,14 +30,14 @@ def test_decision_line_with_every_case_wrong():
 def test_threshold_line_takes_the_worst_mean_in_either_order(pairs):
     line = threshold_line("tt", 1, pairs)
     print(line)
-    assert "DEM mean worst -2.50 mV, 1 outside 2 mV" in line
+    assert "DEM mean worst -2.50 mV, 1 outside -2 to 2 mV" in line
     # population sigma of 1, 3 and -1 is 1.633 mV
     assert "offset sigma 1.63 mV" in line
 
 
 def test_threshold_line_counts_just_past_the_row():
-    line = threshold_line("tt", 8, [(0.0, 2.01), (0.0, -1.99), (0.0, 2.0)])
-    assert "1 outside 2 mV" in line
+    line = threshold_line("tt", 8, [(0.0, 2.01), (0.0, -1.99), (0.0, 2.0), (0.0, -2.01)])
+    assert "2 outside -2 to 2 mV" in line
 
 
 def test_threshold_line_needs_two_samples():

@@ -253,8 +253,8 @@ def measure(folder, cycles=CYCLES):
 
 
 # limit
-def kick_limit(path=LIMITS):
-    """The kickback row's limit in mV."""
+def row_bounds(name, path=LIMITS):
+    """The lower and upper limit of a row of the specification; a side the row leaves open is None."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no limits file")
@@ -262,14 +262,23 @@ def kick_limit(path=LIMITS):
         rows = tomllib.loads(path.read_text()).get("spec", [])
     except tomllib.TOMLDecodeError as error:
         raise MeasureError(f"{path}: {error}") from None
-    found = [row for row in rows if isinstance(row, dict) and row.get("name") == LIMIT_ROW]
+    found = [row for row in rows if isinstance(row, dict) and row.get("name") == name]
     if len(found) != 1:
-        raise MeasureError(f"{path}: expected one '{LIMIT_ROW}' row, found {len(found)}")
+        raise MeasureError(f"{path}: expected one '{name}' row, found {len(found)}")
     row = found[0]
-    limit = row.get("max")
-    if row.get("unit") != "mV" or isinstance(limit, bool) or not isinstance(limit, (int, float)):
+    bounds = [row.get(key) for key in ("min", "max")]
+    if row.get("unit") != "mV" or any(isinstance(value, bool) or not isinstance(value, (int, float, type(None)))
+                                      for value in bounds) or bounds == [None, None]:
+        raise MeasureError(f"{path}: the '{name}' row has no limit in mV")
+    return tuple(None if value is None else float(value) for value in bounds)
+
+
+def kick_limit(path=LIMITS):
+    """The kickback row's limit in mV."""
+    limit = row_bounds(LIMIT_ROW, path)[1]
+    if limit is None:
         raise MeasureError(f"{path}: the '{LIMIT_ROW}' row has no maximum in mV")
-    return float(limit)
+    return limit
 
 
 def check(kick_mv, path=LIMITS):

@@ -30,7 +30,7 @@ KICK_CONDITIONS = ("tt", "ss_hot", "ff_cold")
 KICK_CYCLES = 4
 GATES = ("ga1", "ga2", "gb1", "gb2")
 INPUTS = ("in_a1", "in_a2", "in_b1", "in_b2")
-DEM_LIMIT_MV = 2.0
+DEM_ROW = "dem_mean"
 
 
 class StudyError(Exception):
@@ -296,9 +296,10 @@ def threshold_line(condition, slice_index, pairs):
     means = [mean for _, mean in pairs]
     sigma = statistics.pstdev(offsets)
     worst = max(means, key=abs)
-    outside = sum(1 for mean in means if abs(mean) > DEM_LIMIT_MV)
+    low, high = kick.row_bounds(DEM_ROW)
+    outside = sum(1 for mean in means if (low is not None and mean < low) or (high is not None and mean > high))
     return (f"threshold {condition} slice {slice_index}: {len(pairs)} samples, offset sigma {sigma:.2f} mV, "
-            f"DEM mean worst {worst:+.2f} mV, {outside} outside {DEM_LIMIT_MV:g} mV, "
+            f"DEM mean worst {worst:+.2f} mV, {outside} outside {low:g} to {high:g} mV, "
             f"sigma {statistics.pstdev(means):.2f} mV")
 
 
