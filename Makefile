@@ -9,7 +9,7 @@ SOURCES := $(shell find athwartflash -name '*.py')
 TABLES := build/tables/summary.json
 TABLE_SOURCES := $(shell find athwartflash/tables athwartflash/benches/runner.py -name '*.py') signoff/flash17.limits.toml
 
-.PHONY: all build tables tables-bench tables-report benches signoff offset test clean
+.PHONY: all build tables tables-bench tables-report benches signoff offset extracted-wells test clean
 
 all: signoff
 
@@ -40,13 +40,19 @@ tables-report: $(TABLES)
 benches:
 	$(PYTHON) -m athwartflash.benches.decision deck --out benches/decision.sp
 	$(PYTHON) -m athwartflash.benches.threshold deck --out benches/threshold.sp
+	$(PYTHON) -m athwartflash.benches.threshold deck --slice 8 --out benches/threshold8.sp
 
 signoff: build tables
 	$(SIGNOFF) run signoff/flash17.toml
 	$(MAKE) offset
 
+# Extracted slice with the n-well diodes of its drawn gate-node wells, which Magic leaves out
+EXTRACTED := build/signoff/flash17/netlists/flash_slice.spice
+extracted-wells: $(GDS)
+	$(PYTHON) -m athwartflash.benches.wells --netlist $(EXTRACTED) --out build/flash_slice_extracted_wells.spice
+
 # Hold the signed-off offset sigma against the hand calculation
-offset: tables
+offset: tables $(NETLIST)
 	$(PYTHON) -m athwartflash.benches.offset --values build/signoff/flash17/spec/values.csv
 
 test: build tables

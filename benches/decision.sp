@@ -5,8 +5,8 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * reference buffers
-vrefp refp_src 0 0.9
-vrefn refn_src 0 0.5
+vrefp refp_src 0 1
+vrefn refn_src 0 0.6
 rbufp refp_src vrefp 50
 rbufn refn_src vrefn 50
 * ladder p
@@ -117,7 +117,7 @@ brq rq 0 v=v(rout)*v(vdd)
 
 * input: full scale in the cycle before, threshold plus overdrive in the test cycle
 vthr thr 0 dc 0
-vmid mid 0 dc 0.7
+vmid mid 0 dc 0.8
 vpattern pattern 0 pwl(0.0000n -0.4 5.0000n -0.4 5.0500n 0.4 7.5000n 0.4 7.5500n 0.001 10.0000n 0.001 10.0500n 0.4 12.5000n 0.4 12.5500n 0.001 15.0000n 0.001 15.0500n 0.4 17.5000n 0.4 17.5500n 0.001 20.0000n 0.001 20.0500n 0.4 22.5000n 0.4 22.5500n 0.001 25.0000n 0.001 25.0500n -0.4 27.5000n -0.4 27.5500n 0.001 30.0000n 0.001 30.0500n -0.4 32.5000n -0.4 32.5500n 0.001 35.0000n 0.001 35.0500n -0.4 37.5000n -0.4 37.5500n 0.001 40.0000n 0.001 40.0500n -0.4 42.5000n -0.4 42.5500n 0.001 45.0000n 0.001 45.0500n 0.4 47.5000n 0.4 47.5500n -0.001 50.0000n -0.001 50.0500n 0.4 52.5000n 0.4 52.5500n -0.001 55.0000n -0.001 55.0500n 0.4 57.5000n 0.4 57.5500n -0.001 60.0000n -0.001 60.0500n 0.4 62.5000n 0.4 62.5500n -0.001 65.0000n -0.001 65.0500n -0.4 67.5000n -0.4 67.5500n -0.001 70.0000n -0.001 70.0500n -0.4 72.5000n -0.4 72.5500n -0.001 75.0000n -0.001 75.0500n -0.4 77.5000n -0.4 77.5500n -0.001 80.0000n -0.001 80.0500n -0.4 82.5000n -0.4 82.5500n -0.001)
 vselect select 0 pwl(0.0000n 0 5.0000n 0 5.0500n 0 7.5000n 0 7.5500n 1 10.0000n 1 10.0500n 0 12.5000n 0 12.5500n 1 15.0000n 1 15.0500n 0 17.5000n 0 17.5500n 1 20.0000n 1 20.0500n 0 22.5000n 0 22.5500n 1 25.0000n 1 25.0500n 0 27.5000n 0 27.5500n 1 30.0000n 1 30.0500n 0 32.5000n 0 32.5500n 1 35.0000n 1 35.0500n 0 37.5000n 0 37.5500n 1 40.0000n 1 40.0500n 0 42.5000n 0 42.5500n 1 45.0000n 1 45.0500n 0 47.5000n 0 47.5500n 1 50.0000n 1 50.0500n 0 52.5000n 0 52.5500n 1 55.0000n 1 55.0500n 0 57.5000n 0 57.5500n 1 60.0000n 1 60.0500n 0 62.5000n 0 62.5500n 1 65.0000n 1 65.0500n 0 67.5000n 0 67.5500n 1 70.0000n 1 70.0500n 0 72.5000n 0 72.5500n 1 75.0000n 1 75.0500n 0 77.5000n 0 77.5500n 1 80.0000n 1 80.0500n 0 82.5000n 0 82.5500n 1)
 bdiff diff 0 v=v(pattern)+v(select)*v(thr)
@@ -128,7 +128,10 @@ rsrcn vinn_src vinn 300
 cinp vinp 0 200f
 cinn vinn 0 200f
 
-xdut vinp vinn lp1 ln1 clk ri rq y vdd vss flash_slice
+* tail bias: the bench's current into a diode of the tails' size
+ibias vdd bias dc 10u
+xbias bias bias vss vss sg13_lv_nmos w=8u l=1u ng=4
+xdut vinp vinn lp1 ln1 clk ri bias rq y vdd vss flash_slice
 cy y 0 5f
 
 .control

@@ -5,10 +5,10 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * taps through the ladder's Thevenin resistance, with the tap capacitance
-vtapp tapp_src 0 0.523529
+vtapp tapp_src 0 0.623529
 rtapp tapp_src tapp 94.118
 ctapp tapp 0 30f
-vtapn tapn_src 0 0.876471
+vtapn tapn_src 0 0.976471
 rtapn tapn_src tapn 94.118
 ctapn tapn 0 30f
 
@@ -49,14 +49,17 @@ bacc_nm 0 acc_nm i=0.0111111*(v(ofs_nm)-v(upd_nm)*tanh(50*(v(y)-0.5*v(vdd))))
 vthr thr 0 dc 0
 vcm cm 0 pwl(0.0000n 1 2.5000n 1 2.5500n 1 5.0000n 1 5.0500n 1 7.5000n 1 7.5500n -1 10.0000n -1 10.0500n 1 12.5000n 1 12.5500n -1 15.0000n -1 15.0500n 1 17.5000n 1 17.5500n -1 20.0000n -1 20.0500n 1 22.5000n 1 22.5500n -1 25.0000n -1 25.0500n 1 27.5000n 1 27.5500n -1 30.0000n -1 30.0500n 1 32.5000n 1 32.5500n -1 35.0000n -1 35.0500n 1 37.5000n 1 37.5500n -1 40.0000n -1 40.0500n 1 42.5000n 1 42.5500n -1 45.0000n -1 45.0500n 1 47.5000n 1 47.5500n -1 50.0000n -1 50.0500n 1 52.5000n 1 52.5500n -1 55.0000n -1 55.0500n 1 57.5000n 1 57.5500n -1 60.0000n -1 60.0500n 1 62.5000n 1 62.5500n -1 65.0000n -1 65.0500n 1 67.5000n 1 67.5500n -1 70.0000n -1 70.0500n 1 72.5000n 1 72.5500n -1 75.0000n -1 75.0500n 1 77.5000n 1 77.5500n -1 80.0000n -1 80.0500n 1 82.5000n 1 82.5500n -1 85.0000n -1 85.0500n 1 87.5000n 1 87.5500n -1 90.0000n -1 90.0500n 1 92.5000n 1 92.5500n -1 95.0000n -1 95.0500n 1 97.5000n 1 97.5500n 1 100.0000n 1 100.0500n -1 102.5000n -1 102.5500n -1 105.0000n -1 105.0500n 1 107.5000n 1 107.5500n 1 110.0000n 1 110.0500n -1 112.5000n -1 112.5500n -1 115.0000n -1 115.0500n 1 117.5000n 1 117.5500n 1 120.0000n 1 120.0500n -1 122.5000n -1 122.5500n -1 125.0000n -1 125.0500n 1 127.5000n 1 127.5500n 1 130.0000n 1 130.0500n -1 132.5000n -1 132.5500n -1 135.0000n -1 135.0500n 1 137.5000n 1 137.5500n 1 140.0000n 1 140.0500n -1 142.5000n -1 142.5500n -1 145.0000n -1 145.0500n 1 147.5000n 1 147.5500n 1 150.0000n 1 150.0500n -1 152.5000n -1 152.5500n -1 155.0000n -1 155.0500n 1 157.5000n 1 157.5500n 1 160.0000n 1 160.0500n -1 162.5000n -1 162.5500n -1 165.0000n -1 165.0500n 1 167.5000n 1 167.5500n 1 170.0000n 1 170.0500n -1 172.5000n -1 172.5500n -1 175.0000n -1 175.0500n 1 177.5000n 1 177.5500n 1 180.0000n 1 180.0500n -1 182.5000n -1 182.5500n -1 185.0000n -1 185.0500n 1 187.5000n 1 187.5500n 1 190.0000n 1 190.0500n -1 192.5000n -1 192.5500n -1 195.0000n -1 195.0500n 1 197.5000n 1 197.5500n 1 200.0000n 1 200.0500n -1 202.5000n -1 202.5500n -1 205.0000n -1 205.0500n 1 207.5000n 1 207.5500n 1 210.0000n 1 210.0500n -1 212.5000n -1 212.5500n -1)
 bdiff diff 0 v=v(thr)+v(sel_pp)*v(acc_pp)+v(sel_pm)*v(acc_pm)+v(sel_np)*v(acc_np)+v(sel_nm)*v(acc_nm)
-binp vinp_src 0 v=0.7+0.001*v(cm)+v(diff)/2
-binn vinn_src 0 v=0.7+0.001*v(cm)-v(diff)/2
+binp vinp_src 0 v=0.8+0.001*v(cm)+v(diff)/2
+binn vinn_src 0 v=0.8+0.001*v(cm)-v(diff)/2
 rsrcp vinp_src vinp 300
 rsrcn vinn_src vinn 300
 cinp vinp 0 200f
 cinn vinn 0 200f
 
-xdut vinp vinn tapp tapn clk ri rq y vdd vss flash_slice
+* tail bias: the bench's current into a diode of the tails' size
+ibias vdd bias dc 10u
+xbias bias bias vss vss sg13_lv_nmos w=8u l=1u ng=4
+xdut vinp vinn tapp tapn clk ri bias rq y vdd vss flash_slice
 cy y 0 5f
 
 .control

@@ -230,3 +230,209 @@ study driver after the fixes.
      - Fixed in its description. About zero the chosen slice's figure at slice 1 would be
        about 0.2 mV higher.
      - Study driver tests
+
+Findings of the preamplifier plan
+---------------------------------
+
+R12 to R16 came from simulating the slice of the circuit study and two front-end probes, and
+R17 to R20 from reading the preamplifier plan once more. They are described with their runs in
+the design review of the plan. The static preamplifier of Comparator slice answers them, and
+its figures are in Slice circuit study.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - A fresh mismatch draw gave an offset sigma of 12.4 mV at slice 1, so the 10 mV row was
+       met only by the fixed seeds.
+     - high
+     - Pairs of 6 µm by 0.5 µm behind a preamplifier, with a design figure of 6.22 mV from the
+       hand calculation.
+     - Threshold bench with seeds 1 to 40 and 301 to 340 in the study, ``offset_sigma`` after
+       extraction, and ``make offset``.
+   * - R13
+     - The DEM mean missed ±2 mV at slices 1 and 8, also in a fresh draw, and the swapper drive
+       took a third of the power row.
+     - high
+     - The static preamplifier keeps the latch's kick out of the swapper, which the chop then
+       contains.
+     - ``dem_mean`` after extraction, which left the pending list, and the threshold bench at
+       slices 1 and 8 in the study.
+   * - R14
+     - The probe of a static preamplifier left a wrong case at the cold crossing at slices 1 and
+       16, an offset sigma at the limit, and power.
+     - high
+     - Built as the slice: two pairs with current-source tails, rppd loads, an equalizer, a
+       single-pair StrongARM and a bias pin.
+     - Every bench of the study on ``chosen`` and ``schematic_timing``.
+   * - R15
+     - At an input common mode of 0.70 V and 0.75 V the swapper does not settle the lowest gate
+       at the cold crossing.
+     - high
+     - The input common mode is 0.80 V and the ladders span 0.60 V to 1.00 V. The integrator's
+       outputs then swing from 0.60 V to 1.00 V and keep 80 mV of headroom at 1.08 V, against
+       180 mV at 0.70 V.
+     - Study attempts ``cm70`` and ``cm75`` at the cold crossing, and the integrator's swing row
+       when the integrator is sized (``build:cell:integrator``).
+   * - R16
+     - The power row is tight at ff_cold even with random r.
+     - high
+     - Measured with a fixed-seed pseudorandom r and with r toggling every cycle. It misses.
+     - Power bench in the study, ``flash17:spec:power`` with its attempts.
+   * - R17
+     - The ladder model leaves out each slice's load on its tap, and the crossed and direct
+       gates of a node conducted together at a toggle.
+     - high
+     - Non-overlapping controls (a NAND and a NOR with their drivers) and the kick bench with
+       sixteen schematic slices and their wells. The segment is the ladder issue's choice.
+     - Kick bench in the study, ``flash17:spec:kickback`` and the ladder issue.
+   * - R18
+     - The preamplifier's gain at the decision is set by its integration window.
+     - high
+     - The probe bench reads the gain at the rising edge against the release of the equalizer.
+     - Probe bench in the study, and the latch term of the hand calculation, which divides by
+       the probed gain.
+   * - R19
+     - After a full-scale fall the pair on the low taps is starved until its common source
+       recovers.
+     - medium
+     - The probe bench reads the recovery of the low pair's common source against the release,
+       and the tail's drain voltage at the cold crossing.
+     - Probe bench in the study. After extraction the recovery misses (D3).
+   * - R20
+     - vmid carries the kick of ladder P into the integrator's common mode.
+     - medium
+     - Left to the ladder and array issues, whose array bench sees the kick.
+     - ``build:cell:flash17``
+
+Findings from the drawing
+-------------------------
+
+These came from extracting the drawn preamplifier slice and running the project's benches on
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 27 27
+
+   * - Case
+     - Failing case
+     - Outcome
+     - Covered by
+   * - D1
+     - With the delay source that times the schematic (4 µm by 1 µm), the extracted slice never
+       releases its equalizer, and the threshold bench reads 56.7 mV of offset sigma. The delay
+       node carries 9.3 fF of wiring against about 4 fF of devices.
+     - The delay source is 16 µm by 1 µm, which releases the equalizer 0.72 ns before the rising
+       edge after extraction at tt. The schematic then releases too early, so the study also runs
+       it with the 4 µm source (``schematic_timing``). Open for the compact drawing.
+     - Probe bench on the extracted slice, ``flash17:spec:decision_time``
+   * - D2
+     - The crossovers of pn and of outn put one partner nearer the clk track than the other
+       (0.074 fF and 0.069 fF), which gave the extracted slice a threshold of +3.6 mV without
+       mismatch and wrong decisions at 1 mV.
+     - Fixed. Crossovers prefer channels without clocked wires, clocked wires take the lowest
+       tracks, and two empty tracks separate them. The threshold without mismatch is -0.37 mV
+       at slices 1 and 8 at tt after extraction.
+     - Layout tests on the crossovers, and the slow test that extracts the drawing and compares
+       each clocked net's coupling to the partners (largest difference 0.037 fF, clk to outn
+       and outp).
+   * - D3
+     - After extraction the low pair's common source recovers 0.75 ns after the falling edge at
+       tt, after the equalizer's release, because its wiring (7.6 fF) doubles its capacitance,
+       and the gate nodes carry 13 fF to 19 fF of wiring. The slice then remembers the previous
+       input.
+     - Open. ``flash17:spec:decision_time`` holds the figures.
+     - Decision and probe benches on the extracted slice in the study
+   * - D4
+     - Magic's extraction rules for the kit give no capacitance between an n-well and the
+       substrate, so the extracted netlist leaves out about 25 µm² of well on each gate node.
+     - The extraction is run with the kit's n-well diode added for each drawn well (``make
+       extracted-wells``).
+     - ``build:step:extracted_wells`` (a tool item), and the study's runs on the extracted slice
+   * - D5
+     - The slice is 127 µm tall, 2,159 µm² at a 17 µm pitch, so eighteen slices take
+       38,900 µm² against the array's 25,000 µm².
+     - Open for the compact drawing.
+     - ``flash17:spec:area``
+   * - D6
+     - The spines of pn and pp ran in neighbouring columns over five rows and coupled 12.8 fF,
+       which slowed the preamplifier's differential output. Sign-off's offset sigma was
+       9.25 mV, and 6 of 40 samples found no DEM crossing with r toggling.
+     - Fixed. Partners' spines on one side keep 1.5 µm apart, and the coupling is 4.8 fF.
+       Sign-off gives 8.06 mV and every DEM mean within -0.91 mV to +0.29 mV.
+     - Layout test on partner spines, ``offset_sigma`` and ``dem_mean`` in sign-off
+   * - D7
+     - eqb carries 37 fF after extraction against about 10 fF in the schematic, and the 1 µm NAND
+       that drives it released the equalizer over about 0.4 ns (also the reviewer's V1).
+     - The NAND is 2 µm and 4 µm and the eq inverter 2 µm and 4 µm. Two of 16 cases stay
+       wrong at tt after extraction.
+     - ``flash17:spec:decision_time``
+
+Review of the preamplifier slice
+--------------------------------
+
+A reviewer who read only the issue, the specification and the change ran the benches on the
+design file, on ``schematic_timing`` and on the extracted slice with its wells, at corners,
+process skews, bias currents and common modes that the study had left out. Its scripts and
+figures are kept with the review's runs and were not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 27 27
+
+   * - Case
+     - Failing case
+     - Outcome
+     - Covered by
+   * - V1
+     - The extracted slice with its wells decides 4, 6 and 4 of 16 cases wrong at tt at slices
+       1, 8 and 16, and 2 to 8 of 16 at ss_cold, ss_hot and ff_cold. eqb rises slowly on its
+       extracted load (0.99 V 0.8 ns after the falling edge), and the low pair's common source
+       still drifts when the equalizer lets go. A threshold pair that passes after extraction
+       does not show this, because its bench never steps the input by full scale.
+     - Open, as D1 and D3. The eqb driver is stronger (D7), and the study runs the decision bench
+       on the extracted slice.
+     - Study run ext_benches, ``flash17:spec:decision_time``
+   * - V2
+     - With the bias 20 % high (12 µA) ``schematic_timing`` decides the slowest case in
+       1.197 ns at slice 1 and 1.163 ns at slice 16 at ss_cold. The outputs' common mode falls
+       to 0.86 V, and a residue of about 1.3 mV nearly cancels the input.
+     - Open. The array's bias cell must hold its current within a tolerance that this sets, or
+       the loads must track the bias.
+     - The bias cell of the array compiler
+   * - V3
+     - The decision measurement reads y alone, so in the four cases where y is already right
+       before the edge a latch that never resolves reads 0.000 ns.
+     - Open, listed as a failing test.
+     - ``test_latch_that_never_resolves_is_not_a_decision`` (expected to fail)
+   * - V4
+     - The threshold moves 0.10 mV per mV of input common mode at tt and 0.14 mV per mV at
+       ss_cold, at both r, so DEM does not remove it. The specification's ±1 mV costs
+       0.14 mV, and 14 mV of common-mode error would use up the whole ±2 mV row.
+     - Accepted with that budget for the integrator's common-mode row.
+     - ``build:cell:integrator``
+   * - V5
+     - The gain at the edge is only 0.8 to 1.4 at the hot corners, and the offset sigma at
+       ss_hot was checked on 6 seeds (7.74 mV).
+     - Open. The full Monte Carlo characterisation runs the offset at every corner.
+     - ``build:step:monte_carlo``
+   * - V6
+     - pp and pn reach 1.38 V on the 1.2 V supply about 0.2 ns after the falling edge in the
+       schematic (1.31 V after extraction). The reset of xn and xp couples through the latch's
+       input devices, and the equalizer PMOS drains are forward biased by up to 0.18 V, which
+       adds to the recovery of V1.
+     - Open, low. The probe bench could report the peak of pp and pn after the falling edge.
+     - Reviewer's run on the decision bench at tt, slice 1
+
+The reviewer found no wrong case at ss 1.32 V -40 °C, ff 1.08 V -40 °C, fs and sf at 1.08 V
+and -40 °C or 125 °C, with the bias at 8 µA or 12 µA at tt, ff_cold and ss_hot, or after a
+0.5 V differential overload, all on ``schematic_timing``. The swapper controls never overlapped
+at ss, ff, fs and sf cold (both PMOS of a node see at most 1 mV of drive at once), and the
+static current with the clock stopped high equals the one with it stopped low.

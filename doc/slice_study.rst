@@ -1,346 +1,446 @@
 Slice circuit study
 ===================
 
-The slice keeps its StrongARM core with two NMOS input pairs and separate tails. The study
-changed its input network and the ladder that the slice benches assume:
+The slice now has a static preamplifier between the input swapper and a StrongARM latch with
+one input pair (Comparator slice). The study measures it on the project's benches in the
+schematic and after extraction, at the corners and crossings of the specification, and records
+the attempts behind each choice:
 
-* a 1 µm PMOS on each tail holds it at vdd while clk is low (tail precharge),
-* the filter capacitors on vinp, vinn, refp and refn are 25 fF (1 µm by 2 µm NMOS) instead of
-  100 fF, behind the same 500 Ω of rppd,
-* every device of the input swapper is 8 µm wide in 4 fingers instead of 2 µm,
-* the local ri inverter that drives the swapper is 4 µm and 8 µm wide instead of 1 µm and 2 µm,
-  so its complement follows ri by 45 ps at tt and 66 ps at the cold crossing, and
-* the benches' ladders have 50 Ω segments (rppd 8 µm by 1.27 µm) instead of 100 Ω, so each
-  ladder carries 235 µA from its 0.9 V and 0.5 V references (0.40 V across 32 segments and the
-  two 50 Ω buffers), 0.56 mW for both ladders counted at vdd.
+* the input common mode is 0.80 V and the ladders span 0.60 V to 1.00 V,
+* the swapper has 8 µm PMOS and 1 µm NMOS devices, each node's PMOS in wells of its own,
+* the equalizer is two PMOS and two NMOS halves with drain and source exchanged,
+* the regeneration devices are 0.2 µm long, and
+* the delay source of the equalizer's timing is 16 µm by 1 µm, sized for the drawn delay node.
 
-The slice pitch grew from 15.5 µm to 17.0 µm to hold the wider swapper, which leaves the area to
-the compact drawing. Everything else is as in Comparator slice.
+The last choice does not suit the schematic, which lacks about 9 fF of wiring on that node, so
+the study runs the schematic twice: as the design file holds it (``chosen``) and with the 4 µm
+by 1 µm source that times the schematic's own node (``schematic_timing``). Every other device
+is the same in both.
 
-Targets and figures
--------------------
+Runs
+----
 
-Each figure below comes from the schematic, run by the study driver on the chosen circuit:
-
-.. code-block:: console
-
-   $ python3 -m athwartflash.benches.study chosen --dir build/study
-
-This runs the decision bench at 6 conditions and 3 slices, the threshold bench with seeds 1 to
-40 at the taps of slices 1 and 8 at tt, and the sixteen-slice kick bench at tt, ss_hot and
-ff_cold, 101 runs in 340 s on 8 cores (run of 22 December 2026 on the circuit of this
-landing).
+Each figure below names its run. A run is one call of the study driver, whose variants and
+benches are those of ``athwartflash/benches/study.py`` at this landing. The runs of this
+landing were made on 22 December 2026 with 6 jobs on 8 cores.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 28 12 26
+   :widths: 18 82
 
-   * - Target
-     - Figure
-     - Limit
-     - Status
-   * - Offset sigma, 40 samples, slice 1 and slice 8
-     - 9.07 mV and 8.87 mV
-     - 10 mV
-     - met
-   * - DEM mean, 40 samples, slice 1
-     - 23 of 40 outside, worst +5.62 mV, sigma 2.19 mV
-     - ±2 mV
-     - missed
-   * - DEM mean, 40 samples, slice 8
-     - 11 of 40 outside, worst +6.25 mV, sigma 2.11 mV
-     - ±2 mV
-     - missed
-   * - Decision, tt, slices 1, 8, 16
-     - all right, slowest 0.460 ns
-     - 1.0 ns
-     - met
-   * - Decision, ss_hot
-     - all right, slowest 0.748 ns
-     - 1.0 ns
-     - met
-   * - Decision, ff_cold
-     - all right, slowest 0.303 ns
-     - 1.0 ns
-     - met
-   * - Decision, ss, 1.08 V, -40 °C
-     - all right, slowest 1.027 ns (1.003 ns at slice 8, 1.018 ns at slice 16)
-     - 1.0 ns
-     - missed by 27 ps
-   * - Decision, ss, 1.08 V, 27 °C
-     - all right, slowest 0.858 ns
-     - 1.0 ns
-     - met
-   * - Decision, ff, 1.08 V, 125 °C
-     - all right, slowest 0.449 ns
-     - 1.0 ns
-     - met
-   * - Sixteen slices on the ladder, tt
-     - 16.48 mV
-     - 6.25 mV
-     - missed
-   * - Sixteen slices on the ladder, ss_hot
-     - 20.37 mV
-     - 6.25 mV
-     - missed
-   * - Sixteen slices on the ladder, ff_cold
-     - 14.79 mV
-     - 6.25 mV
-     - missed
+   * - Run
+     - Command (``python3 -m athwartflash.benches.study`` ...)
+   * - chosen
+     - ``chosen --dir build/study/run1`` (115 runs, 612 s)
+   * - timing
+     - ``schematic_timing --dir build/study/run5`` (115 runs, 596 s)
+   * - timing_cold
+     - ``schematic_timing --benches decision --conditions ss_cold,ss_27 --slices 2,3,14,15``
+   * - nominal
+     - ``chosen schematic_timing --benches threshold --nominal --threshold-slices 1,2,3,8,14,15
+       --threshold-conditions tt,ss_cold``
+   * - fresh
+     - ``chosen schematic_timing --benches threshold --seeds 301-340``
+   * - ext_threshold
+     - ``chosen --benches threshold --threshold-slices 1,8 --netlist
+       build/flash_slice_extracted_wells.spice``
+   * - ext_benches
+     - ``chosen --benches decision,probe,static --netlist build/flash_slice_extracted_wells.spice``
+   * - ext_nominal
+     - ``chosen --benches threshold --nominal --threshold-slices 1,2,3,8,14,15
+       --threshold-conditions tt,ss_cold --netlist build/flash_slice_extracted_wells.spice``
+   * - attempts_decision
+     - ``ATTEMPTS --benches decision --conditions tt,ss_hot,ss_cold --slices 1,16``, with the
+       attempts of the decision column below
+   * - attempts_kick
+     - ``swap6 swap12 no_wells pmos_equalizer segment35 segment25 lean bias5 --benches kick``
+   * - attempts_power
+     - ``lean bias5 swap6 segment35 --benches power``
 
-The decision cases use the corner's resistor model (wcs at ss, bcs at ff). The offset sigma is
-the population standard deviation of the 40 static thresholds at r = +1. The DEM mean of a
-sample is the larger in magnitude of its means at vmid + 1 mV and vmid - 1 mV.
+The extracted netlist is the one that ``signoff run`` of this landing wrote, with the drawn
+wells added by ``make extracted-wells`` (Comparator slice, Extraction and the wells).
 
-How the figures are made
-------------------------
-
-The study driver builds each candidate from the slice circuit and the design file, applies the
-candidate's edits (for example a precharge device or a wider swapper) and writes a netlist of
-its own. It then runs the project's benches, unchanged, with the ladder segment of the
-candidate:
+The benches are the project's own, unchanged by the study:
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 80
+   :widths: 14 86
 
    * - Bench
      - Use in the study
    * - decision
-     - 16 cases each at slices 1, 8 and 16, at tt, ss_hot, ff_cold, ss 1.08 V -40 °C, ss 1.08 V
-       27 °C and ff 1.08 V 125 °C. A case is wrong when y is wrong at the next rising edge.
+     - 16 cases at 1 mV overdrive after a full-scale cycle, at tt, ss_hot, ff_cold, ss 1.08 V
+       -40 °C (ss_cold), ss 1.08 V 27 °C (ss_27) and ff 1.08 V 125 °C (ff_hot), with the
+       corner's resistor model. A case is wrong when y is wrong at the next rising edge.
    * - threshold
-     - At the taps of slices 1 and 8 at tt, with the kit's mismatch library and seeds 1 to N.
+     - The threshold pair at the taps of a slice at tt, with the kit's mismatch library and a
+       seed per sample, or without mismatch (``--nominal``). The offset is the threshold at
+       r = +1 less its tap, and the DEM mean the larger of the means at vmid ± 1 mV.
    * - kick
-     - Sixteen slices on both ladders, full-scale input alternating every cycle and r toggling,
-       the worst tap error 10 ps before each of 4 rising edges after 3 warmup edges.
+     - Sixteen slices on both ladders, a full-scale input alternating every cycle and r
+       toggling, the worst tap error 10 ps before each of 4 rising edges.
+   * - power
+     - Sixteen slices and both ladders for 16 cycles with the same input, r from a 16-bit LFSR
+       (taps 16, 14, 13 and 11, seed 0xACE1) or toggling every cycle, the mean of vdd times the
+       currents of vdd and the upper reference.
+   * - probe
+     - The decision bench with the preamplifier's nodes written, at slices 1 and 16: the
+       equalizer's release before the rising edge, the gain (pp - pn) over the gate difference
+       at the edge, and the time at which the low pair's common source settles within 10 mV after
+       the falling edge.
+   * - static
+     - One slice decided once and then held with the clock low, its supply current averaged
+       over the last 0.5 ns of 12 ns.
 
-You can run any attempt below by its name, and restrict the benches, conditions and seeds
-(``--benches``, ``--conditions``, ``--seeds 1-8``). Screens use seeds 1 to 8, so their offset
-and DEM figures are rough.
+Targets and figures
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 22 20 12
+
+   * - Target
+     - ``chosen`` (schematic)
+     - ``schematic_timing``
+     - After extraction, with wells
+     - Limit
+   * - Offset sigma, seeds 1 to 40, slices 1 and 8
+     - 6.86 and 6.81 mV (chosen)
+     - 7.13 and 7.11 mV (timing)
+     - 9.14 and 8.99 mV (ext_threshold)
+     - 10 mV, 8 mV by hand
+   * - Offset sigma, seeds 301 to 340, slices 1 and 8
+     - @fresh_chosen_sigma@ (fresh)
+     - @fresh_timing_sigma@ (fresh)
+     -
+     - 10 mV
+   * - DEM mean, seeds 1 to 40, slices 1 and 8, worst
+     - -0.67 and -0.39 mV, none outside (chosen)
+     - -0.25 and +0.13 mV, none outside (timing)
+     - 4 and 6 of 40 without a crossing with r toggling (ext_threshold)
+     - ±2 mV
+   * - DEM mean, seeds 301 to 340, worst
+     - @fresh_chosen_dem@ (fresh)
+     - @fresh_timing_dem@ (fresh)
+     -
+     - ±2 mV
+   * - Threshold without mismatch, slices 1, 2, 3, 8, 14, 15, tt and ss_cold
+     - offset within ±0.13 mV, DEM mean within -0.53 to +0.38 mV (nominal)
+     - offset within ±0.13 mV, DEM mean within ±0.25 mV (nominal)
+     - offset -0.87 to -0.12 mV, DEM mean -1.00 to +0.30 mV (ext_nominal)
+     - ±2 mV
+   * - Decision, tt, ss_hot, ff_cold, ss_cold, ss_27, ff_hot, slices 1, 8, 16
+     - 4 to 8 of 16 wrong in every group (chosen)
+     - all right, slowest 0.886 ns at ss_cold (timing)
+     - 2 to 8 of 16 wrong in every group (ext_benches)
+     - 1.0 ns
+   * - Decision, ss_cold and ss_27, slices 2, 3, 14, 15
+     -
+     - all right, slowest 0.853 ns (timing_cold)
+     -
+     - 1.0 ns
+   * - Sixteen slices on 50 Ω segments, tt, ss_hot, ff_cold
+     - 6.79, 11.75 and 4.15 mV (chosen)
+     - 7.09, 12.00 and 4.49 mV (timing)
+     -
+     - 6.25 mV
+   * - Power, sixteen slices and both ladders, random r, tt and ff_cold
+     - 2.781 and 3.403 mW (chosen)
+     - 2.818 and 3.496 mW (timing)
+     -
+     - 2.5 mW
+   * - Power with r toggling every cycle, tt and ff_cold
+     - 3.113 and 3.800 mW (chosen)
+     - 3.134 and 3.891 mW (timing)
+     -
+     - reported
+   * - Static current of one slice, tt, ss_hot, ff_cold, ss_cold, ss_27, ff_hot
+     - 21.83, 21.85, 22.27, 19.70, 20.61 and 24.28 µA (chosen)
+     - 21.84, 21.86, 22.27, 19.70, 20.62 and 24.29 µA (timing)
+     - 21.72, 21.70, 22.19, 19.64, 20.51 and 24.13 µA (ext_benches)
+     - reported
+   * - Gain at the rising edge, tt and ss_cold, slices 1 and 16
+     - -14.4 to 12.6 and -102 to 18.8, the equalizer released 1.06 and 0.95 ns before the edge
+       (chosen)
+     - 1.46 to 1.68 and 0.75 to 2.17, released 0.64 to 0.66 and 0.40 to 0.43 ns before the edge
+       (timing)
+     - -4.1 to 5.0 and -2.7 to 2.4, released 0.70 and 0.29 to 0.32 ns before the edge
+       (ext_benches)
+     - reported
+   * - Low pair's common source after a full-scale fall, tt and ss_cold
+     - settled 0.43 and 0.62 ns after the fall, 0.24 and 0.32 ns after the release (chosen)
+     - settled 0.46 and 0.61 ns after the fall, 0.14 and 0.22 ns before the release, tail
+       drain down to 0.322 and 0.238 V (timing)
+     - settled 1.24 ns after the fall at both, 0.70 and 0.31 ns after the release, tail drain
+       down to 0.357 and 0.266 V (ext_benches)
+     - reported
+
+With its own timing, the schematic meets every slice target except the sixteen-slice kick at tt
+and ss_hot and the power row. Sign-off's extraction, without the wells, gives the figures of
+Status below.
+
+The gain of ``chosen`` and of the extracted slice swings in sign because the gate difference at
+the edge is small in the 1 mV cases while the outputs still carry the previous cycle, so a
+gain read there means little. The gain of ``schematic_timing`` at tt sits at 0.67 to 0.75 times
+gm R from the tables (111.9 µS and 19.9 kΩ, 2.23), as R18 expects of an output that integrates
+for 0.65 ns.
 
 Mechanisms
 ----------
 
-The study started from the three findings on the landed slice (Design review, R8, R10 and R11)
-and looked at node voltages in the decision bench before each remedy. These probes wrote the
-gate, tail and filter nodes of the landed slice at tt and slice 8, and were not kept.
+Each remedy below followed a look at node voltages in the decision bench at the sampling edge
+and at the equalizer's release, with one change at a time. These probes were scratch runs and
+were not kept, apart from what the probe bench now reports.
 
-Tail kick
-   When a tail turns on, the channels of its input devices form and draw their charge through
-   the gates. In the probe the four gates dropped by about 200 mV in common mode within 50 ps
-   and recovered through the swapper during the integration. The recovery differs between the
-   direct and crossed switches, which DEM does not chop, so the residue appears in the DEM mean.
-   A stronger swapper recovers faster and shrinks the DEM spread.
+Cold crossing
+   At ss, 1.08 V and -40 °C the lowest gate of slice 1 sits near the lowest tap. At an input
+   common mode of 0.70 V that tap is 0.50 V, where an 8 µm PMOS in its own well measured about
+   83 kΩ·µm and a 1 µm NMOS 164 kΩ·µm, against 16 kΩ·µm for the PMOS at 0.63 V. The gate then
+   still moves when the equalizer opens, and the residue integrates into the preamplifier's
+   outputs. At 0.80 V the lowest tap is 0.60 V and every case decides right (attempts ``cm70``
+   and ``cm75`` below).
 
-Memory
-   With a floating tail, the tail creeps up during the reset phase at a rate set by the
-   previous input, and the gates follow it. The precharge fixes the tail at vdd instead, which
-   removes the wrong decisions of the cold crossing at slices 1 and 16 but enlarges the tail
-   kick.
+Wells
+   The wells of the swapper's PMOS devices add about 15 fF to each gate node, which now carries
+   about 45 fF in the schematic: the wells, the switches' junctions (about 13 fF) and the pair's
+   gate (about 6 fF). Leaving the wells out of the schematic speeds the slowest cold decision by
+   46 ps (``no_wells``), so the study keeps them in.
 
-Tap recovery and feedthrough
-   In the probe, refp behind its filter was still 3.7 mV high 50 ps before the sampling edge
-   after an r toggle, because the 100 fF filter and the ladder's 820 Ω at the middle tap
-   recover slowly. With sixteen slices the error has the same sign at every read edge. Each
-   toggle carries gate charge between the input and the taps, so the swapper acts as a switched
-   capacitor between them and shifts the taps by a steady amount under a full-scale square
-   wave. The sixteen-slice error therefore grows with the capacitance that the swapper moves and
-   with the ladder's resistance.
+Equalizer
+   One 2 µm PMOS in two fingers shorted pn to pp with unequal junctions on the two outputs, and
+   8 of 16 cold cases went wrong in the scratch runs. Two halves with drain and source exchanged
+   fixed that. The NMOS halves were added when scratch runs with an earlier timing showed the
+   PMOS halves alone kicking the outputs' common mode and equalizing poorly at the cold
+   crossing. With the present timing the PMOS halves alone decide every case of the attempt
+   below as fast as the reference, so the NMOS halves and their inverter could go.
 
-Common mode
-   Without mismatch, the chosen slice's threshold at slice 1 sits about +1.8 mV from its tap
-   with the input 1 mV above vmid, at both r. Design review R5 predicts 1.3 mV per mV from the
-   pairs' transconductance ratio. The mismatch part of the DEM mean therefore has almost no room
-   at slice 1, and at the cold crossing the same term is larger.
+Regeneration
+   Regeneration devices of 0.2 µm instead of 0.13 µm speed the slowest cold decision from
+   0.998 ns (``short_regeneration``) to 0.886 ns, at a cost of 23 ps at tt.
+
+Timing node
+   The equalizer's release is set by the delay node's capacitance over the mirrored current.
+   In the drawing the node carries about 9 fF of wiring on 4 fF of devices, so a delay source
+   that times the schematic never releases the equalizer after extraction. The design file's
+   16 µm source releases it 0.68 ns before the edge after extraction at tt, while the schematic
+   then releases 1.06 ns before the edge and remembers the previous cycle. A delay source of
+   8 µm or 12 µm leaves the schematic wrong as well (attempts ``delay8`` and ``delay12``).
+
+Partners in the drawing
+   The first drawing of this slice put the clk track beside one of the two crossovers of pn and
+   of outn, and the extracted slice sat +3.6 mV off its tap without mismatch. Equalizing those
+   two couplings in the extracted netlist by hand brought it to -0.12 mV, and each alone to
+   +1.87 mV and +1.12 mV. The spines of pn and pp ran side by side over five rows and coupled
+   12.8 fF, which held back the preamplifier's differential output. Crossovers now take quiet
+   channels and span all four spines, and partners' spines keep 1.5 µm apart (Design review, D2).
 
 Attempts
 --------
 
-Each attempt is named as the study driver knows it. The screens ran the decision bench at tt
-and at ss 1.08 V -40 °C (all six conditions for the 50 Ω attempts), and the threshold bench
-with seeds 1 to 8.
+Each attempt is named as the study driver knows it. Except for ``delay8``, ``delay12`` and
+``delay_cap``, the attempts run on the 4 µm delay source of ``schematic_timing``, so that their
+decisions are read with the schematic's own timing. The decision column gives the slowest right
+case at slices 1 and 16, or the wrong cases, at tt, ss_hot and ss_cold (run
+attempts_decision).
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 26 22 18 12
+   :widths: 20 32 16 16 16
 
    * - Attempt
      - Change
-     - Decision bench
-     - DEM mean, slice 1 and 8 (sigma, worst)
-     - Kick, tt and ss_hot
-   * - ``landed``
-     - the slice before the study, 100 Ω ladder
-     - wrong at tt slice 8 (2) and at ss -40 °C (4, 6, 4)
-     - 3.86 and 4.71 mV, +8.75 and +10.87 mV
-     - 42.6 and 46.8 mV
-   * - ``precharge``
-     - tail precharge (R8)
-     - right at ss -40 °C slices 1 and 16 (1.04 ns), wrong at slice 8
-     - 6.12 and 9.61 mV, +12.75 and +22.00 mV
-     - 42.8 and 45.8 mV
-   * - ``sampled``
-     - no filters, a sample gate in series with each input gate, tails on a delayed clock
-     - 8 of 16 wrong at slice 8 tt and everywhere at ss -40 °C
-     - 1.72 and 0.37 mV, -2.00 and -1.13 mV
-     -
-   * - ``sampled_precharge``
-     - the same with tail precharge
-     - 8 of 16 wrong everywhere
-     - window edges
-     -
-   * - ``sampled_dummy``, ``sampled_precharge_dummy``
-     - sampled gates with channel-charge dummies on the delayed clock
-     - 4 to 8 of 16 wrong at tt
-     - 1.10 and 0.88 mV; 0.28 and 0.88 mV
-     -
-   * - ``dummy``, ``dummy_half``, ``precharge_dummy``
-     - a clocked NMOS dummy (10 µm or 5 µm by 0.2 µm) on each input gate
-     - 6 or 8 of 16 wrong at slice 8 tt, 8 at ss -40 °C
-     - 3.30 and 3.04 mV (10 µm), 2.28 and 1.65 mV (5 µm)
-     -
-   * - ``drain_switched``
-     - input sources on vss, the clocked devices above the pairs
-     - 8 of 16 wrong at slice 8 tt and everywhere at ss -40 °C
-     - window edges
-     -
-   * - ``precharge_no_filter_50``
-     - precharge, no filters, 50 Ω ladder
-     - 8 of 16 wrong at slices 1 and 16 at tt, ss_hot and ss 1.08 V
-     - 7.01 and 11.83 mV
-     - 3.7 mV at tt
-   * - ``precharge_c25_50``
-     - precharge, 25 fF filters, 50 Ω ladder
-     - 7 or 8 of 16 wrong at slices 1 and 16 at ss 1.08 V
-     - 5.89 and 9.59 mV
-     - 7.8 and 10.9 mV
-   * - ``precharge_c25_sw2_50``
-     - the same with a 4 µm swapper
-     - every case right, 1.084 ns to 1.131 ns at ss -40 °C
-     - 3.49 and 4.91 mV, +8.75 and +11.87 mV
-     - 11.1 and 14.1 mV
-   * - ``precharge_c25_sw15_50``
-     - a 3 µm swapper
-     - every case right, up to 1.348 ns at ss -40 °C
-     - 4.43 and 6.43 mV
-     - 9.7 and 12.9 mV
-   * - ``precharge_r_sw2_50``
-     - 4 µm swapper, filter resistors without capacitors
-     - 8 of 16 wrong at slices 1 and 16 at ss 1.08 V
-     - 4.16 and 4.51 mV
-     - 5.9 and 8.1 mV
-   * - ``precharge_c12_sw2_50``
-     - 4 µm swapper, 12.5 fF filters
-     - 6 of 16 wrong at slices 1 and 16 at ss -40 °C
-     - 3.48 and 4.90 mV
-     - 8.4 and 11.1 mV
-   * - ``precharge_c25_sw2_in8_50``
-     - 4 µm swapper, 8 µm input devices
-     - every case right, up to 1.095 ns at ss -40 °C
-     - 3.37 and 4.26 mV
-     - 8.6 and 11.0 mV
-   * - ``precharge_c25_sw4_50``
-     - an 8 µm swapper in 8 fingers
-     - every case right, up to 1.021 ns at ss -40 °C
-     - 2.09 and 2.05 mV, +5.62 and +5.00 mV
-     - 19.3 and 24.5 mV
-   * - ``precharge_c25_sw4_in8_50``
-     - 8 µm swapper, 8 µm input devices
-     - every case right, up to 1.069 ns at ss -40 °C
-     - 2.24 and 1.76 mV
-     - 17.0 and 21.9 mV
-   * - ``precharge_c25_sw6_in8_50``
-     - 12 µm swapper, 8 µm input devices
-     - 2 of 16 wrong at slices 1 and 16 at ss -40 °C, 1 at ss 27 °C
-     - 1.50 and 1.05 mV, +3.75 and +2.37 mV
-     - 26.2 and 34.3 mV
-   * - ``chosen_small_ri``
-     - 8 µm swapper in 4 fingers with the first ri inverter
-     - every case right at slices 1, 8 and 16, up to 1.025 ns at ss -40 °C; at the cold crossing
-       3, 7, 7 and 3 of 16 wrong at slices 2, 3, 14 and 15
-     - 2.40 and 2.05 mV, +5.50 and +4.87 mV
-     - 20.2 and 25.7 mV
+     - tt
+     - ss_hot
+     - ss_cold
+   * - ``schematic_timing``
+     - the reference (run timing)
+     - 0.444 ns
+     - 0.765 ns
+     - 0.886 ns
    * - ``chosen``
-     - the same with the ri inverter 4 times wider (4 µm and 8 µm)
-     - see Targets and figures
-     - see Targets and figures
-     - see Targets and figures
+     - 16 µm delay source, sized for the drawing (run chosen)
+     - 5 of 16 wrong
+     - 6 of 16 wrong
+     - 6 of 16 wrong
+   * - ``cm70``
+     - input common mode 0.70 V
+     - 0.450 ns
+     - 2 of 16 wrong
+     - 8 of 16 wrong
+   * - ``cm75``
+     - input common mode 0.75 V
+     - 0.445 ns
+     - 0.841 ns
+     - 3 of 16 wrong
+   * - ``cm70_swap16``
+     - 0.70 V, 16 µm PMOS and 2 µm NMOS
+     - 0.451 ns
+     - 3 of 16 wrong
+     - 8 of 16 wrong
+   * - ``cm75_swap16``
+     - 0.75 V, 16 µm PMOS and 2 µm NMOS
+     - 0.446 ns
+     - 2 of 16 wrong
+     - 3 of 16 wrong
+   * - ``swap_equal4``
+     - 4 µm NMOS and PMOS
+     - 0.447 ns
+     - 1 of 16 wrong
+     - 3 of 16 wrong
+   * - ``swap6``
+     - 6 µm PMOS
+     - 0.445 ns
+     - 0.781 ns
+     - 0.973 ns
+   * - ``swap12``
+     - 12 µm PMOS, 2 µm NMOS
+     - 0.445 ns
+     - 0.776 ns
+     - 0.905 ns
+   * - ``no_wells``
+     - the wells left out of the schematic
+     - 0.443 ns
+     - 0.746 ns
+     - 0.840 ns
+   * - ``pmos_equalizer``
+     - PMOS equalizer halves alone
+     - 0.446 ns
+     - 0.769 ns
+     - 0.886 ns
+   * - ``short_regeneration``
+     - regeneration devices at 0.13 µm
+     - 0.422 ns
+     - 0.728 ns
+     - 0.998 ns
+   * - ``lean``
+     - 6 µm swapper, half latch, 5 µA a pair
+     - 0.481 ns
+     - 0.819 ns
+     - 1.098 ns
+   * - ``delay8``
+     - 8 µm delay source
+     - 1 of 16 wrong
+     - 3 of 16 wrong
+     - 4 of 16 wrong
+   * - ``delay12``
+     - 12 µm delay source
+     - 5 of 16 wrong
+     - 6 of 16 wrong
+     - 6 of 16 wrong
+   * - ``delay_cap``
+     - 8 µm delay source with a 1 µm by 0.5 µm NMOS capacitor on the node
+     - 0.445 ns
+     - 0.757 ns
+     - 0.866 ns
 
-What remains
-------------
+After extraction the design file's 16 µm delay source released the equalizer 0.70 ns before
+the edge at tt, and the probe bench on the extracted slice found 8 µm releasing it 0.21 ns to
+0.24 ns before the edge at tt and never at ss_cold, 12 µm 0.55 ns and 0.28 ns before it, and
+4 µm never at either. These probes ran the extraction of this landing's first drawing with the
+delay source's width edited in the netlist, and were not kept.
 
-DEM mean
-   The residue of the tail kick needs about a sevenfold cut to keep every sample of 40 within
-   ±2 mV beside the common-mode term. The swapper's relative mismatch only falls with the
-   square root of its area, while its capacitance, the charge it moves into the ladder and the
-   drive on ri grow with its width, and a 12 µm swapper already loads itself into wrong
-   decisions at the cold crossing. Sampling the gates removes most of the residue (``sampled``)
-   but leaves each held gate to follow its falling tail, so the pair loses its overdrive and the
-   decision fails. Dummy devices that cancel the channel charge, and a core whose input sources
-   sit on vss, both failed the decision bench. The row stays on the pending list with the
-   chosen circuit's figures.
+Kick and power attempts
+-----------------------
 
-Sixteen-slice kick
-   The chosen circuit misses at 50 Ω segments by a factor of about three. On 25 Ω segments
-   (rppd 10 µm by 0.69 µm) it gives 3.90 mV, 4.92 mV and 3.69 mV at tt, ss_hot and ff_cold
-   (``study chosen_25 --benches kick``), inside the row. The two ladders then draw 444 µA each,
-   1.07 mW at vdd, which leaves less than 1.5 mW of the power row for sixteen slices, the clock
-   tree and the driver, while the slices of the first drawing alone drew 1.25 mW to 1.74 mW
-   (Design review of the plan, R10). The ladder issue sizes the segment against kickback,
-   feedthrough and power with the array's own bench, and the kickback row stays pending. A
-   full-scale input held while r toggles gave 21.1 mV at tt on the circuit before its ri
-   inverter grew, against 20.2 mV for the bench's alternating input (Design review, V7).
-
-Decision at the cold crossing
-   At ss, 1.08 V and -40 °C the chosen circuit decides every case right at slices 1, 8 and 16,
-   3 ps to 27 ps later than 1.0 ns. At slices 2, 3, 14 and 15 it decides 1, 5, 5 and 1 of 16
-   cases wrong, and at 27 °C slices 3 and 14 still decide 1 case wrong each. Without mismatch
-   the threshold there sits 3.9 mV to 4.9 mV off its tap at -40 °C (see the table below), more
-   than the bench's 1 mV overdrive (Design review, V1 and V2). The crossing stays listed with
-   these figures, from ``study chosen --benches decision --conditions ss_cold,ss_27 --slices
-   2,3,14,15``.
-
-Without mismatch, the chosen circuit's thresholds sit off their taps by the amounts below, at
-r = +1 with the input common mode 1 mV above vmid (``study chosen --benches threshold --nominal
---threshold-conditions tt,ss_hot,ff_cold,ss_cold --threshold-slices 1,2,3,8,14,15``). The DEM
-means differ from them by at most 0.13 mV.
+Sixteen slices on the ladder, the worst tap error before a rising edge at tt, ss_hot and
+ff_cold (run attempts_kick), and the power of sixteen slices and both ladders with random r at
+tt and ff_cold (run attempts_power). These attempts ran on the 4 µm delay source and on the
+design before its eqb driver grew from 1 µm to 2 µm and 4 µm devices.
 
 .. list-table::
    :header-rows: 1
+   :widths: 20 34 26 20
 
-   * - Condition
-     - Slice 1
-     - Slice 2
-     - Slice 3
-     - Slice 8
-     - Slice 14
-     - Slice 15
-   * - tt
-     - +1.62 mV
-     - +2.13 mV
-     - +2.13 mV
-     - +0.38 mV
-     - -2.13 mV
-     - -2.13 mV
-   * - ss_hot
-     - +1.87 mV
-     - +2.62 mV
-     - +2.87 mV
-     - +0.37 mV
-     - -2.87 mV
-     - -2.62 mV
-   * - ff_cold
-     - +1.62 mV
-     - +1.87 mV
-     - +1.62 mV
-     - +0.12 mV
-     - -1.62 mV
-     - -1.87 mV
-   * - ss, 1.08 V, -40 °C
-     - +2.37 mV
-     - +3.87 mV
-     - +4.87 mV
-     - +1.12 mV
-     - -4.87 mV
-     - -3.87 mV
+   * - Attempt
+     - Change
+     - Kick, tt, ss_hot, ff_cold
+     - Power, tt and ff_cold
+   * - ``schematic_timing``
+     - the reference (run timing)
+     - 7.09, 12.00, 4.49 mV
+     - 2.818, 3.496 mW
+   * - ``swap6``
+     - 6 µm PMOS
+     - 6.00, 9.89, 3.84 mV
+     - @p_swap6@
+   * - ``swap12``
+     - 12 µm PMOS, 2 µm NMOS
+     - 11.85, 20.55, 7.46 mV
+     -
+   * - ``no_wells``
+     - the wells left out of the schematic
+     - 4.07, 7.08, 2.60 mV
+     -
+   * - ``pmos_equalizer``
+     - PMOS equalizer halves alone
+     - 7.55, 12.29, 4.92 mV
+     -
+   * - ``segment35``
+     - 35 Ω ladder segments
+     - 3.23, 5.58, 2.00 mV
+     - @p_segment35@
+   * - ``segment25``
+     - 25 Ω ladder segments
+     - 1.57, 2.59, 0.95 mV
+     -
+   * - ``lean``
+     - 6 µm swapper, half latch, 5 µA a pair
+     - 5.83, 9.10, 4.40 mV
+     - @p_lean@
+   * - ``bias5``
+     - 5 µA a pair, loads twice as long
+     - 6.79, 10.92, 5.03 mV
+     - @p_bias5@
+
+The kick grows with the charge that the swapper moves at a toggle: the wells alone account for
+about 3 mV of the 7 mV at tt, and a swapper twice as wide nearly doubles it. Only shorter ladder
+segments bring every corner under 6.25 mV, at the cost of ladder current, so the segment is left
+to the ladder issue with these figures. No attempt brings the power under 2.5 mW at ff_cold.
+
+Integrator swing
+----------------
+
+At an input common mode of 0.80 V each output of the integrator swings from 0.60 V to 1.00 V
+for full scale. At 1.08 V that leaves 80 mV between the upper output level and the supply for
+the output devices, against 180 mV at the plan's 0.70 V. The integrator's swing row
+(``integrator_swing``, 1.0 Vpp differential before its gain falls 6 dB) asks for about 0.25 V
+of single-ended swing either side of its common mode, so the PMOS devices of its output stage
+must stay saturated with about 80 mV across them at the top of the swing. The integrator issue sizes its
+output stage against this, and the common mode can move back down once the swapper settles at
+0.70 V (attempts ``cm70`` and ``cm75``).
+
+Status
+------
+
+``signoff run`` of this landing extracts the slice without its wells and gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 40 20
+
+   * - Row
+     - Figure
+     - Limit
+   * - Offset sigma, 40 samples, slice 1 and slice 8
+     - 8.06 mV and 8.03 mV, 1.30 times the hand calculation (6.22 mV)
+     - 10 mV
+   * - DEM mean, 40 samples, slice 1 and slice 8
+     - -0.91 to +0.29 mV and -0.75 to +0.38 mV
+     - ±2 mV
+   * - Decision, tt, ss_hot, ff_cold
+     - 2, 6 and 3 of 16 cases wrong
+     - 1.0 ns
+
+The slice-8 rows are the project's own, in ``signoff/flash17.toml``. The hand calculation takes
+the preamplifier's gain from the probe of the schematic at tt, whose median is 2.09 even though
+the design file's timing leaves single cases far from it, so the ratio is a rough check.
+
+Earlier study
+-------------
+
+The study before this landing looked at the slice with a StrongARM of two input pairs and
+clocked tails, 25 fF input filters, a tail precharge and an 8 µm swapper, with the driver at
+commit ca01c4e. It found that the DEM mean missed ±2 mV in 23 of 40 samples at slice 1 because
+the tail kick recovered through the swapper, which DEM does not chop, and that sixteen slices on
+50 Ω segments left 16.5 mV at tt. Design review R12 to R14 took those figures to the static
+preamplifier. The earlier attempts and figures are in this document's history at that commit.

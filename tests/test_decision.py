@@ -222,12 +222,12 @@ CROSSCHECK_TRIAL = 2
 
 
 @pytest.mark.slow
-def test_schematic_matches_ngspice_meas(tmp_path, schematic_netlist):
+def test_schematic_matches_ngspice_meas(tmp_path, timed_netlist):
     # run ngspice
     print(f"running ngspice in {tmp_path}")
     text = deck(slice_index=1, measure_trial=CROSSCHECK_TRIAL)
     try:
-        log = runner.run_deck(text, tmp_path, schematic_netlist).read_text()
+        log = runner.run_deck(text, tmp_path, timed_netlist).read_text()
     except runner.RunError as error:
         pytest.fail(str(error))
 
@@ -244,3 +244,18 @@ def test_schematic_matches_ngspice_meas(tmp_path, schematic_netlist):
     print(f"trial {CROSSCHECK_TRIAL}: module {measured:.4f} ns, ngspice meas {reference:.4f} ns")
     assert 0.0 < measured < NO_DECISION_NS, f"trial {CROSSCHECK_TRIAL} measured {measured} ns, pick another trial"
     assert abs(measured - reference) < 5e-3, f"module {measured} ns, ngspice meas {reference} ns"
+
+
+@pytest.mark.xfail(strict=False, reason=(
+    "decision_time reads y alone, so in the four trials where y is already right before the edge a latch "
+    "that never resolves reads 0.000 ns (Design review, V3)"))
+def test_latch_that_never_resolves_is_not_a_decision():
+    from athwartflash.benches.decision import EDGE, PERIOD, decision_time, trials
+    trial = next(t for t in trials() if t.r_before == t.r_now and t.previous == t.overdrive)
+    time = np.linspace(trial.edge - PERIOD, trial.edge + 1.5 * PERIOD, 2001)
+    clk = np.interp(time, [trial.edge - EDGE, trial.edge + EDGE], [0.0, 1.2]) * (time < trial.edge + PERIOD / 2)
+    y = np.full_like(time, 1.2 if trial.expected == 1 else 0.0)
+    vdd = np.full_like(time, 1.2)
+    found = decision_time(time, clk, y, vdd, trial)
+    print(f"{trial.describe()}: y never moves, read as {found} ns")
+    assert found != 0.0

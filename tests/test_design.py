@@ -44,13 +44,15 @@ def test_garbled_file_names_the_file():
 
 @pytest.mark.parametrize("old, new, key", [
     ("pitch_um = 17.0", "pitch = 17.0", "pitch_um"),
-    ('[devices.in_a1]\ntype = "sg13_lv_nmos"', '[devices.in_a1]\ntype = "sg13_lv_pmos"', "devices.in_a1.type"),
-    ('[devices.in_b2]\ntype = "sg13_lv_nmos"\nw_um = 10.0', '[devices.in_b2]\ntype = "sg13_lv_nmos"\nw_um = "ten"',
-     "devices.in_b2.w_um"),
-    ('[devices.tail_a]\ntype = "sg13_lv_nmos"\nw_um = 6.0\nl_um = 0.13\nfingers = 4',
-     '[devices.tail_a]\ntype = "sg13_lv_nmos"\nw_um = 6.0\nl_um = 0.13\nfingers = 0', "devices.tail_a.fingers"),
-    ('[devices.tail_a]\ntype = "sg13_lv_nmos"\nw_um = 6.0\nl_um = 0.13',
-     '[devices.tail_a]\ntype = "sg13_lv_nmos"\nw_um = 6.0\nl_um = 0.12', "devices.tail_a.l_um"),
+    ('[devices.pre_a1]\ntype = "sg13_lv_nmos"', '[devices.pre_a1]\ntype = "sg13_lv_pmos"', "devices.pre_a1.type"),
+    ('[devices.pre_b2]\ntype = "sg13_lv_nmos"\nw_um = 6.0', '[devices.pre_b2]\ntype = "sg13_lv_nmos"\nw_um = "six"',
+     "devices.pre_b2.w_um"),
+    ('[devices.tail_a]\ntype = "sg13_lv_nmos"\nw_um = 8.0\nl_um = 1.0\nfingers = 4',
+     '[devices.tail_a]\ntype = "sg13_lv_nmos"\nw_um = 8.0\nl_um = 1.0\nfingers = 0', "devices.tail_a.fingers"),
+    ('[devices.tail_a]\ntype = "sg13_lv_nmos"\nw_um = 8.0\nl_um = 1.0',
+     '[devices.tail_a]\ntype = "sg13_lv_nmos"\nw_um = 8.0\nl_um = 0.12', "devices.tail_a.l_um"),
+    ('[devices.load_n]\ntype = "rppd"\nw_um = 0.5', '[devices.load_n]\ntype = "rppd"\nw_um = 0.4',
+     "devices.load_n.w_um"),
     ("[devices.mux_q_n]", "[devices.mux_x_n]", "devices.mux_x_n"),
 ])
 def test_bad_entry_names_file_and_key(tmp_path, old, new, key):

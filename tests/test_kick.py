@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from athwartflash.benches import kick, runner
+from athwartflash.benches import kick, runner, study, wells
 from athwartflash.benches.decision import CLOCK_TO_Q, EDGE, PERIOD
 from athwartflash.benches.kick import (
     CYCLES,
@@ -31,8 +31,11 @@ from athwartflash.benches.kick import (
 )
 from athwartflash.benches.ladder import (
     NOMINAL,
+    VREFN,
+    VREFP,
     Segment,
     ladder_lines,
+    midpoint,
     rppd_length,
     rppd_ohm,
     tap_node,
@@ -68,12 +71,12 @@ def wave(points, times, base=0.0):
 
 
 def input_level(sign, t):
-    """vinp (sign +1) or vinn: 0.2 V from 0.7 V with the sign of the input, stepped just after each
-    rising edge and drifting after the step."""
+    """vinp (sign +1) or vinn: 0.2 V from the common mode with the sign of the input, stepped just after
+    each rising edge and drifting after the step."""
     index = max((i for i in range(WARMUP + CYCLES) if rising_edge(i) + EDGE + RAMP <= t), default=-1)
     if index < 0:
-        return 0.7 - sign * 0.2
-    return 0.7 + kick.input_sign(index) * sign * 0.2 + DRIFT * (t - rising_edge(index) - EDGE - RAMP)
+        return midpoint() - sign * 0.2
+    return midpoint() + kick.input_sign(index) * sign * 0.2 + DRIFT * (t - rising_edge(index) - EDGE - RAMP)
 
 
 def input_points(sign):
@@ -388,11 +391,16 @@ def test_deck_places_sixteen_slices():
     for k in range(1, SLICES + 1):
         assert f"vkp{k} lp{2 * k - 1} kp{k} 0" in lines
         assert f"vkn{k} ln{2 * k - 1} kn{k} 0" in lines
-        assert f"xs{k} vinp vinn kp{k} kn{k} clk ri rq y{k} vdd vss flash_slice" in lines
+        assert f"xs{k} vinp vinn kp{k} kn{k} clk ri bias rq y{k} vdd vss flash_slice" in lines
         assert f"cy{k} y{k} 0 5f" in lines
     assert len([line for line in lines if line.startswith("xs")]) == SLICES
     assert "rsrcp vinp_src vinp 300" in lines and "cinp vinp 0 200f" in lines
     assert "rsrcn vinn_src vinn 300" in lines and "cinn vinn 0 200f" in lines
+    assert "binp vinp_src 0 v=0.8+v(pattern)/2" in lines and "binn vinn_src 0 v=0.8-v(pattern)/2" in lines
+
+    # one bias for every slice, the bench's current into a diode of the tails' size
+    assert "ibias vdd bias dc 10u" in lines
+    assert "xbias bias bias vss vss sg13_lv_nmos w=8u l=1u ng=4" in lines
 
     # operating point first, then the transient
     control = lines[lines.index(".control"):]
@@ -440,6 +448,20 @@ def test_deck_ladder_and_cycles():
         deck(NOMINAL, 1)
 
 
+@pytest.mark.parametrize("shift", [-0.05, 0.1])
+def test_shift_moves_references_and_input_together(shift):
+    lines = deck(shift=shift).splitlines()
+    print(shift, [line for line in lines if line.startswith(("vref", "binp"))])
+    assert f"vrefp refp_src 0 {VREFP + shift:g}" in lines and f"vrefn refn_src 0 {VREFN + shift:g}" in lines
+    assert f"binp vinp_src 0 v={0.8 + shift:g}+v(pattern)/2" in lines
+    assert f"binn vinn_src 0 v={0.8 + shift:g}-v(pattern)/2" in lines
+
+
+def test_bias_current_reaches_the_deck():
+    lines = deck(bias=5e-6).splitlines()
+    assert "ibias vdd bias dc 5u" in lines and "ibias vdd bias dc 10u" not in lines
+
+
 def test_deck_command(tmp_path, capsys):
     out = tmp_path / "kick.sp"
     assert main(["deck", "--out", str(out), "--segment-ohm", "200", "--cycles", "3"]) == 0
@@ -482,55 +504,115 @@ def test_segment_refused(ohm, width, message):
 def test_thevenin_follows_the_segment():
     half = Segment(50.0, 4.0, 0.5)
     voltage, resistance = thevenin("p", 1, half)
-    assert voltage == pytest.approx(0.5 + 0.4 * 100 / 1700, abs=1e-12)
+    assert voltage == pytest.approx(0.6 + 0.4 * 100 / 1700, abs=1e-12)
     assert resistance == pytest.approx(100 * 1600 / 1700, abs=1e-9)
     assert thevenin("n", 3) == thevenin("n", 3, NOMINAL)
+    assert thevenin("n", 1, half)[0] == pytest.approx(1.0 - 0.4 * 100 / 1700, abs=1e-12)
 
 
 # hand estimate
 def test_hand_charge_by_hand():
     levels = [settled_taps()[tap_node("p", k)] for k in range(1, SLICES + 1)]
-    plus, minus = hand_charge(20e-15, 0.9, levels), hand_charge(20e-15, 0.5, levels)
-    print(f"20 fF: {plus * 1e15:+.3f} fC at 0.9 V, {minus * 1e15:+.3f} fC at 0.5 V")
-    assert plus == pytest.approx(20e-15 * (16 * 0.9 - sum(levels)), rel=1e-12)
+    plus, minus = hand_charge(20e-15, 1.0, levels), hand_charge(20e-15, 0.6, levels)
+    print(f"20 fF: {plus * 1e15:+.3f} fC at 1.0 V, {minus * 1e15:+.3f} fC at 0.6 V")
+    assert plus == pytest.approx(20e-15 * (16 * 1.0 - sum(levels)), rel=1e-12)
     assert plus > 0 > minus
     assert (plus - minus) / 2 == pytest.approx(16 * 20e-15 * 0.2, rel=1e-9)
-    assert hand_charge([20e-15] * SLICES, 0.9, levels) == pytest.approx(plus, rel=1e-12)
+    assert hand_charge([20e-15] * SLICES, 1.0, levels) == pytest.approx(plus, rel=1e-12)
     with pytest.raises(ValueError, match="15 gate capacitances for 16 taps"):
-        hand_charge([20e-15] * 15, 0.9, levels)
+        hand_charge([20e-15] * 15, 1.0, levels)
+
+
+def curve(nodes=(0.0,) * 3, injections=(0.0,) * 3, inputs=(0.0,) * 3):
+    return kick.GateLoad((0.6, 0.8, 1.0), nodes, injections, (0.0, 0.2, 0.4), inputs)
 
 
 def test_gate_load_curve_integrates_by_hand():
-    flat = kick.GateLoad((0.5, 0.7, 0.9), (20e-15,) * 3, (0.0,) * 3)
-    assert flat.charge(0.55, 0.85) == pytest.approx(20e-15 * 0.3, rel=1e-12)
-    assert flat.charge(0.85, 0.55) == pytest.approx(-20e-15 * 0.3, rel=1e-12)
-    # 10 fF at 0.5 V rising to 30 fF at 0.9 V, plus 2 fF injected: 22 fF mean over 0.5 V to 0.9 V
-    ramp = kick.GateLoad((0.5, 0.7, 0.9), (10e-15, 20e-15, 30e-15), (2e-15,) * 3)
-    assert ramp.charge(0.5, 0.9) == pytest.approx(22e-15 * 0.4, rel=1e-12)
-    assert hand_charge(ramp, 0.9, [0.5, 0.7]) == pytest.approx(22e-15 * 0.4 + 27e-15 * 0.2, rel=1e-12)
+    flat = curve(nodes=(20e-15,) * 3)
+    assert flat.charge(0.65, 0.95) == pytest.approx(20e-15 * 0.3, rel=1e-12)
+    assert flat.charge(0.95, 0.65) == pytest.approx(-20e-15 * 0.3, rel=1e-12)
+    # 10 fF at 0.6 V rising to 30 fF at 1.0 V, plus 2 fF injected: 22 fF mean over 0.6 V to 1.0 V
+    ramp = curve(nodes=(10e-15, 20e-15, 30e-15), injections=(2e-15,) * 3)
+    assert ramp.charge(0.6, 1.0) == pytest.approx(22e-15 * 0.4, rel=1e-12)
+    assert hand_charge(ramp, 1.0, [0.6, 0.8]) == pytest.approx(22e-15 * 0.4 + 27e-15 * 0.2, rel=1e-12)
+    assert ramp.total == pytest.approx(22e-15, rel=1e-12)
     with pytest.raises(kick.KickError, match="outside the load curve"):
-        ramp.charge(0.45, 0.9)
+        ramp.charge(0.55, 0.9)
+
+
+def test_input_device_counts_its_swing_below_the_conducting_gate():
+    # 10 fF conducting, 6 fF from 0.2 V below: 0.2 V x 8 fF + 0.1 V x 6 fF for a 0.3 V swing
+    load = curve(inputs=(10e-15, 6e-15, 6e-15))
+    for low, high in ((0.6, 0.9), (0.7, 1.0)):
+        assert load.charge(low, high) == pytest.approx(2.2e-15, rel=1e-12)
+        assert load.charge(high, low) == pytest.approx(-2.2e-15, rel=1e-12)
+
+    # the pair conducts on the higher gate after either input sign, so the charge follows the sign alone
+    taps = [0.7, 0.75, 0.85]
+    plus, minus = hand_charge(load, 1.0, [1.6 - tap for tap in taps]), hand_charge(load, 0.6, taps)
+    print(f"input device alone: {plus * 1e15:+.4f} fC after +FS, {minus * 1e15:+.4f} fC after -FS")
+    assert plus == pytest.approx(-minus, rel=1e-12) and plus > 0
+    assert load.input == pytest.approx(7e-15, rel=1e-12)
+    with pytest.raises(kick.KickError, match="swing of 0.450 V"):
+        kick.GateLoad((0.5, 0.8, 1.1), (0.0,) * 3, (0.0,) * 3, (0.0, 0.2, 0.4), (0.0,) * 3).charge(0.55, 1.0)
+
+
+def test_load_deck_describes_the_new_gate_node():
+    design = load_design(DESIGN)
+    text = kick.load_deck(design, [0.6, 1.0], [0.0, 0.4], 0.8)
+    lines = text.splitlines()
+    print("\n".join(line for line in lines if not line.startswith(("let", "print"))))
+
+    # the input device held where one tail's mirrored current puts it
+    assert "ibias vdd bias dc 10u" in lines
+    assert "xbias bias bias 0 0 sg13_lv_nmos w=8u l=1u ng=4" in lines
+    assert "xtail top_source bias 0 0 sg13_lv_nmos w=8u l=1u ng=4" in lines
+    assert "xconducting top_drain top top_source 0 sg13_lv_nmos w=6u l=0.5u ng=2" in lines
+    assert "xload vdd top_drain 0 rppd w=0.5u l=38u" in lines
+    assert "vin1 in1 0 dc 0.400000 ac 1" in lines
+    assert "xinput1 held_drain in1 held_source 0 sg13_lv_nmos w=6u l=0.5u ng=2" in lines
+
+    # the four switches off, each pmos with its bulk on the node, and the node's well
+    assert "xswap_a1_direct_p_0 s0 vdd g0 g0 sg13_lv_pmos w=8u l=0.13u ng=4" in lines
+    assert "xswap_a1_cross_p_0 s0 vdd g0 g0 sg13_lv_pmos w=8u l=0.13u ng=4" in lines
+    assert "xswap_a1_cross_n_1 s1 lo g1 0 sg13_lv_nmos w=1u l=0.13u ng=1" in lines
+    well = next(well for well in wells.estimate(design.sizes) if well.node == "ga1")
+    assert f"xwell1 g1 0 ddnwpsub w={well.w_um:g}u l={well.l_um:g}u" in lines
+    assert len([line for line in lines if line.startswith("xwell")]) == 2
+
+
+@pytest.mark.parametrize("name", [
+    "pre_a1", "swap_a1_cross_p", "tail_a", "load_n",
+    "swap_b2_cross_p",
+])
+def test_gate_load_refuses_a_missing_device(name):
+    design = load_design(DESIGN)
+    sizes = {key: size for key, size in design.sizes.items() if key != name}
+    with pytest.raises(kick.KickError, match=f"no device '{name}'"):
+        kick.load_deck(type(design)(design.path, design.kit, design.cell, design.pitch, sizes),
+                       [0.6, 1.0], [0.0, 0.4], 0.8)
+
+
+def test_gate_load_refuses_an_empty_range(tmp_path):
+    with pytest.raises(kick.KickError, match="not 0.900 V to 0.700 V"):
+        gate_capacitance(DESIGN, tmp_path / "ac", 0.9, 0.7)
 
 
 @pytest.mark.slow
 def test_gate_load_from_the_kit_models(tmp_path):
-    load = gate_capacitance(DESIGN, tmp_path / "ac", 0.5, 0.9)
-    print(f"gate node {load.node * 1e15:.2f} fF, injection {load.injection * 1e15:.2f} fF")
-    # 3 um2 of conducting gate and the off switches, about 30 fF to 70 fF, and the injected share
-    # of the direct gate's channel, at most half of 2 x 8 um x 0.13 um of oxide
-    assert 30e-15 < load.node < 70e-15
-    assert 0 < load.injection < 16e-15
-
-
-def test_gate_load_refuses_a_missing_device(tmp_path):
-    text = DESIGN.read_text()
-    broken = tmp_path / "flash_slice.toml"
-    broken.write_text(text)
-    design = load_design(DESIGN)
-    sizes = dict(design.sizes)
-    del sizes["in_a1"]
-    with pytest.raises(kick.KickError, match="no device 'in_a1'"):
-        kick.load_deck(type(design)(design.path, design.kit, design.cell, design.pitch, sizes), [0.5, 0.9])
+    load = gate_capacitance(DESIGN, tmp_path / "ac", VREFN, VREFP)
+    print(f"switches and well {load.node * 1e15:.2f} fF, injection {load.injection * 1e15:.2f} fF, "
+          f"input device {load.inputs[0] * 1e15:.2f} fF conducting, {load.inputs[-1] * 1e15:.2f} fF "
+          f"0.4 V below, mean {load.input * 1e15:.2f} fF")
+    # Oxide of 2.24 nm (nmos) and 1.97 nm (pmos): pre_a1 holds 46 fF over 6 um by 0.5 um, each 8 um
+    # swapper pmos 18 fF. The input device conducts in moderate inversion, between a quarter and
+    # two thirds of its oxide, and falls to its overlaps and depletion as it turns off. The two off
+    # pmos sit in accumulation on the node's well, each at most its oxide, and the well adds a few fF.
+    assert 11e-15 < load.inputs[0] < 31e-15
+    assert 2e-15 < load.inputs[-1] < 0.75 * load.inputs[0]
+    assert 10e-15 < load.node < 45e-15
+    # half the channels of the two direct switches, at most half of 18 fF and 2 fF of oxide
+    assert 0 < load.injection < 10e-15
 
 
 def test_garbled_load_log_fails(tmp_path):
@@ -549,12 +631,16 @@ BAND = (0.75, 1.33)
 
 
 @pytest.mark.slow
-def test_toggle_charge_matches_hand_estimate(tmp_path, schematic_netlist):
+def test_toggle_charge_matches_hand_estimate(tmp_path):
     started = clock.time()
+
+    # The hand load holds each gate node's well, which the schematic netlist leaves out, so the bench
+    # runs on the schematic with the well diodes added.
+    netlist = study.netlist(study.Variant("wells", ()), tmp_path / "flash_slice_wells.spice")
     folder = tmp_path / "bench"
     print(f"running the kickback bench for {SLOW_CYCLES} read edges in {folder}")
     try:
-        runner.run_deck(deck(NOMINAL, SLOW_CYCLES), folder, schematic_netlist)
+        runner.run_deck(deck(NOMINAL, SLOW_CYCLES), folder, netlist)
     except runner.RunError as error:
         pytest.fail(str(error))
     result = measure(folder, SLOW_CYCLES)
@@ -565,15 +651,15 @@ def test_toggle_charge_matches_hand_estimate(tmp_path, schematic_netlist):
     levels = [settled[tap_node("p", k)] for k in range(1, SLICES + 1)]
     inputs = [toggle.inputs["p"] for toggle in result.toggles]
     load = gate_capacitance(DESIGN, tmp_path / "ac", min(levels + inputs), max(levels + inputs))
-    print(f"gate node {load.total * 1e15:.2f} fF: input device and switches {load.node * 1e15:.2f} fF, "
-          f"channel injection {load.injection * 1e15:.2f} fF")
+    print(f"gate node {load.total * 1e15:.2f} fF: input device {load.input * 1e15:.2f} fF, switches and well "
+          f"{load.node * 1e15:.2f} fF, channel injection {load.injection * 1e15:.2f} fF")
     hand = [hand_charge(load, toggle.inputs["p"], levels) for toggle in result.toggles]
     for toggle, estimate in zip(result.toggles, hand):
         print(f"toggle after {toggle.sign:+d} FS, vinp {toggle.inputs['p']:.4f} V: "
               f"{toggle.charge['p'] * 1e15:+.2f} fC into ladder p, hand {estimate * 1e15:+.2f} fC")
 
-    # The window also holds the charge that the StrongARM's reset kicks back through every gate on a
-    # tap, the same for both input signs, so only the part that follows the input is compared.
+    # The window also holds charge that does not depend on the input, such as the swapper controls' own
+    # edges coupling through every gate on a tap, so only the part that follows the input is compared.
     measured, common = result.split("p")
     estimate = sum(toggle.sign * value for toggle, value in zip(result.toggles, hand)) / len(hand)
     ratio = measured / estimate

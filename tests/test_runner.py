@@ -19,10 +19,18 @@ def test_header_follows_the_title(tmp_path, monkeypatch):
         runner.run_decision(netlist, tmp_path / "run", "ss", "wcs", 1.08, -40, 2)
     lines = (tmp_path / "run" / "deck.sp").read_text().splitlines()
     assert lines[0].startswith("* decision time of flash_slice at the taps of slice 2")
-    assert lines[1:6] == [".lib cornerMOSlv.lib mos_ss", ".lib cornerRES.lib res_wcs",
+    assert lines[1:7] == [".lib cornerMOSlv.lib mos_ss", ".lib cornerRES.lib res_wcs", ".lib cornerDIO.lib dio_ss",
                           f".include {netlist.resolve()}", ".param vdd=1.08", ".temp -40"]
     assert (tmp_path / "run" / ".spiceinit").is_file()
     assert calls == [["ngspice", "-b", "deck.sp"]]
+
+
+@pytest.mark.parametrize("process, diodes", [("tt", "dio_tt"), ("ss", "dio_ss"), ("ff", "dio_ff"),
+                                             ("sf", "dio_tt"), ("fs", "dio_tt")])
+def test_diode_corner_follows_the_process(process, diodes):
+    # the kit's diode library has typical, slow and fast sections only
+    lines = runner.header(process, "typ", 1.2, 27, None)
+    assert [line for line in lines if "cornerDIO" in line] == [f".lib cornerDIO.lib {diodes}"]
 
 
 @pytest.mark.parametrize("process, resistors, message", [
@@ -60,7 +68,8 @@ def test_seed_selects_mismatch(tmp_path, monkeypatch):
         runner.run_threshold(netlist, tmp_path / "run", "tt", "typ", 1.2, 27, 1, seed=7)
     lines = (tmp_path / "run" / "deck.sp").read_text().splitlines()
     assert lines[0].startswith("* threshold pair of flash_slice at the taps of slice 1")
-    assert lines[1:3] == [".lib cornerMOSlv.lib mos_tt_mismatch", ".lib cornerRES.lib res_typ_mismatch"]
+    assert lines[1:4] == [".lib cornerMOSlv.lib mos_tt_mismatch", ".lib cornerRES.lib res_typ_mismatch",
+                          ".lib cornerDIO.lib dio_tt"]
     assert ".option seed=7" in lines
 
 

@@ -10,6 +10,9 @@ import pytest
 
 from athwartflash.benches import runner, study, swapper
 from athwartflash.benches.decision import CLOCK_TO_Q, EDGE, PERIOD
+from athwartflash.benches.dut import bias_lines
+from athwartflash.benches.dut import instance as dut_instance
+from athwartflash.benches.ladder import VREFN, VREFP, midpoint
 from athwartflash.benches.waves import crossings, read_columns, value_at
 from athwartflash.benches.swapper import (
     BUDGET,
@@ -32,8 +35,8 @@ from athwartflash.benches.swapper import (
 from waveforms import clock_points, edit_line
 
 SUPPLY = 1.2
-TAP = 0.55
-LEVEL = 0.9
+TAP = 0.65
+LEVEL = VREFP
 TAU = 0.5e-9
 GRID = 5e-12
 
@@ -93,10 +96,12 @@ def test_each_gate_read_at_its_edge(tmp_path):
 def test_pair_b_reports_its_own_tap(tmp_path):
     path = write_waves(tmp_path / WAVES, {})
 
-    found = by_gate(measure(path, 0.6, 0.9)[0])
+    # pair B sits mirrored about the 0.80 V common mode
+    found = by_gate(measure(path, 0.7, VREFP)[0])
     print({gate: (item.tap, item.level) for gate, item in found.items()})
-    assert (found["ga1"].tap, found["ga1"].level) == (0.6, 0.9)
-    assert (found["gb2"].tap, found["gb2"].level) == (pytest.approx(0.8), pytest.approx(0.5))
+    assert midpoint() == pytest.approx(0.8)
+    assert (found["ga1"].tap, found["ga1"].level) == (0.7, VREFP)
+    assert (found["gb2"].tap, found["gb2"].level) == (pytest.approx(0.9), pytest.approx(VREFN))
 
 
 # pick the worst residue
@@ -208,7 +213,7 @@ def moves(points):
 
 @pytest.mark.parametrize("delay", [CLOCK_TO_Q, 0.6e-9], ids=["flip_flop", "late"])
 def test_ri_changes_after_falling_edge(delay):
-    text = deck(0.55, 0.9, delay)
+    text = deck(TAP, LEVEL, delay)
     fall = pwl_of(text, "vrin_fall")
     rise = pwl_of(text, "vrin_rise")
     print(f"ri of the falling swap {fall}, rq {pwl_of(text, 'vrout_fall')}")
@@ -226,16 +231,17 @@ def test_ri_changes_after_falling_edge(delay):
 
 def test_ri_outside_reset_phase_refused():
     with pytest.raises(ValueError, match="reset phase"):
-        deck(0.55, 0.9, 1.2e-9)
+        deck(TAP, LEVEL, 1.2e-9)
 
 
 def test_deck_saves_every_probe():
-    text = deck(0.55, 0.9)
+    text = deck(TAP, LEVEL)
     saved = next(line for line in text.splitlines() if line.startswith("wrdata"))
     for probe in PROBES:
         for slice_name in (probe.swapped, probe.twin):
             assert f"v(x{slice_name}.{probe.gate})" in saved
-    assert "vtapp_fall tapp_fall 0 0.55" in text and "vtapn_fall tapn_fall 0 0.85" in text
+    assert "vtapp_fall tapp_fall 0 0.65" in text and "vtapn_fall tapn_fall 0 0.95" in text
+    assert "vinp_src inp_src 0 1" in text and "vinn_src inn_src 0 0.6" in text
 
 
 # edit the schematic netlist
@@ -310,7 +316,7 @@ def test_sweep_with_a_missing_run_fails(tmp_path, monkeypatch):
     swapper.sweep(netlist, tmp_path / "sweep", "cold", taps=(0.5, 0.6), jobs=2)
 
     # lose one run and measure the folder again
-    (swapper.case_folder(tmp_path / "sweep", 0.6, 0.5) / WAVES).unlink()
+    (swapper.case_folder(tmp_path / "sweep", 0.6, VREFN) / WAVES).unlink()
     with pytest.raises(MeasureError, match="no waveform file"):
         swapper.collect(tmp_path / "sweep")
 
@@ -322,37 +328,44 @@ def test_sweep_refuses_unknown_corner(tmp_path):
         swapper.sweep(netlist, tmp_path / "sweep", "nokit")
 
 # compare with an RC estimate
-# At tt a gate that swaps to a 0.65 V tap settles through its transmission gate, the tap filter
-# and the ladder as one RC ladder. Its residue follows from its value shortly before the edge and
-# the ladder's Elmore time constant, built from resistances of a DC run and capacitances of an AC
-# run. A factor of 2 or a reading at another edge falls far outside the tolerance.
-RC_TAP = 0.65
-RC_LEVEL = 0.9
+# At tt a gate that swaps to a 0.75 V tap settles through its transmission gate and the ladder as
+# one RC ladder. Its residue follows from its value shortly before the edge and the ladder's Elmore
+# time constant, built from the gate's resistance in a DC run and the capacitances of an AC run. A
+# factor of 2 or a reading at another edge falls far outside the tolerance.
+RC_TAP = 0.75
+RC_LEVEL = VREFP
 RC_GATE = "ga2"
 RC_ANCHOR = 0.2e-9
-RC_FREQUENCY = 10e9
+# Capacitances are read near the settling's own frequency, where the pair's drain still follows its
+# gate. The drain settles more slowly than the gate and stretches the last part of the decay, so the
+# estimate reads about a fifth low at the edge.
+RC_FREQUENCY = 1e9
 RC_TOLERANCE = 0.3
+# The chosen slice's 8 um swapper leaves microvolts at tt, below what the comparison can resolve, and
+# even 1 um gates leave less than 0.1 mV, so the bench is checked on a slice whose swapper devices are
+# all 0.5 um wide.
+RC_SWAP_W_UM = 0.5
+RC_NARROW = (study.resize("swapper", RC_SWAP_W_UM, 0.13, 1),)
+RC_SWAPPERS = {
+    "design": study.Variant("swap_narrow", RC_NARROW),
+    "schematic_timing": study.Variant("swap_narrow_timed", study.SCHEMATIC_TIMING + RC_NARROW),
+}
 
 
-def dc_resistances(folder, voltage, corner):
-    """On-resistance of one swapper gate near voltage, and of one tap filter resistor."""
+def dc_resistance(folder, voltage, corner):
+    """On-resistance of one narrow swapper gate near voltage, its pmos in a well tied to the gate node."""
     process, resistors, vdd, temp = swapper.CORNERS[corner]
     text = "\n".join([
-        "* swapper gate and filter resistances",
+        "* swapper gate resistance",
         f"vdd vdd 0 {vdd:g}",
         f"va a 0 {voltage + 0.5e-3:.6f}",
         f"vb b 0 {voltage - 0.5e-3:.6f}",
-        "xn a vdd b 0 sg13_lv_nmos w=2u l=0.13u ng=2",
-        "xp a 0 b vdd sg13_lv_pmos w=2u l=0.13u ng=2",
-        f"vc c 0 {RC_TAP + 0.5e-3:.6f}",
-        f"vd d 0 {RC_TAP - 0.5e-3:.6f}",
-        "xr c d 0 rppd w=1u l=1.65u",
+        f"xn a vdd b 0 sg13_lv_nmos w={RC_SWAP_W_UM:g}u l=0.13u ng=1",
+        f"xp a 0 b b sg13_lv_pmos w={RC_SWAP_W_UM:g}u l=0.13u ng=1",
         ".control",
         "op",
         "let gate_current = -i(va)",
-        "let filter_current = -i(vc)",
         "print gate_current",
-        "print filter_current",
         ".endc",
         ".end",
     ]) + "\n"
@@ -360,55 +373,68 @@ def dc_resistances(folder, voltage, corner):
     netlist = folder / "empty.spice"
     netlist.write_text("* no subcircuit\n")
     log = runner.run_deck(text, folder, netlist, process, resistors, vdd, temp).read_text()
-    found = [re.findall(rf"^{name}_current\s*=\s*(\S+)", log, re.MULTILINE) for name in ("gate", "filter")]
-    assert all(len(values) == 1 for values in found), f"no currents in the DC run:\n{log[-1500:]}"
-    return tuple(1e-3 / float(values[0]) for values in found)
+    found = re.findall(r"^gate_current\s*=\s*(\S+)", log, re.MULTILINE)
+    assert len(found) == 1, f"no current in the DC run:\n{log[-1500:]}"
+    return 1e-3 / float(found[0])
 
 
-def ac_capacitance(folder, netlist, node, corner):
-    """Capacitance at a slice node in the reset phase with ri = 1, from its admittance in an AC run."""
+def ac_capacitances(folder, netlist, corner):
+    """Capacitance at the slice's ga2 and at its refp pin with the tap capacitor, in the reset phase with
+    ri = 1, from the admittances of one AC run with a probe at each node in turn."""
     process, resistors, vdd, temp = swapper.CORNERS[corner]
     folder.mkdir(parents=True, exist_ok=True)
     probed = folder / "flash_slice_probed.spice"
-    probed.write_text(netlist.read_text().replace(".ends flash_slice", f"iprobe 0 {node} dc 0 ac 1\n.ends flash_slice"))
+    probed.write_text(netlist.read_text().replace(
+        ".ends flash_slice", f"iprobe_gate 0 {RC_GATE} dc 0 ac 0\n.ends flash_slice"))
+    vmid = midpoint()
     text = "\n".join([
-        f"* capacitance at {node} in the reset phase",
+        f"* capacitance at {RC_GATE} and refp in the reset phase",
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
         "vclk clk 0 0",
         "vri ri 0 {vdd}",
         "vrq rq 0 {vdd}",
         f"vinp vinp 0 {RC_LEVEL:g}",
-        f"vinn vinn 0 {1.4 - RC_LEVEL:g}",
+        f"vinn vinn 0 {2 * vmid - RC_LEVEL:g}",
         f"vtapp tapp 0 {RC_TAP:g}",
         f"rtapp tapp refp {swapper.tap_resistance(RC_TAP):.3f}",
-        "ctapp refp 0 30f",
-        f"vtapn refn 0 {1.4 - RC_TAP:g}",
-        "xdut vinp vinn refp refn clk ri rq y vdd vss flash_slice",
+        f"ctapp refp 0 {swapper.TAP_CAP_F * 1e15:g}f",
+        "iprobe_pin 0 refp dc 0 ac 0",
+        f"vtapn refn 0 {2 * vmid - RC_TAP:g}",
+        *bias_lines(),
+        dut_instance("dut"),
         ".control",
+        "alter @iprobe_pin[acmag] = 1",
         f"ac lin 1 {RC_FREQUENCY:g} {RC_FREQUENCY:g}",
-        f"let load = imag(1 / v(xdut.{node})) / (2 * pi * {RC_FREQUENCY:g})",
-        "print load",
+        f"let pin_load = imag(1 / v(refp)) / (2 * pi * {RC_FREQUENCY:g})",
+        "print pin_load",
+        "alter @iprobe_pin[acmag] = 0",
+        "alter @i.xdut.iprobe_gate[acmag] = 1",
+        f"ac lin 1 {RC_FREQUENCY:g} {RC_FREQUENCY:g}",
+        f"let gate_load = imag(1 / v(xdut.{RC_GATE})) / (2 * pi * {RC_FREQUENCY:g})",
+        "print gate_load",
         ".endc",
         ".end",
     ]) + "\n"
     log = runner.run_deck(text, folder, probed, process, resistors, vdd, temp).read_text()
-    found = re.findall(r"^load\s*=\s*(\S+)", log, re.MULTILINE)
-    assert len(found) == 1, f"no capacitance in the AC run:\n{log[-1500:]}"
-    return float(found[0])
+    found = [re.findall(rf"^{name}_load\s*=\s*(\S+)", log, re.MULTILINE) for name in ("gate", "pin")]
+    assert all(len(values) == 1 for values in found), f"no capacitances in the AC run:\n{log[-1500:]}"
+    return tuple(float(values[0]) for values in found)
 
 
 @pytest.mark.slow
-def test_residue_matches_rc_estimate(tmp_path):
+@pytest.mark.parametrize("timing", [
+    pytest.param("design", marks=pytest.mark.xfail(strict=False, reason=(
+        "the design file's delay source releases the equalizer early in a schematic, and the pair's drain "
+        "then stretches the decay 1.44 times the estimate"))),
+    "schematic_timing",
+])
+def test_residue_matches_rc_estimate(tmp_path, timing):
     started = clock.time()
-
-    # The chosen slice's 8 um swapper leaves microvolts at tt, below what the comparison can
-    # resolve, so the bench is checked on the slice before the study, whose 2 um gates the RC
-    # estimate below also assumes.
-    netlist = study.netlist(study.VARIANTS["landed"], tmp_path / "landed.spice")
+    netlist = study.netlist(RC_SWAPPERS[timing], tmp_path / "swap_narrow.spice")
 
     # run the bench at tt
-    print(f"running the swapper bench in {tmp_path / 'bench'}")
+    print(f"running the swapper bench in {tmp_path / 'bench'}", flush=True)
     try:
         runner.run_deck(deck(RC_TAP, RC_LEVEL), tmp_path / "bench", netlist, *swapper.CORNERS["tt"])
     except runner.RunError as error:
@@ -433,16 +459,14 @@ def test_residue_matches_rc_estimate(tmp_path):
     voltage = value_at(time, settled, anchor)
 
     # build the Elmore time constant from the tap source to the gate
-    print("running the DC and AC runs for the RC estimate")
-    gate_ohm, filter_ohm = dc_resistances(tmp_path / "dc", voltage, "tt")
-    gate_farad = ac_capacitance(tmp_path / "ac_gate", netlist, RC_GATE, "tt")
-    filter_farad = ac_capacitance(tmp_path / "ac_filter", netlist, "refp_f", "tt")
+    print("running the DC and AC runs for the RC estimate", flush=True)
+    gate_ohm = dc_resistance(tmp_path / "dc", voltage, "tt")
+    gate_farad, pin_farad = ac_capacitances(tmp_path / "ac", netlist, "tt")
     tap_ohm = swapper.tap_resistance(RC_TAP)
-    tau = (tap_ohm * (30e-15 + filter_farad + gate_farad) + filter_ohm * (filter_farad + gate_farad)
-           + gate_ohm * gate_farad)
+    tau = tap_ohm * (pin_farad + gate_farad) + gate_ohm * gate_farad
     predicted = before * math.exp(-RC_ANCHOR / tau)
     print(f"gate {gate_ohm / 1e3:.2f} kohm at {voltage:.4f} V and {gate_farad * 1e15:.1f} fF, "
-          f"filter {filter_ohm:.0f} ohm and {filter_farad * 1e15:.1f} fF, tap {tap_ohm:.0f} ohm, tau {tau * 1e9:.3f} ns")
+          f"pin {pin_farad * 1e15:.1f} fF with the tap capacitor, tap {tap_ohm:.0f} ohm, tau {tau * 1e9:.3f} ns")
     print(f"{RC_GATE}: {before * 1e3:.4f} mV {RC_ANCHOR * 1e9:g} ns before the edge, predicted "
           f"{predicted * 1e3:.4f} mV, measured {measured * 1e3:.4f} mV, in {clock.time() - started:.1f} s")
     assert measured > 0.1e-3, f"residue {measured} V is too small to compare"

@@ -7,8 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from athwartflash.benches import runner
+from athwartflash.benches import runner, study
 from athwartflash.benches.decision import EDGE, PERIOD, SOURCE_CAP, SOURCE_OHM
+from athwartflash.benches.dut import bias_lines, instance
 from athwartflash.benches.ladder import midpoint
 from athwartflash.benches.threshold import (
     BISECTION_STEPS,
@@ -326,6 +327,9 @@ OPEN_LOOP_START = -0.6e-3
 OPEN_LOOP_STEP = 0.1e-3
 OPEN_LOOP_EDGES = 41
 CROSSCHECK_TOLERANCE = 0.25e-3
+# The slice as designed has a threshold of tens of microvolts, too small to show a scale error, so
+# the second device of pair a is drawn 3 % wider to move it by more than a millivolt.
+OFFSET_VARIANT = study.Variant("offset", (study.resize("pre_a2", 6.2, 0.5, 2),), wells=False)
 
 
 def open_loop_deck():
@@ -353,7 +357,8 @@ def open_loop_deck():
         f"rsrcn vinn_src vinn {SOURCE_OHM:g}",
         f"cinp vinp 0 {SOURCE_CAP * 1e15:g}f",
         f"cinn vinn 0 {SOURCE_CAP * 1e15:g}f",
-        "xdut vinp vinn tapp tapn clk ri rq y vdd vss flash_slice",
+        *bias_lines(),
+        instance("dut", refp="tapp", refn="tapn"),
         "cy y 0 5f",
         ".control",
         "set num_threads=1",
@@ -371,8 +376,8 @@ def open_loop_deck():
 
 
 @pytest.mark.slow
-def test_bench_matches_open_loop_ramp(tmp_path, schematic_netlist):
-    netlist = schematic_netlist
+def test_bench_matches_open_loop_ramp(tmp_path):
+    netlist = study.netlist(OFFSET_VARIANT, tmp_path / "offset.spice")
 
     # run the bench and the open-loop ramp
     print(f"running the threshold bench in {tmp_path / 'bench'}")

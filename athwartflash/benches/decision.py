@@ -6,7 +6,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from athwartflash.benches.command import bench_main
-from athwartflash.benches.ladder import NOMINAL, ladder_lines, tap_node
+from athwartflash.benches.dut import BIAS_A, bias_lines, instance
+from athwartflash.benches.ladder import NOMINAL, ladder_lines, midpoint, tap_node
 from athwartflash.benches.waves import MeasureError, crossings, pwl, read_columns, step, value_at
 
 PERIOD = 2.5e-9
@@ -70,7 +71,7 @@ def clock_lines(r_in, r_out):
     ]
 
 
-def deck(slice_index=1, measure_trial=None, segment=NOMINAL):
+def deck(slice_index=1, measure_trial=None, segment=NOMINAL, shift=0.0, bias=BIAS_A):
     """The decision bench as ngspice text; the slice sits at the taps of slice_index."""
     pattern, select, r_in, r_out = [(0, -FULL_SCALE)], [(0, 0)], [(0, 0)], [(0, 0)]
     for trial in trials():
@@ -93,13 +94,13 @@ def deck(slice_index=1, measure_trial=None, segment=NOMINAL):
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
         "",
-        *ladder_lines(segment),
+        *ladder_lines(segment, shift),
         "",
         *clock_lines(r_in, r_out),
         "",
         "* input: full scale in the cycle before, threshold plus overdrive in the test cycle",
         "vthr thr 0 dc 0",
-        "vmid mid 0 dc 0.7",
+        f"vmid mid 0 dc {midpoint(shift):g}",
         f"vpattern pattern 0 pwl({pwl(pattern)})",
         f"vselect select 0 pwl({pwl(select)})",
         "bdiff diff 0 v=v(pattern)+v(select)*v(thr)",
@@ -110,7 +111,8 @@ def deck(slice_index=1, measure_trial=None, segment=NOMINAL):
         f"cinp vinp 0 {SOURCE_CAP * 1e15:g}f",
         f"cinn vinn 0 {SOURCE_CAP * 1e15:g}f",
         "",
-        f"xdut vinp vinn {tap_p} {tap_n} clk ri rq y vdd vss flash_slice",
+        *bias_lines(current=bias),
+        instance("dut", refp=tap_p, refn=tap_n),
         "cy y 0 5f",
         "",
         ".control",

@@ -10,15 +10,16 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from athwartflash.benches import runner
+from athwartflash.benches import runner, wells
+from athwartflash.benches.dut import BIAS_A, bias_lines, instance
 from athwartflash.benches.decision import CLOCK_TO_Q, EDGE, FULL_SCALE, PERIOD, SOURCE_CAP, SOURCE_OHM, clock_lines
-from athwartflash.benches.ladder import NOMINAL, SEGMENTS, Segment, ladder_lines, tap_node
+from athwartflash.benches.ladder import NOMINAL, SEGMENTS, Segment, ladder_lines, midpoint, tap_node
 from athwartflash.benches.swapper import integral
 from athwartflash.benches.waves import MeasureError, crossings, pwl, read_columns, step, value_at
 from athwartflash.compiler.design import load as load_design
+from athwartflash.compiler.topology import GATES, NMOS
 
 SLICES = SEGMENTS // 2
-INPUT_CM = 0.70
 LOAD_CAP = 5e-15
 WARMUP = 3  # rising edges before the first one read
 CYCLES = 4  # rising edges read
@@ -29,7 +30,10 @@ WAVES = "kick.txt"
 SETTLED = "settled.txt"
 LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "flash17.limits.toml"
 LIMIT_ROW = "kickback"
-INPUT_DEVICE = "in_a1"
+GATE = "ga1"
+INPUT_DEVICE = "pre_a1"
+TAIL_DEVICE = "tail_a"
+LOAD_DEVICE = "load_n"
 SWAPPER_DEVICES = ("swap_a1_direct_n", "swap_a1_direct_p", "swap_a1_cross_n", "swap_a1_cross_p")
 AC_FREQUENCY = 100e6
 
@@ -78,20 +82,21 @@ def stop_time(cycles=CYCLES):
     return rising_edge(WARMUP + cycles - 1) + 2 * EDGE
 
 
-def deck(segment=NOMINAL, cycles=CYCLES):
-    """The kickback bench as ngspice text: both ladders and sixteen slices on one input."""
+def deck(segment=NOMINAL, cycles=CYCLES, shift=0.0, bias=BIAS_A, signs=r_sign, waves=None):
+    """The kickback bench as ngspice text: both ladders and sixteen slices on one input. signs gives r
+    at each rising edge; waves replaces the written columns, for benches that read other nodes."""
     if cycles < MIN_CYCLES:
         raise ValueError(f"the bench reads at least {MIN_CYCLES} edges, not {cycles}")
     last = WARMUP + cycles - 1
 
     # step the input and r one cycle at a time
     pattern = [(0, input_sign(-1) * FULL_SCALE)]
-    r_in, r_out = [(0, 1 if r_sign(0) > 0 else 0)], [(0, 1 if r_sign(-1) > 0 else 0)]
+    r_in, r_out = [(0, 1 if signs(0) > 0 else 0)], [(0, 1 if signs(-1) > 0 else 0)]
     for index in range(last + 1):
         rise = rising_edge(index)
         if index > 0:
-            step(r_in, rise - PERIOD / 2 + CLOCK_TO_Q, 1 if r_sign(index) > 0 else 0, EDGE)
-        step(r_out, rise + CLOCK_TO_Q, 1 if r_sign(index) > 0 else 0, EDGE)
+            step(r_in, rise - PERIOD / 2 + CLOCK_TO_Q, 1 if signs(index) > 0 else 0, EDGE)
+        step(r_out, rise + CLOCK_TO_Q, 1 if signs(index) > 0 else 0, EDGE)
         if index < last:
             step(pattern, rise + EDGE, input_sign(index) * FULL_SCALE, EDGE)
 
@@ -103,18 +108,20 @@ def deck(segment=NOMINAL, cycles=CYCLES):
         "vss vss 0 0",
         "",
         f"* ladders of {segment.ohm:g} ohm segments, rppd {segment.w_um:g} um by {segment.l_um:g} um",
-        *ladder_lines(segment),
+        *ladder_lines(segment, shift),
         "",
         *clock_lines(r_in, r_out),
         "",
         "* full-scale input of alternating sign, changed just after each rising edge",
         f"vpattern pattern 0 pwl({pwl(pattern)})",
-        f"binp vinp_src 0 v={INPUT_CM:g}+v(pattern)/2",
-        f"binn vinn_src 0 v={INPUT_CM:g}-v(pattern)/2",
+        f"binp vinp_src 0 v={midpoint(shift):g}+v(pattern)/2",
+        f"binn vinn_src 0 v={midpoint(shift):g}-v(pattern)/2",
         f"rsrcp vinp_src vinp {SOURCE_OHM:g}",
         f"rsrcn vinn_src vinn {SOURCE_OHM:g}",
         f"cinp vinp 0 {SOURCE_CAP * 1e15:g}f",
         f"cinn vinn 0 {SOURCE_CAP * 1e15:g}f",
+        "",
+        *bias_lines(current=bias),
         "",
         "* slices, each tap pin through its own 0 V source",
     ]
@@ -122,7 +129,7 @@ def deck(segment=NOMINAL, cycles=CYCLES):
         lines += [
             f"vkp{k} {tap_node('p', k)} kp{k} 0",
             f"vkn{k} {tap_node('n', k)} kn{k} 0",
-            f"xs{k} vinp vinn kp{k} kn{k} clk ri rq y{k} vdd vss flash_slice",
+            instance(f"s{k}", refp=f"kp{k}", refn=f"kn{k}", y=f"y{k}"),
             f"cy{k} y{k} 0 {LOAD_CAP * 1e15:g}f",
         ]
     lines += [
@@ -134,7 +141,7 @@ def deck(segment=NOMINAL, cycles=CYCLES):
         "op",
         f"print {' '.join(f'v({tap})' for tap in taps())} > {SETTLED}",
         f"tran {STEP * 1e12:g}p {stop_time(cycles) * 1e9:.4f}n",
-        f"wrdata {WAVES} {' '.join(columns())}",
+        waves or f"wrdata {WAVES} {' '.join(columns())}",
         ".endc",
         ".end",
     ]
@@ -292,9 +299,11 @@ def check(kick_mv, path=LIMITS):
 # hand estimate
 @dataclass(frozen=True)
 class GateLoad:
-    levels: tuple      # gate voltages, V
-    nodes: tuple       # input device, conducting, and the four switches, off, F
-    injections: tuple  # half the channel of the direct gate, released into the node as it opens, F
+    levels: tuple      # node voltages, V
+    nodes: tuple       # the four switches, off, and the node's well, F
+    injections: tuple  # half the channel of the direct switches, released into the node as they open, F
+    depths: tuple      # input device's gate below the conducting gate of its pair, V
+    inputs: tuple      # input device, its source and drain held where the tail current puts them, F
 
     @property
     def node(self):
@@ -305,19 +314,34 @@ class GateLoad:
         return _mean(self.injections)
 
     @property
+    def input(self):
+        return _mean(self.inputs)
+
+    @property
     def total(self):
-        return self.node + self.injection
+        return self.node + self.injection + self.input
 
     def charge(self, low, high):
-        """Charge in C that moves the node from low to high, by the trapezoidal rule on the curve."""
+        """Charge in C that moves the node from low to high, by the trapezoidal rule on both curves."""
         if not self.levels[0] - 1e-9 <= min(low, high) and max(low, high) <= self.levels[-1] + 1e-9:
             raise KickError(f"{low:.3f} V to {high:.3f} V lies outside the load curve "
                             f"({self.levels[0]:.3f} V to {self.levels[-1]:.3f} V)")
+        swing = abs(high - low)
+        if swing > self.depths[-1] + 1e-9:
+            raise KickError(f"a swing of {swing:.3f} V lies outside the input device's curve "
+                            f"(0 V to {self.depths[-1]:.3f} V)")
+        # The swap only exchanges the two gates of the pair, so its common source stays a tail's gate-source
+        # voltage below the higher of them, and the input device's gate moves by the swing below that one.
         caps = [node + injection for node, injection in zip(self.nodes, self.injections)]
-        points = sorted({low, high, *(level for level in self.levels if min(low, high) < level < max(low, high))})
-        values = [_interpolate(self.levels, caps, level) for level in points]
-        area = sum((b - a) * (c + d) / 2 for a, b, c, d in zip(points, points[1:], values, values[1:]))
+        area = _area(self.levels, caps, min(low, high), max(low, high)) + _area(self.depths, self.inputs, 0.0, swing)
         return area if high >= low else -area
+
+
+def _area(points, values, low, high):
+    """Trapezoidal integral of a curve from low to high."""
+    inside = sorted({low, high, *(point for point in points if low < point < high)})
+    found = [_interpolate(points, values, point) for point in inside]
+    return sum((b - a) * (c + d) / 2 for a, b, c, d in zip(inside, inside[1:], found, found[1:]))
 
 
 def _interpolate(levels, values, level):
@@ -348,50 +372,92 @@ def _mean(values):
     return (sum(values) - (values[0] + values[-1]) / 2) / (len(values) - 1)
 
 
-def _device(design, instance, name, drain, gate, source, bulk):
+def _size(design, name):
     if name not in design.sizes:
         raise KickError(f"{design.path}: no device '{name}'")
-    size = design.sizes[name]
+    return design.sizes[name]
+
+
+def _device(design, instance, name, drain, gate, source, bulk):
+    size = _size(design, name)
     return f"x{instance} {drain} {gate} {source} {bulk} {size.kind} w={size.w:g}u l={size.l:g}u ng={size.fingers}"
 
 
-def _bulk(design, name):
-    return "0" if design.sizes[name].kind == "sg13_lv_nmos" else "vdd"
+def _is_nmos(design, name):
+    return _size(design, name).kind == NMOS
 
 
-def load_deck(design, levels):
-    """AC deck of a pair A gate node as an r toggle finds it, one copy at each gate level. Node g
-    holds the input device and the four switches, all off; each direct switch is also driven from
-    its gate with its channel at the level, once conducting and once not."""
-    lines = ["* gate node load of pair A at an r toggle", "vdd vdd 0 {vdd}", "vlo lo 0 0"]
+def load_deck(design, levels, depths, top):
+    """AC deck of the pair A gate node as an r toggle finds it. Node g holds the four switches, all
+    off, with the pmos bulk on the node and the node's well; each direct switch is also driven from
+    its gate with its channel at the level, once conducting and once not. The input device sits at
+    each depth below a conducting gate at top."""
+    for name in (INPUT_DEVICE, TAIL_DEVICE, *SWAPPER_DEVICES):
+        _size(design, name)
+    load = _size(design, LOAD_DEVICE)
+    for node in GATES:
+        for side in wells.SWITCHES:
+            _size(design, f"swap_{node[1:]}_{side}_p")
+    try:
+        well = next(well for well in wells.estimate(design.sizes) if well.node == GATE)
+    except wells.WellError as error:
+        raise KickError(f"{design.path}: {error}") from None
+    lines = [
+        "* gate node load of pair A at an r toggle",
+        "vdd vdd 0 {vdd}",
+        "vlo lo 0 0",
+        "",
+        "* one tail's mirrored current through the input device and one load, as the pair carries it",
+        "* with the equalizer closed at the swap",
+        f"ibias vdd bias dc {BIAS_A * 1e6:g}u",
+        _device(design, "bias", TAIL_DEVICE, "bias", "bias", "0", "0"),
+        _device(design, "tail", TAIL_DEVICE, "top_source", "bias", "0", "0"),
+        _device(design, "conducting", INPUT_DEVICE, "top_drain", "top", "top_source", "0"),
+        f"xload vdd top_drain 0 rppd w={load.w:g}u l={load.l:g}u",
+        f"vtop top 0 dc {top:.6f}",
+        "eheld_source held_source 0 top_source 0 1",
+        "eheld_drain held_drain 0 top_drain 0 1",
+    ]
+
+    # input device below the conducting gate, source and drain held
+    for index, depth in enumerate(depths):
+        lines += [f"vin{index} in{index} 0 dc {top - depth:.6f} ac 1",
+                  _device(design, f"input{index}", INPUT_DEVICE, "held_drain", f"in{index}", "held_source", "0")]
+
     for index, level in enumerate(levels):
-        node, side = f"g{index}", f"s{index}"
-        lines += [f"vg{index} {node} 0 dc {level:.6f} ac 1", f"vs{index} {side} 0 {level:.6f}"]
+        node, side, bulk = f"g{index}", f"s{index}", f"w{index}"
+        lines += ["", f"vg{index} {node} 0 dc {level:.6f} ac 1", f"vs{index} {side} 0 {level:.6f}",
+                  f"vw{index} {bulk} 0 {level:.6f}"]
 
-        # input device as the falling edge finds it: decided, with tail and drain near vss
-        lines.append(_device(design, f"input{index}", INPUT_DEVICE, "0", node, "0", "0"))
-
-        # switches off
+        # switches off, pmos in the node's well
         for name in SWAPPER_DEVICES:
-            off = "lo" if _bulk(design, name) == "0" else "vdd"
-            lines.append(_device(design, f"{name}_{index}", name, side, off, node, _bulk(design, name)))
+            nmos = _is_nmos(design, name)
+            lines.append(_device(design, f"{name}_{index}", name, side, "lo" if nmos else "vdd", node,
+                                 "0" if nmos else node))
+        lines.append(f"xwell{index} {node} 0 {wells.DIODE} w={well.w_um:g}u l={well.l_um:g}u")
 
-        # direct switches from their gates
+        # channels of the direct switches, read at their drain and source
         for name in SWAPPER_DEVICES[:2]:
-            nmos = _bulk(design, name) == "0"
+            nmos = _is_nmos(design, name)
             for state, high in (("on", nmos), ("off", not nmos)):
-                gate = f"{state}_{name}_{index}"
-                lines.append(f"v{gate} {gate} 0 dc {'{vdd}' if high else 0} ac 1")
-                lines.append(_device(design, gate, name, side, gate, side, _bulk(design, name)))
-    lines += [".control", "set num_threads=1", f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}"]
+                label = f"{state}_{name}_{index}"
+                lines += [f"vgate_{label} gate_{label} 0 dc {'{vdd}' if high else 0} ac 1",
+                          f"vchannel_{label} channel_{label} 0 {level:.6f}",
+                          _device(design, label, name, f"channel_{label}", f"gate_{label}", f"channel_{label}",
+                                  "0" if nmos else bulk)]
+    lines += ["", ".control", "set num_threads=1", f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}"]
     names = []
+    for index in range(len(depths)):
+        lines.append(f"let input{index} = -imag(i(vin{index})) / (2 * pi * {AC_FREQUENCY:g})")
+        names.append(f"input{index}")
     for index in range(len(levels)):
-        sources = [(f"node{index}", f"vg{index}")]
-        sources += [(f"c{state}_{name}_{index}", f"v{state}_{name}_{index}")
-                    for name in SWAPPER_DEVICES[:2] for state in ("on", "off")]
-        for label, source in sources:
-            lines.append(f"let {label} = -imag(i({source})) / (2 * pi * {AC_FREQUENCY:g})")
-            names.append(label)
+        lines.append(f"let node{index} = -imag(i(vg{index})) / (2 * pi * {AC_FREQUENCY:g})")
+        names.append(f"node{index}")
+        for name in SWAPPER_DEVICES[:2]:
+            for state in ("on", "off"):
+                label = f"{state}_{name}_{index}"
+                lines.append(f"let c{label} = imag(i(vchannel_{label})) / (2 * pi * {AC_FREQUENCY:g})")
+                names.append(f"c{label}")
     lines += [f"print {' '.join(names)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -411,23 +477,26 @@ def _values(log, names):
 
 
 def gate_capacitance(design_path, folder, low, high, process="tt", vdd=1.2, temp=27.0, points=9):
-    """Mean load of a pair A gate node while an r toggle moves it between low and high, from a
-    small AC run of the kit's models."""
+    """Load of a pair A gate node while an r toggle moves it between low and high, from a small AC
+    run of the kit's models."""
     design = load_design(design_path)
-    levels = _levels(low, high, points)
-    log = runner.run_deck(load_deck(design, levels), folder, None, process, "typ", vdd, temp)
-    names = [f"node{index}" for index in range(points)]
+    if not high > low:
+        raise KickError(f"the load curve runs from low to high, not {low:.3f} V to {high:.3f} V")
+    levels, depths = _levels(low, high, points), _levels(0.0, high - low, points)
+    log = runner.run_deck(load_deck(design, levels, depths, (low + high) / 2), folder, None, process, "typ",
+                          vdd, temp)
+    names = [f"input{index}" for index in range(points)] + [f"node{index}" for index in range(points)]
     names += [f"c{state}_{name}_{index}" for index in range(points) for name in SWAPPER_DEVICES[:2]
               for state in ("on", "off")]
     values = _values(log, names)
-    nodes = [values[f"node{index}"] for index in range(points)]
     injections = []
     for index in range(points):
         channel = sum(values[f"con_{name}_{index}"] - values[f"coff_{name}_{index}"] for name in SWAPPER_DEVICES[:2])
         if channel < 0:
             raise KickError(f"{log}: the direct switches hold less charge on than off at {levels[index]:.3f} V")
         injections.append(channel / 2)
-    return GateLoad(tuple(levels), tuple(nodes), tuple(injections))
+    return GateLoad(tuple(levels), tuple(values[f"node{index}"] for index in range(points)), tuple(injections),
+                    tuple(depths), tuple(values[f"input{index}"] for index in range(points)))
 
 
 # report

@@ -9,8 +9,9 @@ SEGMENT_L_UM = 1.27  # 50 ohm of rppd, heads included
 SEGMENT_OHM = 50.0
 BUFFER_OHM = 50.0
 TAP_CAP_F = 30e-15
-VREFP = 0.90
-VREFN = 0.50
+# the input common mode is their mean, 0.80 V, so the lowest tap clears the swapper's weakest point
+VREFP = 1.00
+VREFN = 0.60
 
 # typical rppd, each head adding HEAD_OHM_UM / W
 SHEET_OHM = 260.0
@@ -59,8 +60,9 @@ def tap_node(ladder, slice_index):
     return f"l{ladder}{2 * slice_index - 1}"
 
 
-def thevenin(ladder, slice_index, segment=NOMINAL):
-    """Open-circuit voltage and source resistance of the tap of slice k, at nominal resistance."""
+def thevenin(ladder, slice_index, segment=NOMINAL, shift=0.0):
+    """Open-circuit voltage and source resistance of the tap of slice k, at nominal resistance, with both
+    references moved by shift."""
     if ladder not in ("p", "n"):
         raise ValueError(f"no ladder '{ladder}', only p and n")
     if not 1 <= slice_index <= SEGMENTS // 2:
@@ -69,20 +71,21 @@ def thevenin(ladder, slice_index, segment=NOMINAL):
     above = BUFFER_OHM + (SEGMENTS - 2 * slice_index + 1) * segment.ohm
     fraction = below / (below + above)
     voltage = VREFN + (VREFP - VREFN) * fraction if ladder == "p" else VREFP - (VREFP - VREFN) * fraction
-    return voltage, below * above / (below + above)
+    return voltage + shift, below * above / (below + above)
 
 
-def midpoint():
+def midpoint(shift=0.0):
     """Middle node of ladder p, the common-mode reference vmid."""
-    return (VREFP + VREFN) / 2
+    return (VREFP + VREFN) / 2 + shift
 
 
-def ladder_lines(segment=NOMINAL):
-    """SPICE lines of both ladders, with the reference buffers' output resistance and tap loads."""
+def ladder_lines(segment=NOMINAL, shift=0.0):
+    """SPICE lines of both ladders, with the reference buffers' output resistance and tap loads; shift
+    moves both references, and with them the input common mode."""
     lines = [
         "* reference buffers",
-        f"vrefp refp_src 0 {VREFP}",
-        f"vrefn refn_src 0 {VREFN}",
+        f"vrefp refp_src 0 {VREFP + shift:g}",
+        f"vrefn refn_src 0 {VREFN + shift:g}",
         f"rbufp refp_src vrefp {BUFFER_OHM:g}",
         f"rbufn refn_src vrefn {BUFFER_OHM:g}",
     ]

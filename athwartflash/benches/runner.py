@@ -14,6 +14,8 @@ from athwartflash.kit import kit_root
 
 RESISTOR_CORNERS = ("typ", "wcs", "bcs")
 PROCESS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
+# the kit's diode library has no skewed corners
+DIODE_CORNERS = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "tt", "fs": "tt"}
 TIME_LIMIT_S = 1800
 FAILED = re.compile(r"^\s*error\b|no such file or directory|warning from checkvalid|is not available", re.IGNORECASE)
 
@@ -28,6 +30,7 @@ def header(process, resistors, vdd, temp, netlist, seed=None):
     return [
         f".lib cornerMOSlv.lib mos_{process}{suffix}",
         f".lib cornerRES.lib res_{resistors}{suffix}",
+        f".lib cornerDIO.lib dio_{DIODE_CORNERS[process]}",
         *([] if netlist is None else [f".include {netlist}"]),
         f".param vdd={vdd:g}",
         f".temp {temp:g}",

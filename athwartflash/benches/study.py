@@ -8,12 +8,13 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from athwartflash.benches import decision, kick, runner, threshold
+from athwartflash.benches import decision, kick, power, probe, runner, static, threshold, wells
 from athwartflash.benches.ladder import Segment
+from athwartflash.benches.dut import BIAS_A
 from athwartflash.benches.waves import MeasureError
 from athwartflash.compiler import design as slice_design
 from athwartflash.compiler.netlist import device_line
-from athwartflash.compiler.topology import NMOS, PMOS, PORTS, Device, slice_devices
+from athwartflash.compiler.topology import NMOS, PORTS, RPPD, Device, slice_devices
 
 # decision conditions: the three sign-off corners and the crossings of the slice study
 CONDITIONS = {
@@ -28,8 +29,10 @@ DECISION_SLICES = (1, 8, 16)
 THRESHOLD_SLICES = (1, 8)
 KICK_CONDITIONS = ("tt", "ss_hot", "ff_cold")
 KICK_CYCLES = 4
-GATES = ("ga1", "ga2", "gb1", "gb2")
-INPUTS = ("in_a1", "in_a2", "in_b1", "in_b2")
+POWER_CONDITIONS = ("tt", "ff_cold")
+PROBE_CONDITIONS = ("tt", "ss_cold")
+PROBE_SLICES = (1, 16)
+BENCHES = ("decision", "threshold", "kick", "power", "probe", "static")
 DEM_ROW = "dem_mean"
 
 
@@ -38,184 +41,104 @@ class StudyError(Exception):
 
 
 # circuit edits
-def _mos(name, kind, d, g, s):
-    return Device(name, kind, (d, g, s, "vss" if kind == NMOS else "vdd"))
+GROUPS = {
+    "swapper": lambda name: name.startswith("swap_"),
+    "inputs": lambda name: name.startswith("pre_"),
+    "tails": lambda name: name in ("tail_a", "tail_b"),
+    "loads": lambda name: name in ("load_n", "load_p"),
+    "latch_inputs": lambda name: name in ("latch_in1", "latch_in2"),
+}
 
 
-def _rename(devices, mapping, names=None):
-    return [Device(d.name, d.kind, tuple(mapping.get(n, n) for n in d.nets))
-            if names is None or d.name in names else d for d in devices]
-
-
-def landed(devices, sizes):
-    """The slice as it landed before the study: no tail precharge, 100 fF filters, 2 um swapper and
-    its small ri inverter."""
-    devices = [d for d in devices if not d.name.startswith("precharge_")]
-    sizes = {name: size for name, size in sizes.items() if not name.startswith("precharge_")}
-    for name in sizes:
-        if name.startswith("filter_") and name.endswith("_c"):
-            sizes[name] = slice_design.Size(NMOS, 4.0, 2.0, 1)
-        if name.startswith("swap_"):
-            sizes[name] = slice_design.Size(sizes[name].kind, 2.0, 0.13, 2)
-        if name in INPUTS:
-            sizes[name] = slice_design.Size(NMOS, 10.0, 0.3, 4)
-    sizes["ri_inv_n"] = slice_design.Size(NMOS, 1.0, 0.13, 2)
-    sizes["ri_inv_p"] = slice_design.Size(PMOS, 2.0, 0.13, 2)
-    return devices, sizes
-
-
-def small_ri_inverter(devices, sizes):
-    """The ri inverter of the first drawing, 1 um and 2 um."""
-    sizes = dict(sizes, ri_inv_n=slice_design.Size(NMOS, 1.0, 0.13, 2), ri_inv_p=slice_design.Size(PMOS, 2.0, 0.13, 2))
-    return devices, sizes
-
-
-def precharge(devices, sizes):
-    """A 1 um PMOS on each tail that holds it at vdd while clk is low."""
-    devices = devices + [_mos("precharge_a", PMOS, "tail_a", "clk", "vdd"),
-                         _mos("precharge_b", PMOS, "tail_b", "clk", "vdd")]
-    sizes = dict(sizes, precharge_a=slice_design.Size(PMOS, 1.0, 0.13, 2),
-                 precharge_b=slice_design.Size(PMOS, 1.0, 0.13, 2))
-    return devices, sizes
-
-
-def filter_cap(width):
-    """Filter capacitors of the given width at 2 um length (25 fF per um)."""
+def resize(group, w, l, fingers=None):
+    """Every device of a group, or one device by name, at the given size."""
     def edit(devices, sizes):
+        chosen = GROUPS.get(group, lambda name: name == group)
         sizes = dict(sizes)
-        for name in sizes:
-            if name.startswith("filter_") and name.endswith("_c"):
-                sizes[name] = slice_design.Size(NMOS, width, 2.0, 1)
+        found = [name for name in sizes if chosen(name)]
+        if not found:
+            raise StudyError(f"no device in group '{group}'")
+        for name in found:
+            kind = sizes[name].kind
+            sizes[name] = slice_design.Size(kind, w, l, fingers if kind != RPPD else 1)
         return devices, sizes
     return edit
 
 
-def no_filter_cap(devices, sizes):
-    """Filter resistors kept, capacitors removed."""
-    devices = [d for d in devices if not (d.name.startswith("filter_") and d.name.endswith("_c"))]
-    return devices, {d.name: sizes[d.name] for d in devices}
-
-
-def no_filter(devices, sizes):
-    """No input filters: the swapper meets the pins."""
-    devices = [d for d in devices if not d.name.startswith("filter_")]
-    devices = _rename(devices, {pin + "_f": pin for pin in ("vinp", "vinn", "refp", "refn")})
-    return devices, {d.name: sizes[d.name] for d in devices}
-
-
-def swapper(width, fingers):
-    """Every device of the input swapper at the given width."""
+def drop(name):
+    """The slice without one device, whose nets stay."""
     def edit(devices, sizes):
-        sizes = dict(sizes)
-        for name in sizes:
-            if name.startswith("swap_"):
-                sizes[name] = slice_design.Size(sizes[name].kind, width, 0.13, fingers)
-        return devices, sizes
+        if name not in sizes:
+            raise StudyError(f"no device '{name}' to drop")
+        return [d for d in devices if d.name != name], {n: size for n, size in sizes.items() if n != name}
     return edit
-
-
-def inputs(width):
-    """Input devices of both pairs at the given width, 0.3 um long."""
-    def edit(devices, sizes):
-        sizes = dict(sizes)
-        for name in INPUTS:
-            sizes[name] = slice_design.Size(NMOS, width, 0.3, 4)
-        return devices, sizes
-    return edit
-
-
-def sampled(devices, sizes):
-    """A transmission gate in series with each input gate, closed while clk is low."""
-    swaps = {d.name for d in devices if d.name.startswith("swap_")}
-    devices = _rename(devices, {gate: "s" + gate for gate in GATES}, swaps)
-    sizes = dict(sizes)
-    for gate in GATES:
-        devices += [_mos(f"sample_{gate}_n", NMOS, "s" + gate, "clkb", gate),
-                    _mos(f"sample_{gate}_p", PMOS, "s" + gate, "clk", gate)]
-        sizes[f"sample_{gate}_n"] = slice_design.Size(NMOS, 2.0, 0.13, 2)
-        sizes[f"sample_{gate}_p"] = slice_design.Size(PMOS, 2.0, 0.13, 2)
-    devices += [_mos("clock_inv_n", NMOS, "clkb", "clk", "vss"), _mos("clock_inv_p", PMOS, "clkb", "clk", "vdd")]
-    sizes["clock_inv_n"] = slice_design.Size(NMOS, 1.0, 0.13, 1)
-    sizes["clock_inv_p"] = slice_design.Size(PMOS, 2.0, 0.13, 1)
-    return devices, sizes
-
-
-def delayed_tails(devices, sizes):
-    """Tails and their precharge on clk delayed by two inverters, so sample gates open first."""
-    clocked = {"tail_a", "tail_b", "precharge_a", "precharge_b"}
-    devices = _rename(devices, {"clk": "clkd"}, clocked)
-    devices += [_mos("delay1_n", NMOS, "clkdb", "clk", "vss"), _mos("delay1_p", PMOS, "clkdb", "clk", "vdd"),
-                _mos("delay2_n", NMOS, "clkd", "clkdb", "vss"), _mos("delay2_p", PMOS, "clkd", "clkdb", "vdd")]
-    sizes = dict(sizes, delay1_n=slice_design.Size(NMOS, 1.0, 0.13, 1),
-                 delay1_p=slice_design.Size(PMOS, 2.0, 0.13, 1),
-                 delay2_n=slice_design.Size(NMOS, 2.0, 0.13, 2),
-                 delay2_p=slice_design.Size(PMOS, 4.0, 0.13, 2))
-    return devices, sizes
-
-
-def dummies(width, length, clock="clk"):
-    """A dummy NMOS on each input gate, source and drain on the clock, whose channel vanishes
-    as the tails turn on."""
-    def edit(devices, sizes):
-        sizes = dict(sizes)
-        devices = list(devices)
-        for gate in GATES:
-            devices.append(Device(f"dummy_{gate}", NMOS, (clock, gate, clock, "vss")))
-            sizes[f"dummy_{gate}"] = slice_design.Size(NMOS, width, length, 2 if width <= 5 else 4)
-        return devices, sizes
-    return edit
-
-
-def drain_switched(devices, sizes):
-    """Input sources on vss, the clocked devices moved above the pairs, one on each side."""
-    moved = []
-    for d in devices:
-        if d.name in ("in_a1", "in_b1"):
-            d = _mos(d.name, NMOS, "dn", d.nets[1], "vss")
-        elif d.name in ("in_a2", "in_b2"):
-            d = _mos(d.name, NMOS, "dp", d.nets[1], "vss")
-        elif d.name == "tail_a":
-            d = _mos("tail_a", NMOS, "xn", "clk", "dn")
-        elif d.name == "tail_b":
-            d = _mos("tail_b", NMOS, "xp", "clk", "dp")
-        moved.append(d)
-    return moved, sizes
 
 
 @dataclass(frozen=True)
 class Variant:
     name: str
     edits: tuple
-    segment_ohm: float = 100.0
+    segment_ohm: float = 50.0
+    shift: float = 0.0  # both ladder references and the input common mode, V
+    wells: bool = True  # the swapper's wells as the kit's diode to the substrate
+    bias: float = BIAS_A  # the bench's current into the tail mirror, A
     about: str = ""
 
 
-# attempts in the order of the study, each relative to the slice as designed now
+def add(device, size):
+    """The slice with one more device."""
+    def edit(devices, sizes):
+        if device.name in sizes:
+            raise StudyError(f"device '{device.name}' is already in the slice")
+        return devices + [device], dict(sizes, **{device.name: size})
+    return edit
+
+
+def _both(prefix, w, l, fingers):
+    return tuple(resize(f"{prefix}{side}", w, l, fingers) for side in ("1", "2"))
+
+
+SWAP_P = "swap_p"
+SWAP_N = "swap_n"
+GROUPS[SWAP_P] = lambda name: name.startswith("swap_") and name.endswith("_p")
+GROUPS[SWAP_N] = lambda name: name.startswith("swap_") and name.endswith("_n")
+SHORT_REGENERATION = _both("regen_n", 4.0, 0.13, 2) + _both("regen_p", 3.0, 0.13, 2)
+PMOS_EQUALIZER = (drop("equalizer_nn"), drop("equalizer_np"), drop("eq_inv_n"), drop("eq_inv_p"))
+DELAY_CAP = (add(Device("delay_cap", NMOS, ("vss", "delay", "vss", "vss")), slice_design.Size(NMOS, 1.0, 0.5, 1)),
+             resize("delay_source", 8.0, 1.0, 4))
+LEAN = (resize(SWAP_P, 6.0, 0.13, 3), resize("latch_tail", 4.0, 0.13, 2), resize("latch_inputs", 4.0, 0.2, 2),
+        resize("loads", 0.5, 76.0))
+
+# The drawn delay node carries about 9 fF of wiring on 4 fF of devices, so the delay source of the
+# design file releases the equalizer about 0.2 ns after the falling edge in a schematic. The attempts on
+# the swapper, the latch and the ladder run on the 4 um source that times the schematic's own node.
+SCHEMATIC_TIMING = (resize("delay_source", 4.0, 1.0, 1),)
+SWAP16 = (resize(SWAP_P, 16.0, 0.13, 8), resize(SWAP_N, 2.0, 0.13, 1))
+
+# attempts of the study, each relative to the slice as designed now
 VARIANTS = {v.name: v for v in (
-    Variant("landed", (landed,), about="slice before the study"),
-    Variant("precharge", (landed, precharge), about="tail precharge of R8"),
-    Variant("sampled", (landed, no_filter, sampled, delayed_tails), about="series sample gates"),
-    Variant("sampled_precharge", (landed, no_filter, sampled, precharge, delayed_tails)),
-    Variant("sampled_dummy", (landed, no_filter, sampled, delayed_tails, dummies(10.0, 0.2, "clkd"))),
-    Variant("sampled_precharge_dummy", (landed, no_filter, sampled, precharge, delayed_tails,
-                                         dummies(10.0, 0.2, "clkd"))),
-    Variant("dummy", (landed, dummies(10.0, 0.2)), about="channel-charge dummies"),
-    Variant("dummy_half", (landed, dummies(5.0, 0.2))),
-    Variant("precharge_dummy", (landed, precharge, dummies(10.0, 0.2))),
-    Variant("drain_switched", (landed, drain_switched, no_filter), about="sources on vss"),
-    Variant("precharge_no_filter_50", (landed, precharge, no_filter), 50.0),
-    Variant("precharge_c25_50", (landed, precharge, filter_cap(1.0)), 50.0),
-    Variant("precharge_c25_sw2_50", (landed, precharge, filter_cap(1.0), swapper(4.0, 4)), 50.0),
-    Variant("precharge_c25_sw15_50", (landed, precharge, filter_cap(1.0), swapper(3.0, 2)), 50.0),
-    Variant("precharge_r_sw2_50", (landed, precharge, no_filter_cap, swapper(4.0, 4)), 50.0),
-    Variant("precharge_c25_sw2_in8_50", (landed, precharge, filter_cap(1.0), swapper(4.0, 4), inputs(8.0)), 50.0),
-    Variant("precharge_c12_sw2_50", (landed, precharge, filter_cap(0.5), swapper(4.0, 4)), 50.0),
-    Variant("precharge_c25_sw4_50", (landed, precharge, filter_cap(1.0), swapper(8.0, 8)), 50.0),
-    Variant("precharge_c25_sw4_in8_50", (landed, precharge, filter_cap(1.0), swapper(8.0, 4), inputs(8.0)), 50.0),
-    Variant("precharge_c25_sw6_in8_50", (landed, precharge, filter_cap(1.0), swapper(12.0, 6), inputs(8.0)), 50.0),
-    Variant("chosen_small_ri", (small_ri_inverter,), 50.0, about="the chosen circuit before its ri inverter grew"),
-    Variant("chosen", (), 50.0, about="designs/flash_slice.toml as it stands"),
-    Variant("chosen_25", (), 25.0, about="the chosen circuit on 25 ohm segments"),
+    Variant("chosen", (), about="designs/flash_slice.toml as it stands"),
+    Variant("schematic_timing", SCHEMATIC_TIMING, about="4 um by 1 um delay source, timed for the schematic"),
+    Variant("delay8", (resize("delay_source", 8.0, 1.0, 2),), about="8 um by 1 um delay source"),
+    Variant("delay12", (resize("delay_source", 12.0, 1.0, 3),), about="12 um by 1 um delay source"),
+    Variant("cm70", SCHEMATIC_TIMING, shift=-0.10, about="input common mode 0.70 V"),
+    Variant("cm75", SCHEMATIC_TIMING, shift=-0.05, about="input common mode 0.75 V"),
+    Variant("cm70_swap16", SCHEMATIC_TIMING + SWAP16, shift=-0.10, about="0.70 V with a swapper twice as strong"),
+    Variant("cm75_swap16", SCHEMATIC_TIMING + SWAP16, shift=-0.05, about="0.75 V with a swapper twice as strong"),
+    Variant("swap_equal4", SCHEMATIC_TIMING + (resize(SWAP_P, 4.0, 0.13, 2), resize(SWAP_N, 4.0, 0.13, 2)),
+            about="the first build's gates, 4 um nmos and pmos"),
+    Variant("swap6", SCHEMATIC_TIMING + (resize(SWAP_P, 6.0, 0.13, 3),), about="6 um pmos"),
+    Variant("swap12", SCHEMATIC_TIMING + (resize(SWAP_P, 12.0, 0.13, 6), resize(SWAP_N, 2.0, 0.13, 1)),
+            about="12 um pmos, 2 um nmos"),
+    Variant("no_wells", SCHEMATIC_TIMING, wells=False, about="the swapper's wells left out of the schematic"),
+    Variant("pmos_equalizer", SCHEMATIC_TIMING + PMOS_EQUALIZER, about="equalizer of pmos halves alone"),
+    Variant("delay_cap", DELAY_CAP, about="equalizer timing on a 1 um by 0.5 um capacitor and an 8 um source"),
+    Variant("short_regeneration", SCHEMATIC_TIMING + SHORT_REGENERATION, about="regeneration devices at 0.13 um"),
+    Variant("bias5", SCHEMATIC_TIMING + (resize("loads", 0.5, 76.0),), bias=5e-6,
+            about="5 uA a pair, loads twice as long"),
+    Variant("lean", SCHEMATIC_TIMING + LEAN, bias=5e-6, about="6 um swapper, half latch, 5 uA a pair"),
+    Variant("segment35", SCHEMATIC_TIMING, segment_ohm=35.0, about="35 ohm segments"),
+    Variant("segment25", SCHEMATIC_TIMING, segment_ohm=25.0, about="25 ohm segments"),
 )}
 
 
@@ -241,6 +164,8 @@ def netlist(variant, out, design_path="designs/flash_slice.toml"):
     lines = [f"* flash_slice, study variant {variant.name}, written by athwartflash bench study",
              f".subckt flash_slice {' '.join(PORTS)}"]
     lines += [device_line(device, sizes[device.name]) for device in devices]
+    if variant.wells:
+        lines += wells.well_lines(wells.estimate(sizes))
     lines.append(".ends flash_slice")
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -257,7 +182,10 @@ class Job:
     condition: str
     slice_index: int = 1
     seed: int | None = None
-    segment_ohm: float = 100.0
+    segment_ohm: float = 50.0
+    shift: float = 0.0
+    bias: float = BIAS_A
+    pattern: str = ""  # r of the power bench
 
 
 def _run(job):
@@ -265,18 +193,31 @@ def _run(job):
     segment = segment_of(job.segment_ohm)
     try:
         if job.bench == "decision":
-            text = decision.deck(job.slice_index, segment=segment)
+            text = decision.deck(job.slice_index, segment=segment, shift=job.shift, bias=job.bias)
             runner.run_deck(text, job.folder, job.netlist, process, resistors, vdd, temp)
             results, _ = decision.measure(Path(job.folder) / decision.WAVES)
             return job, [value for _, value in results]
         if job.bench == "threshold":
-            text = threshold.deck(job.slice_index, segment=segment)
+            text = threshold.deck(job.slice_index, segment=segment, shift=job.shift, bias=job.bias)
             runner.run_deck(text, job.folder, job.netlist, process, resistors, vdd, temp, job.seed)
             result = threshold.measure(Path(job.folder) / threshold.WAVES)
             return job, (result.vos_mv, result.dem_mean_mv)
-        runner.run_deck(kick.deck(segment, KICK_CYCLES), job.folder, job.netlist, process, resistors, vdd, temp)
-        return job, kick.measure(job.folder, KICK_CYCLES).kick_mv
-    except (runner.RunError, MeasureError, kick.KickError) as error:
+        if job.bench == "kick":
+            text = kick.deck(segment, KICK_CYCLES, job.shift, job.bias)
+            runner.run_deck(text, job.folder, job.netlist, process, resistors, vdd, temp)
+            return job, kick.measure(job.folder, KICK_CYCLES).kick_mv
+        if job.bench == "power":
+            text = power.deck(segment, pattern=job.pattern, shift=job.shift, bias=job.bias)
+            runner.run_deck(text, job.folder, job.netlist, process, resistors, vdd, temp)
+            return job, power.measure(job.folder).power_mw
+        if job.bench == "probe":
+            text = probe.deck(job.slice_index, segment=segment, shift=job.shift, bias=job.bias)
+            runner.run_deck(text, job.folder, job.netlist, process, resistors, vdd, temp)
+            return job, probe.measure(Path(job.folder) / probe.WAVES, job.slice_index)
+        log = runner.run_deck(static.deck(segment=segment, shift=job.shift, bias=job.bias), job.folder, job.netlist,
+                              process, resistors, vdd, temp)
+        return job, static.read_current(log)
+    except (runner.RunError, MeasureError, kick.KickError, static.StaticError) as error:
         return job, StudyError(f"{job.bench} {job.condition} slice {job.slice_index}: {error}")
 
 
@@ -308,10 +249,21 @@ def nominal_line(condition, slice_index, pair):
     return f"threshold {condition} slice {slice_index}: no mismatch, offset {vos:+.2f} mV, DEM mean {mean:+.2f} mV"
 
 
+def probe_line(condition, slice_index, probes):
+    gains = [found.gain for found in probes if found.gain is not None]
+    slowest = max(probes, key=lambda found: found.settle)
+    gain = f"{min(gains):.2f} to {max(gains):.2f}" if gains else "none"
+    return (f"probe {condition} slice {slice_index}: release {min(p.release for p in probes) * 1e9:.3f} to "
+            f"{max(p.release for p in probes) * 1e9:.3f} ns before the edge, gain at the edge {gain}, "
+            f"{slowest.source} recovered {slowest.settle * 1e9:.3f} ns after the fall, "
+            f"{min(p.margin for p in probes) * 1e9:+.3f} ns before the release, "
+            f"tail drain down to {min(p.source_v for p in probes):.3f} V")
+
+
 def summary(results):
     """Summary lines of a study run, each failed run named."""
     lines, failures = [], []
-    decisions, thresholds, nominal, kicks = {}, {}, {}, {}
+    decisions, thresholds, nominal, kicks, powers, probes, statics = {}, {}, {}, {}, {}, {}, {}
     for job, value in results:
         if isinstance(value, Exception):
             failures.append(str(value))
@@ -321,8 +273,14 @@ def summary(results):
             nominal[(job.condition, job.slice_index)] = value
         elif job.bench == "threshold":
             thresholds.setdefault((job.condition, job.slice_index), []).append(value)
-        else:
+        elif job.bench == "kick":
             kicks[job.condition] = value
+        elif job.bench == "power":
+            powers[(job.condition, job.pattern)] = value
+        elif job.bench == "probe":
+            probes[(job.condition, job.slice_index)] = value
+        else:
+            statics[job.condition] = value
     for (condition, slice_index), times in decisions.items():
         lines.append(decision_line(condition, slice_index, times))
     for (condition, slice_index), pair in nominal.items():
@@ -331,24 +289,47 @@ def summary(results):
         lines.append(threshold_line(condition, slice_index, pairs))
     for condition, value in kicks.items():
         lines.append(f"kick {condition}: {value:.2f} mV")
+    for (condition, pattern), value in powers.items():
+        lines.append(f"power {condition} r {pattern}: {value:.3f} mW")
+    for (condition, slice_index), found in probes.items():
+        lines.append(probe_line(condition, slice_index, found))
+    for condition, value in statics.items():
+        lines.append(f"static {condition}: {value * 1e6:.2f} uA")
     return lines, failures
 
 
 def jobs(variant, root, benches, seeds, conditions, decision_slices=DECISION_SLICES,
-         threshold_slices=THRESHOLD_SLICES, threshold_conditions=("tt",)):
+         threshold_slices=THRESHOLD_SLICES, threshold_conditions=("tt",), given=None):
+    """Runs of a variant, on its own netlist or on a given one such as an extraction."""
     folder = Path(root) / variant.name
-    net = str(netlist(variant, folder / "flash_slice.spice"))
+    if given is None:
+        net = str(netlist(variant, folder / "flash_slice.spice"))
+    elif variant.edits or not variant.wells:
+        raise StudyError(f"{variant.name}: a given netlist holds no edits of a variant")
+    elif not Path(given).is_file():
+        raise StudyError(f"netlist {given} is missing")
+    else:
+        net = str(Path(given).resolve())
     found = []
     if "decision" in benches:
-        found += [Job("decision", net, str(folder / f"decision_{c}_{s}"), c, s, None, variant.segment_ohm)
+        found += [Job("decision", net, str(folder / f"decision_{c}_{s}"), c, s, None, variant.segment_ohm, variant.shift, variant.bias)
                   for c in conditions for s in decision_slices]
     if "threshold" in benches:
         found += [Job("threshold", net, str(folder / f"threshold_{c}_{s}_{seed or 'nominal'}"), c, s, seed,
-                      variant.segment_ohm)
+                      variant.segment_ohm, variant.shift, variant.bias)
                   for c in threshold_conditions for s in threshold_slices for seed in seeds]
     if "kick" in benches:
-        found += [Job("kick", net, str(folder / f"kick_{c}"), c, 1, None, variant.segment_ohm)
+        found += [Job("kick", net, str(folder / f"kick_{c}"), c, 1, None, variant.segment_ohm, variant.shift, variant.bias)
                   for c in KICK_CONDITIONS]
+    if "power" in benches:
+        found += [Job("power", net, str(folder / f"power_{c}_{p}"), c, 1, None, variant.segment_ohm, variant.shift,
+                      variant.bias, p) for c in POWER_CONDITIONS for p in power.PATTERNS]
+    if "probe" in benches:
+        found += [Job("probe", net, str(folder / f"probe_{c}_{s}"), c, s, None, variant.segment_ohm, variant.shift,
+                      variant.bias) for c in PROBE_CONDITIONS for s in PROBE_SLICES]
+    if "static" in benches:
+        found += [Job("static", net, str(folder / f"static_{c}"), c, 1, None, variant.segment_ohm, variant.shift,
+                      variant.bias) for c in CONDITIONS]
     return found
 
 
@@ -377,7 +358,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m athwartflash.benches.study")
     parser.add_argument("variants", nargs="+", choices=sorted(VARIANTS), metavar="variant")
     parser.add_argument("--dir", default="build/study")
-    parser.add_argument("--benches", default="decision,threshold,kick")
+    parser.add_argument("--benches", default=",".join(BENCHES))
     parser.add_argument("--seeds", type=_seeds, default=range(1, 41))
     parser.add_argument("--conditions", default=",".join(CONDITIONS))
     parser.add_argument("--slices", type=_slices, default=DECISION_SLICES, help="slices of the decision bench")
@@ -385,11 +366,12 @@ def main(argv=None):
     parser.add_argument("--threshold-conditions", default="tt")
     parser.add_argument("--nominal", action="store_true", help="threshold bench without mismatch")
     parser.add_argument("--jobs", type=int, default=8)
+    parser.add_argument("--netlist", help="run the variant on this netlist, an extraction for example")
     args = parser.parse_args(argv)
     benches = set(args.benches.split(","))
     conditions = args.conditions.split(",")
     threshold_conditions = args.threshold_conditions.split(",")
-    unknown = (benches - {"decision", "threshold", "kick"}) | (set(conditions + threshold_conditions) - set(CONDITIONS))
+    unknown = (benches - set(BENCHES)) | (set(conditions + threshold_conditions) - set(CONDITIONS))
     if unknown:
         parser.error(f"unknown bench or condition: {', '.join(sorted(unknown))}")
 
@@ -398,12 +380,13 @@ def main(argv=None):
     try:
         for name in args.variants:
             work[name] = jobs(VARIANTS[name], args.dir, benches, [None] if args.nominal else args.seeds,
-                              conditions, args.slices, args.threshold_slices, threshold_conditions)
+                              conditions, args.slices, args.threshold_slices, threshold_conditions, args.netlist)
     except (StudyError, slice_design.DesignError) as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
     for name, found in work.items():
-        print(f"study: {name}, {len(found)} runs, segment {VARIANTS[name].segment_ohm:g} ohm")
+        print(f"study: {name}, {len(found)} runs, segment {VARIANTS[name].segment_ohm:g} ohm, "
+              f"netlist {found[0].netlist if found else 'none'}")
     print(f"study: {sum(len(found) for found in work.values())} runs on {args.jobs} jobs", flush=True)
     start = time.monotonic()
     with ProcessPoolExecutor(args.jobs) as pool:

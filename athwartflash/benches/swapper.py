@@ -10,14 +10,16 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
+from athwartflash.benches import dut
+from athwartflash.benches.dut import bias_lines
 from athwartflash.benches.decision import CLOCK_TO_Q, EDGE, PERIOD, SOURCE_CAP, SOURCE_OHM
-from athwartflash.benches.ladder import SEGMENTS, TAP_CAP_F, midpoint, thevenin
+from athwartflash.benches.ladder import SEGMENTS, TAP_CAP_F, VREFN, VREFP, midpoint, thevenin
 from athwartflash.benches.runner import RunError, run_deck
 from athwartflash.benches.waves import MeasureError, crossings, pwl, read_columns, step, value_at
 from athwartflash.kit import KitError
 
-TAPS = tuple(round(0.45 + 0.05 * index, 2) for index in range(11))
-LEVELS = (0.9, 0.5)  # vinp before the swap, vinn mirrored about vmid
+TAPS = tuple(round(VREFN - 0.05 + 0.05 * index, 2) for index in range(11))
+LEVELS = (VREFP, VREFN)  # vinp before the swap, vinn mirrored about vmid
 BUDGET = 0.2e-3
 WARMUP = 3  # cycles before the swap
 READS = 2  # rising edges read after the swap
@@ -139,6 +141,8 @@ def deck(tap, level, delay=CLOCK_TO_Q, extra=()):
         f"vclk clk 0 pulse(0 {{vdd}} {PERIOD / 2 * 1e9:g}n {EDGE * 1e9:g}n {EDGE * 1e9:g}n "
         f"{(PERIOD / 2 - EDGE) * 1e9:g}n {PERIOD * 1e9:g}n)",
         "",
+        *bias_lines(),
+        "",
         "* input held at full scale, taps of one slice",
         f"vinp_src inp_src 0 {level:g}",
         f"vinn_src inn_src 0 {2 * vmid - level:g}",
@@ -167,8 +171,8 @@ def deck(tap, level, delay=CLOCK_TO_Q, extra=()):
             f"vtapn_{name} tapn_{name} 0 {2 * vmid - tap:g}",
             f"rtapn_{name} tapn_{name} refn_{name} {resistance:.3f}",
             f"ctapn_{name} refn_{name} 0 {TAP_CAP_F * 1e15:g}f",
-            f"x{name} vinp_{name} vinn_{name} refp_{name} refn_{name} clk ri_{name} rq_{name} y_{name} vdd vss "
-            "flash_slice",
+            dut.instance(name, vinp=f"vinp_{name}", vinn=f"vinn_{name}", refp=f"refp_{name}", refn=f"refn_{name}",
+                     ri=f"ri_{name}", rq=f"rq_{name}", y=f"y_{name}"),
             f"cy_{name} y_{name} 0 5f",
         ]
     lines += [
@@ -365,7 +369,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     write = commands.add_parser("deck", help="write one bench")
     write.add_argument("--tap", type=float, default=0.55)
-    write.add_argument("--level", type=float, default=0.9)
+    write.add_argument("--level", type=float, default=VREFP)
     write.add_argument("--delay", type=float, default=CLOCK_TO_Q * 1e9, help="ri after the falling edge, ns")
     write.add_argument("--out", default="benches/swapper.sp")
     run = commands.add_parser("sweep", help="run every tap and level at one corner")

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from athwartflash.benches.command import bench_main
+from athwartflash.benches.dut import BIAS_A, bias_lines, instance
 from athwartflash.benches.decision import CLOCK_TO_Q, EDGE, PERIOD, SOURCE_CAP, SOURCE_OHM, clock_lines
 from athwartflash.benches.ladder import NOMINAL, TAP_CAP_F, midpoint, thevenin
 from athwartflash.benches.waves import MeasureError, pwl, read_columns, step, value_at
@@ -94,9 +95,9 @@ def _window(points, start, height):
                (start + 2 * UPDATE_RAMP + UPDATE_WIDTH, 0.0)]
 
 
-def tap_lines(slice_index=1, segment=NOMINAL):
+def tap_lines(slice_index=1, segment=NOMINAL, shift=0.0):
     """Both taps of a slice through the ladder's Thevenin resistance, with the tap capacitance."""
-    tap_p, tap_n = thevenin("p", slice_index, segment), thevenin("n", slice_index, segment)
+    tap_p, tap_n = thevenin("p", slice_index, segment, shift), thevenin("n", slice_index, segment, shift)
     return [
         f"vtapp tapp_src 0 {tap_p[0]:.6f}",
         f"rtapp tapp_src tapp {tap_p[1]:.3f}",
@@ -107,7 +108,7 @@ def tap_lines(slice_index=1, segment=NOMINAL):
     ]
 
 
-def deck(slice_index=1, segment=NOMINAL):
+def deck(slice_index=1, segment=NOMINAL, shift=0.0, bias=BIAS_A):
     """The threshold bench as ngspice text; the slice sits at the taps of slice_index."""
     slots = schedule()
     r_in, r_out, cm = [(0, 1)], [(0, 1)], [(0, 1)]
@@ -139,7 +140,7 @@ def deck(slice_index=1, segment=NOMINAL):
         "vss vss 0 0",
         "",
         "* taps through the ladder's Thevenin resistance, with the tap capacitance",
-        *tap_lines(slice_index, segment),
+        *tap_lines(slice_index, segment, shift),
         "",
         *clock_lines(r_in, r_out),
         "",
@@ -162,14 +163,15 @@ def deck(slice_index=1, segment=NOMINAL):
         "vthr thr 0 dc 0",
         f"vcm cm 0 pwl({pwl(cm)})",
         f"bdiff diff 0 v=v(thr)+{applied}",
-        f"binp vinp_src 0 v={midpoint():g}+{CM_OFFSET:g}*v(cm)+v(diff)/2",
-        f"binn vinn_src 0 v={midpoint():g}+{CM_OFFSET:g}*v(cm)-v(diff)/2",
+        f"binp vinp_src 0 v={midpoint(shift):g}+{CM_OFFSET:g}*v(cm)+v(diff)/2",
+        f"binn vinn_src 0 v={midpoint(shift):g}+{CM_OFFSET:g}*v(cm)-v(diff)/2",
         f"rsrcp vinp_src vinp {SOURCE_OHM:g}",
         f"rsrcn vinn_src vinn {SOURCE_OHM:g}",
         f"cinp vinp 0 {SOURCE_CAP * 1e15:g}f",
         f"cinn vinn 0 {SOURCE_CAP * 1e15:g}f",
         "",
-        "xdut vinp vinn tapp tapn clk ri rq y vdd vss flash_slice",
+        *bias_lines(current=bias),
+        instance("dut", refp="tapp", refn="tapn"),
         "cy y 0 5f",
         "",
         ".control",

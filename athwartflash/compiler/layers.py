@@ -29,6 +29,11 @@ NWELL_ENCLOSES_NTAP = 240
 PSD_ENCLOSES_P = 180
 ACTIV_SPACE = 210
 
+# Wells. The rule deck grows nBuLay under every NWell wider than 2.99 um in both directions (NWell
+# sized by -1.495 um, then by 0.495 um), so each well stays shorter than that.
+NWELL_SPACE_OTHER = 1800  # between wells of two nets
+NBL_SHRINK = 1495
+
 # Routing pitch for Metal2 to Metal5: a 200 nm wire with via ends leaves 210 nm to the next
 PITCH = 500
 HALF_WIRE = MN_WIDTH // 2

@@ -5,52 +5,68 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from athwartflash.compiler import layers as L
+from athwartflash.compiler.netlist import RPPD_BENDS, RPPD_SPACE_UM, rppd_leg
 from athwartflash.compiler.topology import NMOS, PMOS, PORTS, RPPD, slice_devices
 from athwartflash.kit import klayout_python
 
 # Net partners under the mirror of the core
 MIRROR_NETS = {}
-for _left, _right in (("ga1", "ga2"), ("gb1", "gb2"), ("xn", "xp"), ("outn", "outp"),
+for _left, _right in (("ga1", "ga2"), ("gb1", "gb2"), ("pn", "pp"), ("xn", "xp"), ("outn", "outp"),
                       ("outn_b", "outp_b"), ("setn", "resetn"), ("q", "qb"), ("latch_q", "latch_qb"),
-                      ("vinp_f", "refp_f"), ("vinn_f", "refn_f"), ("vinp", "refp"), ("vinn", "refn")):
+                      ("vinp", "refp"), ("vinn", "refn")):
     MIRROR_NETS[_left], MIRROR_NETS[_right] = _right, _left
 
 # Partners whose wiring must match exactly: the comparator's inputs and inner nodes
-MATCHED = {"ga1", "ga2", "gb1", "gb2", "xn", "xp", "outn", "outp", "outn_b", "outp_b"}
+MATCHED = {"ga1", "ga2", "gb1", "gb2", "pn", "pp", "xn", "xp", "outn", "outp", "outn_b", "outp_b"}
 
-# Rows from the bottom up: polarity, devices from the left edge, and whether the row is
-# the left half of a mirrored row. A device that is its own mirror is drawn as two halves.
+# Rows from the bottom up: polarity, devices from the left edge, whether the row is the left half
+# of a mirrored row, and the net of its n-well where that is not vdd. A device that is its own
+# mirror is drawn as two halves.
 ROWS = (
-    ("n", ("out_n", "mux_q_n", "mux_qb_n", "rq_inv_n"), False),
+    ("n", ("delay_source", "out_n", "mux_q_n", "mux_qb_n", "rq_inv_n"), False),
     ("p", ("out_p", "mux_q_p", "mux_qb_p", "rq_inv_p"), False),
+    ("n", ("clk_inv_n", "delay_switch", "delay_inv1_n", "delay_inv2_n", "nand_eq_nb",
+           "nand_eq_na", "eq_inv_n"), False),
+    ("p", ("clk_inv_p", "delay_precharge", "delay_inv1_p", "delay_inv2_p", "nand_eq_pb", "nand_eq_pa",
+           "eq_inv_p"), False),
     ("n", ("nand_q_nb", "nand_q_na", "buf1_n"), True),
     ("p", ("nand_q_pb", "nand_q_pa", "buf1_p"), True),
     ("p", ("reset_int1", "iso1_p"), True),
-    ("p", ("reset_out1", "regen_p1", "ri_inv_p"), True),
-    ("n", ("iso1_n", "regen_n1", "ri_inv_n"), True),
-    ("p", ("precharge_a", "precharge_b"), True),
-    ("n", ("in_a1", "tail_a"), True),
-    ("n", ("in_b1", "tail_b"), True),
-    ("n", ("swap_a1_cross_n", "swap_a1_direct_n"), True),
-    ("n", ("swap_b1_cross_n", "swap_b1_direct_n"), True),
-    ("p", ("swap_a1_cross_p", "swap_a1_direct_p"), True),
-    ("p", ("swap_b1_cross_p", "swap_b1_direct_p"), True),
-    ("n", ("filter_vinp_c", "filter_vinp_r"), True),
-    ("n", ("filter_vinn_c", "filter_vinn_r"), True),
+    ("p", ("reset_out1", "regen_p1"), True),
+    ("n", ("iso1_n", "regen_n1"), True),
+    ("n", ("equalizer_nn", "latch_in1", "latch_tail"), True),
+    ("p", ("equalizer_pn",), True),
+    ("n", ("load_n",), True),
+    ("n", ("pre_a1", "tail_a"), True),
+    ("n", ("pre_b1", "tail_b"), True),
+    ("n", ("swap_a1_cross_n", "swap_a1_direct_n", "swap_b1_cross_n", "swap_b1_direct_n"), True),
+    ("p", ("swap_a1_direct_p",), True, "ga1"),
+    ("p", ("swap_a1_cross_p",), True, "ga1"),
+    ("p", ("swap_b1_cross_p",), True, "gb1"),
+    ("p", ("swap_b1_direct_p",), True, "gb1"),
+    ("n", ("nand_dp_na", "nand_dp_nb", "drive_dn_n", "nor_cn_na", "nor_cn_nb", "drive_cp_n"), False),
+    ("p", ("nand_dp_pa", "nand_dp_pb", "drive_dn_p", "nor_cn_pa", "nor_cn_pb", "drive_cp_p"), False),
 )
 
 # Nets that cross every slice of an array on Metal5, with the row whose channel carries each
-BUSES = {"rq": 0, "vss": 2, "vdd": 3, "clk": 5, "ri": 11, "vinp": 14, "vinn": 15}
+BUSES = {"rq": 0, "clk": 1, "vss": 2, "vdd": 3, "bias": 12, "vinp": 14, "vinn": 16, "ri": 19}
 BUS_WIDTH = {"vss": 600, "vdd": 600}
 # Ports that leave the slice on a Metal4 spine through its top or bottom edge
 EDGE_PORTS = {"refp": "top", "refn": "top", "y": "bottom"}
+
+# Nets that switch near the sampling edge, kept away from the crossovers of the comparator's partners
+CLOCKED = {"clk", "clkb", "eq", "eqb", "delay", "delay_b", "delay_d", "dn", "dp", "cn", "cp", "ri", "rq", "rqb"}
+CROSSOVER_GAP = 2  # empty tracks between a channel's own wires and its crossovers
+PARTNER_SPINE_SPACE = 3 * L.PITCH  # between the spines of two partners on one side of the axis
 
 EDGE_MARGIN = 400  # front end kept clear of the slice sides, so slices abut
 ROW_GAP = 620  # between the front-end extents of two rows (NWell space)
 MIN_LENGTH = 720  # a 200 nm wire this long meets the Metal2 to Metal5 minimum area
 TAP_CLEARANCE = {"n": 1000, "p": 1500}  # from a tap column to the first device column
 TAP_REACH = 740  # front end of a tap beyond its column
-RPPD_SPAN = 1500  # keeps pSD, SalBlock and EXTBlock of neighbours apart
+RPPD_CLEARANCE = 600  # keeps pSD, SalBlock and EXTBlock of neighbours apart
+# A well on its own net keeps half the space to a well of another net from the axis and the slice sides
+WELL_HALF_SPACE = L.NWELL_SPACE_OTHER // 2
 
 
 class LayoutError(Exception):
@@ -74,6 +90,7 @@ class Row:
     polarity: str
     names: tuple
     symmetric: bool
+    well: str = None  # net of the n-well of a p row, vdd where None
     shapes: list = field(default_factory=list)      # (layer, x1, y1, x2, y2), row-relative
     instances: list = field(default_factory=list)   # (cell, x, y, mirrored), row-relative
     accesses: list = field(default_factory=list)
@@ -213,29 +230,39 @@ class SliceDrawing:
                                origin + strips[-1] + 150 + L.NWELL_ENCLOSES_P, finger + L.NWELL_ENCLOSES_P))
         return gate_column
 
-    def _rppd(self, row, name, x):
-        device = self.devices[name]
+    def _rppd_cell(self, name):
         size = self.design.sizes[name]
-        cell = self._pcell("rppd", {"w": _um(round(size.w * 1000)), "l": _um(round(size.l * 1000))})
+        leg = round(rppd_leg(size.w, size.l) * 1000)
+        return self._pcell("rppd", {"w": _um(round(size.w * 1000)), "l": _um(leg), "b": str(RPPD_BENDS),
+                                    "ps": _um(round(RPPD_SPACE_UM * 1000))})
+
+    def _rppd_heads(self, cell, name):
         heads = self._boxes(cell, L.METAL[1])
         if len(heads) != 2:
             raise LayoutError(f"{name}: the rppd PCell has {len(heads)} heads")
-        lower, upper = heads
-        origin = x - lower[0] - L.VIA_REACH
+        return heads
+
+    def _rppd(self, row, name, x):
+        device = self.devices[name]
+        cell = self._rppd_cell(name)
+        first, second = self._rppd_heads(cell, name)
+        x += RPPD_CLEARANCE
+        origin = x - (first[0] + first[2]) // 2
         row.instances.append((cell, origin, 0, False))
         nets = device.terminals
-        row.accesses.append(Access(nets["plus"], x, (lower[1] + lower[3]) // 2))
-        row.accesses.append(Access(nets["minus"], x + L.PITCH, (upper[1] + upper[3]) // 2))
+        row.accesses.append(Access(nets["plus"], x, (first[1] + first[3]) // 2))
+        row.accesses.append(Access(nets["minus"], origin + (second[0] + second[2]) // 2,
+                                   (second[1] + second[3]) // 2))
         bbox = cell.bbox()
         row.bottom = min(row.bottom, bbox.bottom)
         row.top = max(row.top, bbox.top)
-        return x + RPPD_SPAN
+        return x - RPPD_CLEARANCE + self._span(name)
 
     def _tap(self, row, x):
         if row.polarity == "n":
             cell, net = self._pcell("ptap1", {"w": "1u", "l": "1u"}), "vss"
         else:
-            cell, net = self._pcell("ntap1", {"w": "1u", "l": "1u"}), "vdd"
+            cell, net = self._pcell("ntap1", {"w": "1u", "l": "1u"}), row.well or "vdd"
         pad = self._boxes(cell, L.METAL[1])[0]
         origin = x - (pad[0] + pad[2]) // 2
         row.instances.append((cell, origin, 0, False))
@@ -250,7 +277,9 @@ class SliceDrawing:
         """Distance from a device's first access column to its last."""
         size = self.design.sizes[name]
         if self.devices[name].kind == RPPD:
-            return RPPD_SPAN
+            cell = self._rppd_cell(name)
+            first = self._rppd_heads(cell, name)[0]
+            return cell.bbox().right - (first[0] + first[2]) // 2 + 2 * RPPD_CLEARANCE
         fingers = size.fingers // 2 if split else size.fingers
         return fingers * (round(size.l * 1000) + 380) + L.PITCH
 
@@ -265,18 +294,23 @@ class SliceDrawing:
     def place(self):
         """Build every row at y = 0."""
         self.rows = []
-        for polarity, names, symmetric in self.row_spec:
-            row = Row(polarity, names, symmetric)
+        for polarity, names, symmetric, *well in self.row_spec:
+            row = Row(polarity, names, symmetric, well[0] if well else None)
+            if row.well and (polarity != "p" or not symmetric or mirror_net(row.well) == row.well):
+                raise LayoutError(f"row of {names[0]}: a well of its own needs a mirrored p row on a mirrored net")
             splits = [symmetric and self.partner(name) == name for name in names]
             inner = sum(self._span(n, s) for n, s in zip(names, splits)) + L.PITCH * (len(names) - 1)
             span = TAP_REACH + TAP_CLEARANCE[polarity] + inner
             if symmetric:
-                # the last gate column of the half stays a column short of the axis
-                x = self.axis - L.PITCH // 2 - inner
+                # the last gate column of the half stays a column short of the axis; a well of its
+                # own stays clear of its mirror and of the next slice's well by the space between nets
+                margin = WELL_HALF_SPACE if row.well else EDGE_MARGIN
+                inside = WELL_HALF_SPACE if row.well else L.PITCH // 2
+                x = self.axis - inside - inner
                 x -= x % 10
-                if x - TAP_CLEARANCE[polarity] - TAP_REACH < EDGE_MARGIN:
-                    raise LayoutError(f"row of {names[0]}: the half needs {span + L.PITCH // 2} nm, "
-                                      f"the half pitch is {self.axis - EDGE_MARGIN} nm")
+                if x - TAP_CLEARANCE[polarity] - TAP_REACH < margin:
+                    raise LayoutError(f"row of {names[0]}: the half needs {span + inside + margin} nm, "
+                                      f"the half pitch is {self.axis} nm")
             else:
                 if span + 2 * EDGE_MARGIN > self.width:
                     raise LayoutError(f"row of {names[0]}: needs {span + 2 * EDGE_MARGIN} nm, "
@@ -370,6 +404,25 @@ class SliceDrawing:
             if net not in wanted:
                 raise LayoutError(f"net {net} crosses the axis but has no spine")
 
+        # crossovers: each crossing pair joins its two sides in two channels, taking the lower
+        # track in one and the upper in the other, so both nets see the same wiring. A clocked wire
+        # near one crossover and not the other gives the comparator an offset, so quiet channels
+        # come first.
+        crossovers = {index: [] for index in range(len(rows))}
+        for net in sorted(self.crossing):
+            partner = mirror_net(net)
+            if net > partner:
+                continue
+            low, high = wanted[net]
+            candidates = [i for i in range(max(low, 0), min(high, len(rows) - 1) + 1) if rows[i].symmetric]
+            quiet = [i for i in candidates if not any(a.net in CLOCKED for a in rows[i].accesses)
+                     and not any(BUSES[bus] == i for bus in BUSES if bus in CLOCKED)]
+            channels = sorted((quiet + [i for i in candidates if i not in quiet])[:2])
+            if len(channels) < 2:
+                raise LayoutError(f"{net} crosses the axis in fewer than two mirrored rows")
+            crossovers[channels[0]].append((net, partner))
+            crossovers[channels[1]].append((partner, net))
+
         columns = self._columns()
         used = {column: [] for column in columns}
 
@@ -402,7 +455,8 @@ class SliceDrawing:
                 placed = False
                 for column in sorted(left_columns, key=lambda c: (abs(c - (self.axis - 2 * L.PITCH)), -c)):
                     for other in sorted(left_columns, key=lambda c: (abs(c - column), -c)):
-                        if other == column:
+                        # partners' spines run side by side over many rows, so they keep apart
+                        if abs(other - column) < PARTNER_SPINE_SPACE:
                             continue
                         # net: column (left) and mirror of other (right); partner: the mirrors
                         spots = (column, self.width - other, self.width - column, other)
@@ -452,20 +506,6 @@ class SliceDrawing:
                     raise LayoutError(f"no free Metal4 column for net {net}")
                 done.add(net)
 
-        # crossovers: each crossing pair joins its two sides in two channels, taking the
-        # lower track in one and the upper in the other, so both nets see the same wiring
-        crossovers = {index: [] for index in range(len(rows))}
-        for net in sorted(self.crossing):
-            partner = mirror_net(net)
-            if net > partner:
-                continue
-            low, high = wanted[net]
-            channels = [i for i in sorted(present[net]) if rows[i].symmetric and low <= i <= high]
-            if len(channels) < 2:
-                raise LayoutError(f"{net} crosses the axis in fewer than two mirrored rows")
-            crossovers[channels[0]].append((net, partner))
-            crossovers[channels[1]].append((partner, net))
-
         def spines_of(net, index, side=None):
             return [spine.x for spine in self.spines if spine.net == net and spine.low <= index <= spine.high
                     and (side is None or spine.side == side)]
@@ -490,13 +530,20 @@ class SliceDrawing:
 
             def interval(xs):
                 left, right = min(xs) - L.VIA_REACH, max(xs) + L.VIA_REACH
+                # lengthen a short wire away from the axis, so it keeps clear of its mirror
                 if right - left < MIN_LENGTH:
-                    middle = (left + right) // 20 * 10
-                    left, right = middle - MIN_LENGTH // 2, middle + MIN_LENGTH // 2
+                    if right <= self.axis:
+                        left = right - MIN_LENGTH
+                    elif left >= self.axis:
+                        right = left + MIN_LENGTH
+                    else:
+                        middle = (left + right) // 20 * 10
+                        left, right = middle - MIN_LENGTH // 2, middle + MIN_LENGTH // 2
                 return left, right
 
             intervals = {key: interval(xs) for key, xs in points.items()}
-            for key in sorted(intervals, key=lambda k: (intervals[k][0], k[0], k[1] or "")):
+            # clocked wires take the lowest tracks, farthest from the crossovers
+            for key in sorted(intervals, key=lambda k: (k[0] not in CLOCKED, intervals[k][0], k[0], k[1] or "")):
                 if key in row.tracks:
                     continue
                 group = [key]
@@ -521,8 +568,8 @@ class SliceDrawing:
                 for k, span in zip(group, spans):
                     occupied[track].append(span)
                     row.tracks[k], row.segments[k], row.joins[k] = track, span, joins[k]
-            # an empty track keeps the crossovers from coupling to one side of the row's wires
-            count = len(occupied) + (1 if crossovers[index] else 0)
+            # empty tracks keep the crossovers from coupling to one side of the row's wires
+            count = len(occupied) + (CROSSOVER_GAP if crossovers[index] else 0)
             for lower, upper in crossovers[index]:
                 for offset, net in enumerate((lower, upper)):
                     xs = [spines_of(net, index, "L")[0], spines_of(net, index, "R")[0]]
@@ -540,7 +587,10 @@ class SliceDrawing:
                 row.y = max(EDGE_MARGIN - row.bottom, L.PITCH - lowest_access)
             else:
                 top_track = previous.first_track + (previous.track_count - 1) * L.PITCH
-                row.y = max(previous.y + previous.top + ROW_GAP - row.bottom,
+                gap = ROW_GAP
+                if previous.polarity == row.polarity == "p" and previous.well != row.well:
+                    gap = L.NWELL_SPACE_OTHER
+                row.y = max(previous.y + previous.top + gap - row.bottom,
                             top_track + L.PITCH - lowest_access)
             row.y = -(-row.y // 10) * 10
             highest_access = max(access.y for access in row.accesses)
@@ -581,9 +631,14 @@ class SliceDrawing:
                 self.top.insert(db.CellInstArray(cell.cell_index(), transform))
             for layer, x1, y1, x2, y2 in row.shapes:
                 self._box(layer, x1, y1 + row.y, x2, y2 + row.y)
-            if row.nwells:
-                self._box(L.NWELL, min(w[0] for w in row.nwells), min(w[1] for w in row.nwells) + row.y,
-                          max(w[2] for w in row.nwells), max(w[3] for w in row.nwells) + row.y)
+            # one well across a vdd row, one a side where the well takes the row's own net
+            sides = [row.nwells]
+            if row.well:
+                sides = [[w for w in row.nwells if w[2] <= self.axis], [w for w in row.nwells if w[0] >= self.axis]]
+            for wells in sides:
+                if wells:
+                    self._box(L.NWELL, min(w[0] for w in wells), min(w[1] for w in wells) + row.y,
+                              max(w[2] for w in wells), max(w[3] for w in wells) + row.y)
             for access in row.accesses:
                 foot, head = access.y + row.y, self._track_y(row, self._key(row, access.net, access.x))
                 self._via(1, access.x, foot)
@@ -596,6 +651,7 @@ class SliceDrawing:
                     self._via(3, x, y)
                     landings.setdefault((key[0], x), []).append(y)
 
+        labelled = set()
         for spine in self.spines:
             # a spine runs as far as its mirror image, so partners see the same Metal4
             points = landings.get((spine.net, spine.x), []) + landings.get(
@@ -614,7 +670,9 @@ class SliceDrawing:
             if spine.high == len(self.rows):
                 high = self.height
             self._box(L.METAL[4], spine.x - half, low, spine.x + half, high)
-            edge = EDGE_PORTS.get(spine.net)
+            # label a port once, on the first of its spines
+            edge = EDGE_PORTS.get(spine.net) if spine.net not in labelled else None
+            labelled.add(spine.net)
             if edge == "top":
                 self._label(4, spine.net, spine.x - half, high - 400, spine.x + half, high)
             elif edge == "bottom":

@@ -16,6 +16,7 @@ On a fresh machine of this kind, from a clone:
 | `make tables` | sweeps the gm/ID, transmission-gate and mismatch tables into `build/tables` and fits the Pelgrom coefficients |
 | `make tables-bench` | builds the tables afresh and prints the time |
 | `make tables-report` | redraws the plots of the tables report and the unit-test cut of the tables; it needs `pip install -e ".[doc]"` for matplotlib |
+| `make extracted-wells` | adds the drawn gate-node wells to the netlist that `signoff run` extracted, as `build/flash_slice_extracted_wells.spice` |
 
 `.ci/run` installs what the flow needs into `build/venv` and calls `make test`.
 
@@ -63,6 +64,9 @@ use the runner on the extracted netlist, one folder for each run:
 signed-off offset sigma with the hand calculation of `athwartflash.benches.offset`, which takes
 its mismatch coefficients from the Pelgrom fit of `make tables`.
 
+Every bench drives the slice's bias pin from an NMOS of the tail's size fed by 10 µA, and puts
+the input common mode at 0.80 V with the ladders from 0.60 V to 1.00 V.
+
 The kick bench puts sixteen schematic slices on both ladders, drives a full-scale input that
 alternates every cycle with r toggling, and prints the worst tap error before each rising edge
 against the taps with the clock stopped:
@@ -70,10 +74,19 @@ against the taps with the clock stopped:
     python3 -m athwartflash.benches.kick run --netlist build/flash_slice.spice \
         --dir build/runs/kick_tt --process tt --resistors typ --vdd 1.2 --temp 27
 
-The study driver reruns any attempt of the slice circuit study on the decision, threshold and
-kick benches, and `chosen` is the slice as the design file holds it:
+The study driver reruns any attempt of the slice circuit study on the decision, threshold,
+kick, power, probe and static benches, and `chosen` is the slice as the design file holds it:
 
     python3 -m athwartflash.benches.study chosen --dir build/study --seeds 1-8
+
+The power bench runs sixteen slices and both ladders with r from a fixed-seed pseudorandom
+sequence or toggling every cycle, the probe bench writes the preamplifier's nodes in the decision
+bench and reads its gain at the equalizer's release and the recovery of the pairs' common sources,
+and the static bench gives one slice's supply current with the clock stopped. `--netlist` runs
+`chosen` on another netlist, such as the extracted slice with its wells:
+
+    python3 -m athwartflash.benches.study chosen --benches threshold --threshold-slices 1,8 \
+        --netlist build/flash_slice_extracted_wells.spice --dir build/study/extracted
 
 ## Device tables
 
