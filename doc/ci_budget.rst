@@ -52,8 +52,9 @@ thresholds agree with a 5 ps run within one resolution step (Threshold bench, se
 time from 0.866 ns to 0.855 ns, so the decision bench keeps its 5 ps until that difference is
 understood.
 
-Sign-off runs the threshold bench 40 times at tt, 13 core-minutes in all, against the 21 that
-the plan gives the bench with two corners.
+Sign-off runs the threshold bench 40 times at tt at each of slices 1 and 8, about 27
+core-minutes on the preamplifier slice, against the 21 that the plan gives the bench with two
+corners.
 
 Kick bench
 ----------
@@ -99,6 +100,13 @@ clean-clone run of commit d034783, after a clean-up of the tests, took 285 s wal
 
 On a machine with 2 cores the whole run would take about 13 minutes, since the 40 threshold
 runs take about 7 minutes there.
+
+The clean-clone run of the preamplifier slice's first commit (d64363e) took 988 s wall and
+2,642 s of processor time on the same machine, while a study run held 6 to 7 of its 8 cores.
+Its 598 unit tests took 413 s and the sign-off benches 527 s. Sign-off now runs the threshold
+bench's 40 samples at slice 8 as well (the project's own rows), 80 threshold runs in all, about
+27 core-minutes, so on 2 cores the whole run would take about 30 minutes. The threshold bench
+is the first to shorten should the total near the plan's 45 minutes.
 
 The clean-clone run of commit 16ac7aa, after the slice circuit study, took 546 s wall and
 2,494 s of processor time on the same machine, with 409 unit tests in 189 s and the sign-off

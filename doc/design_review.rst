@@ -27,8 +27,9 @@ Findings of the first review
        window are tried in the swapper settling study.
      - Decision and threshold benches at the cold crossing at slices 1, 2, 3, 14 and 15, the
        study in Input swapper settling, and the transmission-gate table of Device tables
-       (184 kΩ for 1 µm at 0.552 V). Both benches miss there
-       (``build:step:crossings:decision_cold`` and ``build:step:crossings:dem_mean_cold``).
+       (184 kΩ for 1 µm at 0.552 V). With the static preamplifier and the common mode at
+       0.80 V both benches meet there in the schematic, and the decision still misses after
+       extraction (``build:step:crossings:decision_cold``).
    * - R2
      - The 50 Ω reference buffers shrink the ladder span, which looks like a 22 mV threshold
        error at the end slices.
@@ -112,9 +113,11 @@ Each case below held for the plan as written.
    * - S5
      - The dem_mean budget adds 1.3 mV per mV of common-mode error, the typical figure, while
        the cold crossing gives 1.7 mV per mV and 2.2 mV in all.
-     - Measured. Without mismatch the threshold bench gives a DEM mean of +2.39 mV, -1.85 mV,
-       -2.43 mV and -2.93 mV at slices 2, 3, 14 and 15 at ss, -40 °C and 1.08 V.
-     - ``build:step:crossings:dem_mean_cold``
+     - Measured on the slice before the preamplifier: without mismatch the threshold bench gave
+       a DEM mean of +2.39 mV, -1.85 mV, -2.43 mV and -2.93 mV at slices 2, 3, 14 and 15 at ss,
+       -40 °C and 1.08 V. The static preamplifier brings these within -0.87 mV to +0.46 mV after
+       extraction.
+     - Study runs nominal and ext_nominal (Slice circuit study)
 
 Findings from simulating the first drawn slice
 ----------------------------------------------
@@ -152,8 +155,9 @@ with their runs in the design review of the plan. The slice circuit study answer
      - high
      - A 4x wider swapper (8 µm devices) halves the spread. Sampled gates, channel-charge
        dummies and a core with grounded input sources were tried and failed the decision.
-     - Study run ``chosen``: 25 of 40 samples outside ±2 mV at slice 1 and 12 of 40 at slice 8,
-       the worst +5.88 mV and +5.96 mV (``flash17:spec:dem_mean``).
+     - Study run ``chosen`` of that study: 25 of 40 samples outside ±2 mV at slice 1 and 12 of
+       40 at slice 8, the worst +5.88 mV and +5.96 mV. The static preamplifier closed the row
+       (``dem_mean`` in sign-off).
 
 Review of the slice circuit study
 ---------------------------------
@@ -184,10 +188,10 @@ study driver after the fixes.
        ±5 mV at slices 3 and 14, and at tt, ss_hot and ff_cold slice 1 already sits at about
        +1.8 mV. After the fix of V8 these are +2.25 mV and ±4.75 mV at the cold crossing, and
        +1.75 mV, +1.87 mV and +1.59 mV at tt, ss_hot and ff_cold.
-     - Open. The common-mode term of Design review R5 and the un-chopped kick residue add at
-       the weak swapper voltages.
-     - Study run ``chosen --benches threshold --nominal``, ``build:step:crossings:dem_mean_cold``
-       and ``flash17:spec:dem_mean``
+     - The common-mode term of Design review R5 and the un-chopped kick residue added at the
+       weak swapper voltages. The static preamplifier removed both.
+     - Closed by the static preamplifier: study runs nominal and ext_nominal (Slice circuit
+       study), and ``dem_mean`` in sign-off
    * - V3
      - The design review claimed that the wider swapper halves the DEM spread, against a
        figure of the plan's review taken with another bench.
@@ -344,10 +348,10 @@ it.
        each clocked net's coupling to the partners (largest difference 0.037 fF, clk to outn
        and outp).
    * - D3
-     - After extraction the low pair's common source recovers 0.75 ns after the falling edge at
-       tt, after the equalizer's release, because its wiring (7.6 fF) doubles its capacitance,
-       and the gate nodes carry 13 fF to 19 fF of wiring. The slice then remembers the previous
-       input.
+     - After extraction the low pair's common source recovers 0.83 ns after the falling edge at
+       tt, 0.26 ns after the equalizer's release, because its wiring (7.6 fF) doubles its
+       capacitance, and the gate nodes carry 13 fF to 19 fF of wiring. The slice then remembers
+       the previous input.
      - Open. ``flash17:spec:decision_time`` holds the figures.
      - Decision and probe benches on the extracted slice in the study
    * - D4
@@ -371,9 +375,12 @@ it.
    * - D7
      - eqb carries 37 fF after extraction against about 10 fF in the schematic, and the 1 µm NAND
        that drives it released the equalizer over about 0.4 ns (also the reviewer's V1).
-     - The NAND is 2 µm and 4 µm and the eq inverter 2 µm and 4 µm. Two of 16 cases stay
-       wrong at tt after extraction.
-     - ``flash17:spec:decision_time``
+     - The NAND is 2 µm and 4 µm and the eq inverter 2 µm and 4 µm. With the wells added, the
+       extracted slice then decides 1 and 3 of 16 cases wrong at tt at slices 1 and 8, and 6 and
+       6 at ss_hot, against 5, 6, 8 and 8 with the 1 µm driver on the same drawing. The larger
+       driver costs about 0.25 mW for sixteen slices (3.036 mW against 2.781 mW at tt).
+     - ``flash17:spec:decision_time``, and the study driver with ``--benches decision
+       --conditions tt,ss_hot --slices 1,8`` on each extraction
 
 Review of the preamplifier slice
 --------------------------------

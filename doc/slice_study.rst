@@ -31,9 +31,9 @@ landing were made on 22 December 2026 with 6 jobs on 8 cores.
    * - Run
      - Command (``python3 -m athwartflash.benches.study`` ...)
    * - chosen
-     - ``chosen --dir build/study/run1`` (115 runs, 612 s)
+     - ``chosen --dir build/study/f_run1`` (115 runs, 828 s)
    * - timing
-     - ``schematic_timing --dir build/study/run5`` (115 runs, 596 s)
+     - ``schematic_timing --dir build/study/f_run5`` (115 runs, 594 s)
    * - timing_cold
      - ``schematic_timing --benches decision --conditions ss_cold,ss_27 --slices 2,3,14,15``
    * - nominal
@@ -43,6 +43,9 @@ landing were made on 22 December 2026 with 6 jobs on 8 cores.
      - ``chosen schematic_timing --benches threshold --seeds 301-340``
    * - ext_threshold
      - ``chosen --benches threshold --threshold-slices 1,8 --netlist
+       build/flash_slice_extracted_wells.spice``
+   * - ext_fresh
+     - ``chosen --benches threshold --threshold-slices 1,8 --seeds 301-340 --netlist
        build/flash_slice_extracted_wells.spice``
    * - ext_benches
      - ``chosen --benches decision,probe,static --netlist build/flash_slice_extracted_wells.spice``
@@ -105,74 +108,74 @@ Targets and figures
      - After extraction, with wells
      - Limit
    * - Offset sigma, seeds 1 to 40, slices 1 and 8
-     - 6.86 and 6.81 mV (chosen)
-     - 7.13 and 7.11 mV (timing)
-     - 9.14 and 8.99 mV (ext_threshold)
+     - 6.86 and 6.83 mV (chosen)
+     - 7.14 and 7.12 mV (timing)
+     - 7.95 and 7.93 mV (ext_threshold)
      - 10 mV, 8 mV by hand
    * - Offset sigma, seeds 301 to 340, slices 1 and 8
-     - @fresh_chosen_sigma@ (fresh)
-     - @fresh_timing_sigma@ (fresh)
-     -
+     - 5.59 and 5.56 mV (fresh)
+     - 5.75 and 5.70 mV (fresh)
+     - 7.76 and 7.68 mV (ext_fresh)
      - 10 mV
    * - DEM mean, seeds 1 to 40, slices 1 and 8, worst
-     - -0.67 and -0.39 mV, none outside (chosen)
-     - -0.25 and +0.13 mV, none outside (timing)
-     - 4 and 6 of 40 without a crossing with r toggling (ext_threshold)
+     - -0.75 and +0.46 mV, none outside (chosen)
+     - -0.25 and -0.12 mV, none outside (timing)
+     - -0.87 and -0.75 mV, none outside (ext_threshold)
      - ±2 mV
    * - DEM mean, seeds 301 to 340, worst
-     - @fresh_chosen_dem@ (fresh)
-     - @fresh_timing_dem@ (fresh)
-     -
+     - -0.52 and +0.37 mV, none outside (fresh)
+     - -0.25 and +0.12 mV, none outside (fresh)
+     - -0.62 and -0.50 mV, none outside (ext_fresh)
      - ±2 mV
    * - Threshold without mismatch, slices 1, 2, 3, 8, 14, 15, tt and ss_cold
-     - offset within ±0.13 mV, DEM mean within -0.53 to +0.38 mV (nominal)
+     - offset within ±0.13 mV, DEM mean within -0.62 to +0.25 mV (nominal)
      - offset within ±0.13 mV, DEM mean within ±0.25 mV (nominal)
-     - offset -0.87 to -0.12 mV, DEM mean -1.00 to +0.30 mV (ext_nominal)
+     - offset -0.38 to -0.12 mV, DEM mean -0.87 to +0.46 mV (ext_nominal)
      - ±2 mV
    * - Decision, tt, ss_hot, ff_cold, ss_cold, ss_27, ff_hot, slices 1, 8, 16
      - 4 to 8 of 16 wrong in every group (chosen)
-     - all right, slowest 0.886 ns at ss_cold (timing)
-     - 2 to 8 of 16 wrong in every group (ext_benches)
+     - all right, slowest 0.881 ns at ss_cold (timing)
+     - 1 to 6 of 16 wrong in every group, 1, 3 and 3 at tt (ext_benches)
      - 1.0 ns
    * - Decision, ss_cold and ss_27, slices 2, 3, 14, 15
      -
-     - all right, slowest 0.853 ns (timing_cold)
+     - all right, slowest 0.851 ns (timing_cold)
      -
      - 1.0 ns
    * - Sixteen slices on 50 Ω segments, tt, ss_hot, ff_cold
-     - 6.79, 11.75 and 4.15 mV (chosen)
-     - 7.09, 12.00 and 4.49 mV (timing)
+     - 6.77, 11.68 and 4.17 mV (chosen)
+     - 7.12, 12.00 and 4.52 mV (timing)
      -
      - 6.25 mV
    * - Power, sixteen slices and both ladders, random r, tt and ff_cold
-     - 2.781 and 3.403 mW (chosen)
-     - 2.818 and 3.496 mW (timing)
+     - 3.036 and 3.729 mW (chosen)
+     - 3.062 and 3.808 mW (timing)
      -
      - 2.5 mW
    * - Power with r toggling every cycle, tt and ff_cold
-     - 3.113 and 3.800 mW (chosen)
-     - 3.134 and 3.891 mW (timing)
+     - 3.368 and 4.126 mW (chosen)
+     - 3.379 and 4.203 mW (timing)
      -
      - reported
    * - Static current of one slice, tt, ss_hot, ff_cold, ss_cold, ss_27, ff_hot
-     - 21.83, 21.85, 22.27, 19.70, 20.61 and 24.28 µA (chosen)
-     - 21.84, 21.86, 22.27, 19.70, 20.62 and 24.29 µA (timing)
-     - 21.72, 21.70, 22.19, 19.64, 20.51 and 24.13 µA (ext_benches)
+     - 21.84, 21.86, 22.27, 19.70, 20.61 and 24.32 µA (chosen)
+     - 21.84, 21.86, 22.28, 19.71, 20.62 and 24.32 µA (timing)
+     - 21.84, 21.85, 22.28, 19.72, 20.62 and 24.31 µA (ext_benches)
      - reported
    * - Gain at the rising edge, tt and ss_cold, slices 1 and 16
-     - -14.4 to 12.6 and -102 to 18.8, the equalizer released 1.06 and 0.95 ns before the edge
+     - -13.3 to 12.0 and -65.3 to 17.3, the equalizer released 1.04 and 0.91 ns before the edge
        (chosen)
-     - 1.46 to 1.68 and 0.75 to 2.17, released 0.64 to 0.66 and 0.40 to 0.43 ns before the edge
+     - 1.47 to 1.67 and 0.79 to 2.11, released 0.64 to 0.65 and 0.39 to 0.42 ns before the edge
        (timing)
-     - -4.1 to 5.0 and -2.7 to 2.4, released 0.70 and 0.29 to 0.32 ns before the edge
-       (ext_benches)
+     - -3.0 to 4.8 and -7.4 to 32.0, released 0.67 to 0.68 and 0.40 to 0.41 ns before the
+       edge (ext_benches)
      - reported
    * - Low pair's common source after a full-scale fall, tt and ss_cold
-     - settled 0.43 and 0.62 ns after the fall, 0.24 and 0.32 ns after the release (chosen)
-     - settled 0.46 and 0.61 ns after the fall, 0.14 and 0.22 ns before the release, tail
+     - settled 0.43 and 0.62 ns after the fall, 0.21 and 0.29 ns after the release (chosen)
+     - settled 0.46 and 0.61 ns after the fall, 0.14 and 0.23 ns before the release, tail
        drain down to 0.322 and 0.238 V (timing)
-     - settled 1.24 ns after the fall at both, 0.70 and 0.31 ns after the release, tail drain
-       down to 0.357 and 0.266 V (ext_benches)
+     - settled 0.83 and 1.01 ns after the fall, 0.26 and 0.16 ns after the release, tail drain
+       down to 0.328 and 0.243 V (ext_benches)
      - reported
 
 With its own timing, the schematic meets every slice target except the sixteen-slice kick at tt
@@ -216,14 +219,14 @@ Equalizer
 
 Regeneration
    Regeneration devices of 0.2 µm instead of 0.13 µm speed the slowest cold decision from
-   0.998 ns (``short_regeneration``) to 0.886 ns, at a cost of 23 ps at tt.
+   0.998 ns (``short_regeneration``) to 0.881 ns, at a cost of 23 ps at tt.
 
 Timing node
    The equalizer's release is set by the delay node's capacitance over the mirrored current.
    In the drawing the node carries about 9 fF of wiring on 4 fF of devices, so a delay source
    that times the schematic never releases the equalizer after extraction. The design file's
    16 µm source releases it 0.68 ns before the edge after extraction at tt, while the schematic
-   then releases 1.06 ns before the edge and remembers the previous cycle. A delay source of
+   then releases 1.04 ns before the edge and remembers the previous cycle. A delay source of
    8 µm or 12 µm leaves the schematic wrong as well (attempts ``delay8`` and ``delay12``).
 
 Partners in the drawing
@@ -239,7 +242,9 @@ Attempts
 
 Each attempt is named as the study driver knows it. Except for ``delay8``, ``delay12`` and
 ``delay_cap``, the attempts run on the 4 µm delay source of ``schematic_timing``, so that their
-decisions are read with the schematic's own timing. The decision column gives the slowest right
+decisions are read with the schematic's own timing. They ran on the design before its eqb
+driver grew from 1 µm to 2 µm and 4 µm devices, which moved the reference's slowest cold case
+by 5 ps. The decision column gives the slowest right
 case at slices 1 and 16, or the wrong cases, at tt, ss_hot and ss_cold (run
 attempts_decision).
 
@@ -255,8 +260,8 @@ attempts_decision).
    * - ``schematic_timing``
      - the reference (run timing)
      - 0.444 ns
-     - 0.765 ns
-     - 0.886 ns
+     - 0.762 ns
+     - 0.881 ns
    * - ``chosen``
      - 16 µm delay source, sized for the drawing (run chosen)
      - 5 of 16 wrong
@@ -344,8 +349,9 @@ Kick and power attempts
 
 Sixteen slices on the ladder, the worst tap error before a rising edge at tt, ss_hot and
 ff_cold (run attempts_kick), and the power of sixteen slices and both ladders with random r at
-tt and ff_cold (run attempts_power). These attempts ran on the 4 µm delay source and on the
-design before its eqb driver grew from 1 µm to 2 µm and 4 µm devices.
+tt and ff_cold (run attempts_power). The kick attempts ran on the design before its eqb driver
+grew from 1 µm to 2 µm and 4 µm devices, and the power attempts on the design as it stands, all
+on the 4 µm delay source.
 
 .. list-table::
    :header-rows: 1
@@ -357,12 +363,12 @@ design before its eqb driver grew from 1 µm to 2 µm and 4 µm devices.
      - Power, tt and ff_cold
    * - ``schematic_timing``
      - the reference (run timing)
-     - 7.09, 12.00, 4.49 mV
-     - 2.818, 3.496 mW
+     - 7.12, 12.00, 4.52 mV
+     - 3.062, 3.808 mW
    * - ``swap6``
      - 6 µm PMOS
      - 6.00, 9.89, 3.84 mV
-     - @p_swap6@
+     - 3.023, 3.759 mW
    * - ``swap12``
      - 12 µm PMOS, 2 µm NMOS
      - 11.85, 20.55, 7.46 mV
@@ -378,7 +384,7 @@ design before its eqb driver grew from 1 µm to 2 µm and 4 µm devices.
    * - ``segment35``
      - 35 Ω ladder segments
      - 3.23, 5.58, 2.00 mV
-     - @p_segment35@
+     - 3.255, 4.030 mW
    * - ``segment25``
      - 25 Ω ladder segments
      - 1.57, 2.59, 0.95 mV
@@ -386,11 +392,11 @@ design before its eqb driver grew from 1 µm to 2 µm and 4 µm devices.
    * - ``lean``
      - 6 µm swapper, half latch, 5 µA a pair
      - 5.83, 9.10, 4.40 mV
-     - @p_lean@
+     - 2.721, 3.446 mW
    * - ``bias5``
      - 5 µA a pair, loads twice as long
      - 6.79, 10.92, 5.03 mV
-     - @p_bias5@
+     - 2.849, 3.612 mW
 
 The kick grows with the charge that the swapper moves at a toggle: the wells alone account for
 about 3 mV of the 7 mV at tt, and a swapper twice as wide nearly doubles it. Only shorter ladder

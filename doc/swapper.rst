@@ -500,7 +500,7 @@ with ``python3 -m athwartflash.benches.runner threshold`` or ``decision`` and ``
 
 The decision bench fails at every slice, as it did at slices 1 to 3 before
 (``build:step:crossings:decision_cold``). The threshold bench still converges there, and
-without any mismatch the DEM mean already misses ±2 mV at slices 2, 14 and 15
-(``build:step:crossings:dem_mean_cold``). The thresholds move by 2 mV per mV of common mode,
+without any mismatch the DEM mean already misses ±2 mV at slices 2, 14 and 15. The static
+preamplifier of Slice circuit study later closed this. The thresholds move by 2 mV per mV of common mode,
 against 1.25 mV per mV at tt, and the two ends of the array move in opposite directions, as
 the sign of g_B - g_A requires.
