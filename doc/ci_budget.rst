@@ -106,7 +106,9 @@ The clean-clone run of the preamplifier slice's first commit (d64363e) took 988 
 Its 598 unit tests took 413 s and the sign-off benches 527 s. Sign-off now runs the threshold
 bench's 40 samples at slice 8 as well (the project's own rows), 80 threshold runs in all, about
 27 core-minutes, so on 2 cores the whole run would take about 30 minutes. The threshold bench
-is the first to shorten should the total near the plan's 45 minutes.
+is the first to shorten should the total near the plan's 45 minutes. The clean-clone run of
+the landing's second commit (f2e535d) on the idle machine took 685 s wall and 2,425 s of
+processor time, with the unit tests in 379 s and the sign-off benches in 259 s.
 
 The clean-clone run of commit 16ac7aa, after the slice circuit study, took 546 s wall and
 2,494 s of processor time on the same machine, with 409 unit tests in 189 s and the sign-off
