@@ -1,7 +1,5 @@
 """Decision bench tests."""
 
-import math
-import re
 from pathlib import Path
 
 import numpy as np
@@ -21,8 +19,7 @@ from athwartflash.benches.decision import (
     stop_time,
     trials,
 )
-from athwartflash.benches import runner
-from waveforms import clock_points, edit_line, replace_field
+from waveforms import clock_points, edit_line, printed_or_fail, replace_field, run_or_fail
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 SUPPLY = 1.2
@@ -226,19 +223,10 @@ def test_schematic_matches_ngspice_meas(tmp_path, timed_netlist):
     # run ngspice
     print(f"running ngspice in {tmp_path}")
     text = deck(slice_index=1, measure_trial=CROSSCHECK_TRIAL)
-    try:
-        log = runner.run_deck(text, tmp_path, timed_netlist).read_text()
-    except runner.RunError as error:
-        pytest.fail(str(error))
+    log = run_or_fail(text, tmp_path, timed_netlist)
 
     # compare with ngspice's own meas
-    found = re.findall(r"^crosscheck\s+(\S+)\s*$", log, re.MULTILINE)
-    assert len(found) == 1, f"expected one crosscheck line, found {found}:\n{log[-2000:]}"
-    try:
-        reference = float(found[0])
-    except ValueError:
-        pytest.fail(f"crosscheck is not a number: '{found[0]}'")
-    assert math.isfinite(reference), f"crosscheck is {reference}"
+    reference = printed_or_fail(log, r"^crosscheck\s+(\S+)\s*$", "crosscheck line")
 
     measured = decision_time(*read_waves(tmp_path / WAVES), trials()[CROSSCHECK_TRIAL])
     print(f"trial {CROSSCHECK_TRIAL}: module {measured:.4f} ns, ngspice meas {reference:.4f} ns")

@@ -87,23 +87,6 @@ def drawing():
     return SliceDrawing(load()).build()
 
 
-def wells_by_net(drawing):
-    """Every drawn n-well with the net of its tap, in slice coordinates."""
-    found = []
-    for row in drawing.rows:
-        if not row.nwells:
-            continue
-        if row.well:
-            for side, net in ((0, row.well), (1, mirror_net(row.well))):
-                boxes = [w for w in row.nwells if (w[0] >= drawing.axis) == bool(side)]
-                found.append((net, (min(b[0] for b in boxes), min(b[1] for b in boxes) + row.y,
-                                    max(b[2] for b in boxes), max(b[3] for b in boxes) + row.y)))
-        else:
-            found.append(("vdd", (min(b[0] for b in row.nwells), min(b[1] for b in row.nwells) + row.y,
-                                  max(b[2] for b in row.nwells), max(b[3] for b in row.nwells) + row.y)))
-    return found
-
-
 def distance(first, second):
     dx = max(second[0] - first[2], first[0] - second[2], 0)
     dy = max(second[1] - first[3], first[1] - second[3], 0)
@@ -111,7 +94,7 @@ def distance(first, second):
 
 
 def test_each_gate_node_has_wells_of_its_own_tied_by_a_tap(drawing):
-    wells = wells_by_net(drawing)
+    wells = drawing.wells()
     assert {net for net, _ in wells} == set(GATES) | {"vdd"}
     for node in GATES:
         taps = [a for row in drawing.rows if row.polarity == "p" for a in row.accesses
@@ -120,7 +103,7 @@ def test_each_gate_node_has_wells_of_its_own_tied_by_a_tap(drawing):
 
 
 def test_wells_of_different_nets_keep_their_space(drawing):
-    wells = wells_by_net(drawing)
+    wells = drawing.wells()
     for index, (net, box) in enumerate(wells):
         for other, other_box in wells[index + 1:]:
             if other != net:
@@ -131,7 +114,7 @@ def test_wells_of_different_nets_keep_their_space(drawing):
 
 
 def test_wells_stay_below_the_buried_layer_size(drawing):
-    for net, box in wells_by_net(drawing):
+    for net, box in drawing.wells():
         assert min(box[2] - box[0], box[3] - box[1]) <= 2 * (layers.NBL_SHRINK), net
 
 

@@ -14,7 +14,7 @@ from athwartflash.benches.decision import CLOCK_TO_Q, EDGE, PERIOD
 from athwartflash.benches.ladder import BUFFER_OHM, NOMINAL, SEGMENTS, VREFN, VREFP, rppd_ohm
 from athwartflash.benches.power import COLUMNS, SEED, WAVES, MeasureError, deck, lfsr_signs, main, measure, signs_of
 from athwartflash.benches.kick import WARMUP, rising_edge, stop_time
-from waveforms import clock_points, edit_line, replace_field
+from waveforms import clock_points, edit_line, printed_or_fail, replace_field
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 SUPPLY = 1.1  # off the bench's 1.2 V, so a figure that assumes 1.2 V shows
@@ -310,14 +310,7 @@ def second_reading_lines(cycles):
 
 
 def read_measure(log, name):
-    found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
-    assert len(found) == 1, f"expected one {name}, found {found}:\n{log[-2000:]}"
-    try:
-        value = float(found[0])
-    except ValueError:
-        pytest.fail(f"{name} is not a number: '{found[0]}'")
-    assert np.isfinite(value), f"{name} is {value}"
-    return value
+    return printed_or_fail(log, rf"^{name}\s*=\s*(\S+)", name)
 
 
 @pytest.fixture(scope="module")

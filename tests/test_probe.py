@@ -1,7 +1,5 @@
 """Node probe bench tests."""
 
-import math
-import re
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -15,7 +13,7 @@ from athwartflash.benches.ladder import rppd_ohm
 from athwartflash.benches.probe import MIN_GATES_V, NODES, SETTLE_V, WAVES, MeasureError, deck, measure, report
 from athwartflash.compiler import design as slice_design
 from athwartflash.tables import lookup
-from waveforms import clock_points, edit_line, replace_field
+from waveforms import clock_points, edit_line, printed_or_fail, replace_field, run_or_fail
 
 SUPPLY = 1.2
 GRID = 20e-12
@@ -339,18 +337,8 @@ def test_release_matches_ngspice_meas(tmp_path, schematic_netlist):
     trial = trials()[CROSSCHECK_TRIAL]
     text = deck(1).replace(".endc", "\n".join(crosscheck_lines(trial)) + "\n.endc", 1)
     print(f"running the probe bench at tt, slice 1, in {tmp_path}")
-    try:
-        log = runner.run_deck(text, tmp_path, schematic_netlist, vdd=SUPPLY).read_text()
-    except runner.RunError as error:
-        pytest.fail(str(error))
-
-    found = re.findall(r"^crosscheck\s+(\S+)\s*$", log, re.MULTILINE)
-    assert len(found) == 1, f"expected one crosscheck line, found {found}:\n{log[-2000:]}"
-    try:
-        reference = float(found[0])
-    except ValueError:
-        pytest.fail(f"crosscheck is not a number: '{found[0]}'")
-    assert math.isfinite(reference), f"crosscheck is {reference}"
+    log = run_or_fail(text, tmp_path, schematic_netlist, vdd=SUPPLY)
+    reference = printed_or_fail(log, r"^crosscheck\s+(\S+)\s*$", "crosscheck line")
 
     probes = measure(tmp_path / WAVES, 1)
     measured = probes[CROSSCHECK_TRIAL].release * 1e9

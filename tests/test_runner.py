@@ -117,3 +117,24 @@ def test_clean_log_passes(tmp_path, monkeypatch):
     monkeypatch.setattr(runner.subprocess, "run", fake_run)
     log = runner.run_deck("* bench\n.end\n", tmp_path / "run", None)
     assert log.is_file()
+
+
+LINE = "slice_current       =  2.183701e-05 from=  1.150000e-08 to=  1.200000e-08"
+PATTERN = r"^slice_current\s*=\s*(\S+)"
+
+
+def test_printed_number_reads_one_meas_line():
+    assert runner.printed_number(f"header\n{LINE}\nNote: done\n", PATTERN, "slice current") == 2.183701e-05
+
+
+@pytest.mark.parametrize("text, message", [
+    ("Note: done\n", "expected one slice current, found 0"),
+    (f"{LINE}\n{LINE}\n", "expected one slice current, found 2"),
+    (LINE.replace("2.183701e-05", "failed"), "slice current is 'failed'"),
+    (LINE.replace("2.183701e-05", "nan"), "slice current is nan"),
+    (LINE.replace("2.183701e-05", "-inf"), "slice current is -inf"),
+    (f"  {LINE}\n", "found 0"),
+], ids=["absent", "doubled", "word", "nan", "inf", "indented"])
+def test_printed_number_refuses_a_bad_log(text, message):
+    with pytest.raises(ValueError, match=message.replace("(", r"\(")):
+        runner.printed_number(text, PATTERN, "slice current")

@@ -2,6 +2,9 @@
 
 from pathlib import Path
 
+import pytest
+
+from athwartflash.benches import runner
 from athwartflash.benches.decision import EDGE, PERIOD
 
 SUPPLY = 1.2
@@ -29,3 +32,19 @@ def replace_field(column, text):
         fields[column] = text
         return " ".join(fields) + "\n"
     return change
+
+
+def run_or_fail(text, folder, netlist, **options):
+    """Log text of one ngspice run; the test fails on an ngspice error."""
+    try:
+        return runner.run_deck(text, folder, netlist, **options).read_text()
+    except runner.RunError as error:
+        pytest.fail(str(error))
+
+
+def printed_or_fail(log, pattern, label):
+    """The one number of an ngspice meas or print line; the test fails without exactly one finite value."""
+    try:
+        return runner.printed_number(log, pattern, label)
+    except ValueError as error:
+        pytest.fail(f"{error}:\n{log[-2000:]}")

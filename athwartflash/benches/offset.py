@@ -143,14 +143,11 @@ def load_deck(design, samples=LOAD_SAMPLES):
 
 
 def read_load(log):
-    found = re.findall(r"^spread\s*=\s*(\S+)\s*$", log, re.MULTILINE)
-    if len(found) != 1:
-        raise OffsetError(f"load Monte Carlo: expected one spread, found {len(found)}")
     try:
-        value = float(found[0])
-    except ValueError:
-        raise OffsetError(f"load Monte Carlo: spread is '{found[0]}'") from None
-    if not math.isfinite(value) or value <= 0:
+        value = runner.printed_number(log, r"^spread\s*=\s*(\S+)\s*$", "spread")
+    except ValueError as error:
+        raise OffsetError(f"load Monte Carlo: {error}") from None
+    if value <= 0:
         raise OffsetError(f"load Monte Carlo: spread is {value}; the mismatch library did not vary the load")
     return value
 

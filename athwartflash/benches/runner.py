@@ -1,6 +1,7 @@
 """Run a bench outside sign-off, at any corner and slice."""
 
 import argparse
+import math
 import os
 import re
 import shutil
@@ -22,6 +23,20 @@ FAILED = re.compile(r"^\s*error\b|no such file or directory|warning from checkva
 
 class RunError(Exception):
     pass
+
+
+def printed_number(text, pattern, label):
+    """The one finite number that pattern, with one group, finds in an ngspice log; ValueError if not."""
+    found = re.findall(pattern, text, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"expected one {label}, found {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ValueError(f"{label} is '{found[0]}'") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{label} is {value}")
+    return value
 
 
 def header(process, resistors, vdd, temp, netlist, seed=None):

@@ -1,8 +1,6 @@
 """Static supply current of one slice with the clock stopped."""
 
 import argparse
-import math
-import re
 import sys
 from pathlib import Path
 
@@ -55,16 +53,11 @@ def read_current(log):
     log = Path(log)
     if not log.is_file():
         raise StaticError(f"{log}: no log")
-    found = re.findall(r"^slice_current\s*=\s*(\S+)", log.read_text(errors="replace"), re.MULTILINE)
-    if len(found) != 1:
-        raise StaticError(f"{log}: expected one slice current, found {len(found)}")
+    # ngspice's meas line goes on with the window after the value
     try:
-        value = float(found[0])
-    except ValueError:
-        raise StaticError(f"{log}: slice current is '{found[0]}'") from None
-    if not math.isfinite(value):
-        raise StaticError(f"{log}: slice current is {value}")
-    return value
+        return runner.printed_number(log.read_text(errors="replace"), r"^slice_current\s*=\s*(\S+)", "slice current")
+    except ValueError as error:
+        raise StaticError(f"{log}: {error}") from None
 
 
 def run(netlist, folder, process="tt", resistors="typ", vdd=1.2, temp=27.0):

@@ -69,18 +69,10 @@ def estimate(sizes):
 
 def drawn(design):
     """Each gate node's wells as drawn, from the slice drawing."""
-    drawing = layout.SliceDrawing(design).build()
     boxes = {node: [] for node in GATES}
-    for row in drawing.rows:
-        if not row.well:
-            continue
-        for net, side in ((row.well, [w for w in row.nwells if w[2] <= drawing.axis]),
-                          (layout.mirror_net(row.well), [w for w in row.nwells if w[0] >= drawing.axis])):
-            if net not in boxes or not side:
-                raise WellError(f"row of {row.names[0]}: no well of {net} on its side")
-            width = max(w[2] for w in side) - min(w[0] for w in side)
-            height = max(w[3] for w in side) - min(w[1] for w in side)
-            boxes[net].append((width / 1000, height / 1000))
+    for net, (x1, y1, x2, y2) in layout.SliceDrawing(design).build().wells():
+        if net in boxes:
+            boxes[net].append(((x2 - x1) / 1000, (y2 - y1) / 1000))
     empty = [node for node, found in boxes.items() if not found]
     if empty:
         raise WellError(f"the drawing has no well for {', '.join(empty)}")

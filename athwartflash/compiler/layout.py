@@ -246,17 +246,17 @@ class SliceDrawing:
         device = self.devices[name]
         cell = self._rppd_cell(name)
         first, second = self._rppd_heads(cell, name)
-        x += RPPD_CLEARANCE
-        origin = x - (first[0] + first[2]) // 2
+        head = x + RPPD_CLEARANCE
+        origin = head - (first[0] + first[2]) // 2
         row.instances.append((cell, origin, 0, False))
         nets = device.terminals
-        row.accesses.append(Access(nets["plus"], x, (first[1] + first[3]) // 2))
+        row.accesses.append(Access(nets["plus"], head, (first[1] + first[3]) // 2))
         row.accesses.append(Access(nets["minus"], origin + (second[0] + second[2]) // 2,
                                    (second[1] + second[3]) // 2))
         bbox = cell.bbox()
         row.bottom = min(row.bottom, bbox.bottom)
         row.top = max(row.top, bbox.top)
-        return x - RPPD_CLEARANCE + self._span(name)
+        return x + self._span(name)
 
     def _tap(self, row, x):
         if row.polarity == "n":
@@ -404,25 +404,6 @@ class SliceDrawing:
             if net not in wanted:
                 raise LayoutError(f"net {net} crosses the axis but has no spine")
 
-        # crossovers: each crossing pair joins its two sides in two channels, taking the lower
-        # track in one and the upper in the other, so both nets see the same wiring. A clocked wire
-        # near one crossover and not the other gives the comparator an offset, so quiet channels
-        # come first.
-        crossovers = {index: [] for index in range(len(rows))}
-        for net in sorted(self.crossing):
-            partner = mirror_net(net)
-            if net > partner:
-                continue
-            low, high = wanted[net]
-            candidates = [i for i in range(max(low, 0), min(high, len(rows) - 1) + 1) if rows[i].symmetric]
-            quiet = [i for i in candidates if not any(a.net in CLOCKED for a in rows[i].accesses)
-                     and not any(BUSES[bus] == i for bus in BUSES if bus in CLOCKED)]
-            channels = sorted((quiet + [i for i in candidates if i not in quiet])[:2])
-            if len(channels) < 2:
-                raise LayoutError(f"{net} crosses the axis in fewer than two mirrored rows")
-            crossovers[channels[0]].append((net, partner))
-            crossovers[channels[1]].append((partner, net))
-
         columns = self._columns()
         used = {column: [] for column in columns}
 
@@ -505,6 +486,25 @@ class SliceDrawing:
                 else:
                     raise LayoutError(f"no free Metal4 column for net {net}")
                 done.add(net)
+
+        # crossovers: each crossing pair joins its two sides in two channels, taking the lower
+        # track in one and the upper in the other, so both nets see the same wiring. A clocked wire
+        # near one crossover and not the other gives the comparator an offset, so quiet channels
+        # come first.
+        crossovers = {index: [] for index in range(len(rows))}
+        for net in sorted(self.crossing):
+            partner = mirror_net(net)
+            if net > partner:
+                continue
+            low, high = wanted[net]
+            candidates = [i for i in range(max(low, 0), min(high, len(rows) - 1) + 1) if rows[i].symmetric]
+            quiet = [i for i in candidates if not any(a.net in CLOCKED for a in rows[i].accesses)
+                     and not any(BUSES[bus] == i for bus in BUSES if bus in CLOCKED)]
+            channels = sorted((quiet + [i for i in candidates if i not in quiet])[:2])
+            if len(channels) < 2:
+                raise LayoutError(f"{net} crosses the axis in fewer than two mirrored rows")
+            crossovers[channels[0]].append((net, partner))
+            crossovers[channels[1]].append((partner, net))
 
         def spines_of(net, index, side=None):
             return [spine.x for spine in self.spines if spine.net == net and spine.low <= index <= spine.high
@@ -621,6 +621,21 @@ class SliceDrawing:
         row = self.rows[BUSES[net]]
         return row.first_track + max(row.track_count, 1) * L.PITCH // 2 // 10 * 10
 
+    def wells(self):
+        """Every n-well with the net of its tap, in slice coordinates: one across a vdd row, and one a
+        side where the well takes the row's own net."""
+        found = []
+        for row in self.rows:
+            sides = [("vdd", row.nwells)]
+            if row.well:
+                sides = [(row.well, [w for w in row.nwells if w[2] <= self.axis]),
+                         (mirror_net(row.well), [w for w in row.nwells if w[0] >= self.axis])]
+            for net, boxes in sides:
+                if boxes:
+                    found.append((net, (min(w[0] for w in boxes), min(w[1] for w in boxes) + row.y,
+                                        max(w[2] for w in boxes), max(w[3] for w in boxes) + row.y)))
+        return found
+
     def draw(self):
         db = self.db
         half, reach = L.HALF_WIRE, L.VIA_REACH
@@ -631,14 +646,6 @@ class SliceDrawing:
                 self.top.insert(db.CellInstArray(cell.cell_index(), transform))
             for layer, x1, y1, x2, y2 in row.shapes:
                 self._box(layer, x1, y1 + row.y, x2, y2 + row.y)
-            # one well across a vdd row, one a side where the well takes the row's own net
-            sides = [row.nwells]
-            if row.well:
-                sides = [[w for w in row.nwells if w[2] <= self.axis], [w for w in row.nwells if w[0] >= self.axis]]
-            for wells in sides:
-                if wells:
-                    self._box(L.NWELL, min(w[0] for w in wells), min(w[1] for w in wells) + row.y,
-                              max(w[2] for w in wells), max(w[3] for w in wells) + row.y)
             for access in row.accesses:
                 foot, head = access.y + row.y, self._track_y(row, self._key(row, access.net, access.x))
                 self._via(1, access.x, foot)
@@ -652,6 +659,9 @@ class SliceDrawing:
                     landings.setdefault((key[0], x), []).append(y)
 
         labelled = set()
+        for _, box in self.wells():
+            self._box(L.NWELL, *box)
+
         for spine in self.spines:
             # a spine runs as far as its mirror image, so partners see the same Metal4
             points = landings.get((spine.net, spine.x), []) + landings.get(
