@@ -7,7 +7,7 @@ NETLIST := build/flash_slice.spice
 GDS := build/gds/flash_slice.gds
 SOURCES := $(shell find athwartflash -name '*.py')
 TABLES := build/tables/summary.json
-TABLE_SOURCES := $(shell find athwartflash/tables athwartflash/benches/runner.py -name '*.py') signoff/flash17.limits.toml
+TABLE_SOURCES := $(shell find athwartflash/tables athwartflash/spice.py -name '*.py') signoff/flash17.limits.toml
 
 .PHONY: all build tables tables-bench tables-report benches signoff offset extracted-wells test clean
 

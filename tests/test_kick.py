@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from athwartflash.benches import kick, runner, study, wells
+from athwartflash import spice
+from athwartflash.benches import kick, study, wells
 from athwartflash.benches.decision import CLOCK_TO_Q, EDGE, PERIOD
 from athwartflash.benches.kick import (
     CYCLES,
@@ -640,8 +641,8 @@ def test_toggle_charge_matches_hand_estimate(tmp_path):
     folder = tmp_path / "bench"
     print(f"running the kickback bench for {SLOW_CYCLES} read edges in {folder}")
     try:
-        runner.run_deck(deck(NOMINAL, SLOW_CYCLES), folder, netlist)
-    except runner.RunError as error:
+        spice.run_deck(deck(NOMINAL, SLOW_CYCLES), folder, netlist)
+    except spice.RunError as error:
         pytest.fail(str(error))
     result = measure(folder, SLOW_CYCLES)
     print(f"ngspice and measurement took {clock.time() - started:.0f} s, kick_mv {result.kick_mv:.4f}")

@@ -9,7 +9,8 @@ import pytest
 
 from dataclasses import replace
 
-from athwartflash.benches import offset, runner
+from athwartflash import spice
+from athwartflash.benches import offset
 from athwartflash.benches.offset import BAND, Bias, Estimate, OffsetError
 from athwartflash.compiler.design import load
 from athwartflash.tables.columns import TableError
@@ -250,7 +251,7 @@ def test_load_spread_follows_area(tmp_path):
     wider = replace(design, sizes=dict(design.sizes, load_n=replace(size, w=2 * size.w, l=2 * size.l)))
     spreads = []
     for index, case in enumerate((design, wider)):
-        log = runner.run_deck(offset.load_deck(case, samples=200), tmp_path / f"load{index}", None, seed=1)
+        log = spice.run_deck(offset.load_deck(case, samples=200), tmp_path / f"load{index}", None, seed=1)
         spreads.append(offset.read_load(log.read_text()))
     print(f"spread {spreads[0] * 100:.3f} % and {spreads[1] * 100:.3f} % at four times the area")
     assert 0.35 < spreads[1] / spreads[0] < 0.7

@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from athwartflash.benches import kick, power, runner
+from athwartflash import spice
+from athwartflash.benches import kick, power
 from athwartflash.benches.decision import CLOCK_TO_Q, EDGE, PERIOD
 from athwartflash.benches.ladder import BUFFER_OHM, NOMINAL, SEGMENTS, VREFN, VREFP, rppd_ohm
 from athwartflash.benches.power import COLUMNS, SEED, WAVES, MeasureError, deck, lfsr_signs, main, measure, signs_of
@@ -326,8 +327,8 @@ def power_run(tmp_path_factory):
     text = deck(cycles=SLOW_CYCLES).replace(".endc", "\n".join(second_reading_lines(SLOW_CYCLES)) + "\n.endc", 1)
     print(f"\nrunning the power bench for {SLOW_CYCLES} read edges at tt in {folder}", flush=True)
     try:
-        log = runner.run_deck(text, folder, netlist, vdd=SLOW_VDD)
-    except runner.RunError as error:
+        log = spice.run_deck(text, folder, netlist, vdd=SLOW_VDD)
+    except spice.RunError as error:
         pytest.fail(str(error))
     result = measure(folder, SLOW_CYCLES)
     print(f"ngspice and measurement took {clock.time() - started:.0f} s: vdd {result.supply * 1e6:.1f} uA, "

@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from athwartflash.benches import decision, probe, runner
+from athwartflash import spice
+from athwartflash.benches import decision, probe
 from athwartflash.benches.decision import EDGE, PERIOD, stop_time, trials
 from athwartflash.benches.dut import BIAS_A
 from athwartflash.benches.ladder import rppd_ohm
@@ -383,8 +384,8 @@ def hand_gain(source_v, corner="tt", temp=27.0):
 def test_gain_against_gm_times_the_load(tmp_path, timed_netlist):
     print(f"running the probe bench at tt, slice 1, in {tmp_path}", flush=True)
     try:
-        runner.run_deck(deck(1), tmp_path, timed_netlist, vdd=SUPPLY)
-    except runner.RunError as error:
+        spice.run_deck(deck(1), tmp_path, timed_netlist, vdd=SUPPLY)
+    except spice.RunError as error:
         pytest.fail(str(error))
     probes = measure(tmp_path / WAVES, 1)
     gains = [found.gain for found in probes if found.gain is not None]

@@ -2,6 +2,7 @@
 
 import pytest
 
+from athwartflash import spice
 from athwartflash.benches import runner
 
 
@@ -12,10 +13,10 @@ def test_header_follows_the_title(tmp_path, monkeypatch):
 
     def fake_run(command, cwd, **options):
         calls.append(command)
-        raise runner.subprocess.TimeoutExpired(command, 1)
+        raise spice.subprocess.TimeoutExpired(command, 1)
 
-    monkeypatch.setattr(runner.subprocess, "run", fake_run)
-    with pytest.raises(runner.RunError, match="ran past"):
+    monkeypatch.setattr(spice.subprocess, "run", fake_run)
+    with pytest.raises(spice.RunError, match="ran past"):
         runner.run_decision(netlist, tmp_path / "run", "ss", "wcs", 1.08, -40, 2)
     lines = (tmp_path / "run" / "deck.sp").read_text().splitlines()
     assert lines[0].startswith("* decision time of flash_slice at the taps of slice 2")
@@ -29,7 +30,7 @@ def test_header_follows_the_title(tmp_path, monkeypatch):
                                              ("sf", "dio_tt"), ("fs", "dio_tt")])
 def test_diode_corner_follows_the_process(process, diodes):
     # the kit's diode library has typical, slow and fast sections only
-    lines = runner.header(process, "typ", 1.2, 27, None)
+    lines = spice.header(process, "typ", 1.2, 27, None)
     assert [line for line in lines if "cornerDIO" in line] == [f".lib cornerDIO.lib {diodes}"]
 
 
@@ -38,20 +39,20 @@ def test_diode_corner_follows_the_process(process, diodes):
     ("tt", "worst", "unknown resistor corner"),
 ])
 def test_unknown_corner_fails(tmp_path, process, resistors, message):
-    with pytest.raises(runner.RunError, match=message):
+    with pytest.raises(spice.RunError, match=message):
         runner.run_decision(tmp_path / "none.spice", tmp_path / "run", process, resistors)
 
 
 def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(runner.RunError, match="no netlist"):
+    with pytest.raises(spice.RunError, match="no netlist"):
         runner.run_decision(tmp_path / "none.spice", tmp_path / "run")
 
 
 def test_failed_simulation_fails(tmp_path, monkeypatch):
     netlist = tmp_path / "slice.spice"
     netlist.write_text("")
-    monkeypatch.setattr(runner.subprocess, "run", lambda *a, **k: runner.subprocess.CompletedProcess(a, 1))
-    with pytest.raises(runner.RunError, match="failed with code 1"):
+    monkeypatch.setattr(spice.subprocess, "run", lambda *a, **k: spice.subprocess.CompletedProcess(a, 1))
+    with pytest.raises(spice.RunError, match="failed with code 1"):
         runner.run_decision(netlist, tmp_path / "run")
 
 
@@ -63,7 +64,7 @@ def test_command_line_reports_failure(tmp_path, capsys):
 def test_seed_selects_mismatch(tmp_path, monkeypatch):
     netlist = tmp_path / "slice.spice"
     netlist.write_text(".subckt flash_slice\n.ends\n")
-    monkeypatch.setattr(runner.subprocess, "run", lambda *a, **k: runner.subprocess.CompletedProcess(a, 0))
+    monkeypatch.setattr(spice.subprocess, "run", lambda *a, **k: spice.subprocess.CompletedProcess(a, 0))
     with pytest.raises(runner.MeasureError, match="no waveform file"):
         runner.run_threshold(netlist, tmp_path / "run", "tt", "typ", 1.2, 27, 1, seed=7)
     lines = (tmp_path / "run" / "deck.sp").read_text().splitlines()
@@ -77,13 +78,13 @@ def test_seed_selects_mismatch(tmp_path, monkeypatch):
 def test_bad_seed_fails(tmp_path, seed):
     netlist = tmp_path / "slice.spice"
     netlist.write_text("")
-    with pytest.raises(runner.RunError, match="seed must be"):
+    with pytest.raises(spice.RunError, match="seed must be"):
         runner.run_threshold(netlist, tmp_path / "run", seed=seed)
 
 
 def test_deck_without_netlist(tmp_path, monkeypatch):
-    monkeypatch.setattr(runner.subprocess, "run", lambda *a, **k: runner.subprocess.CompletedProcess(a, 0))
-    runner.run_deck("* kit devices only\n.end\n", tmp_path / "run", None)
+    monkeypatch.setattr(spice.subprocess, "run", lambda *a, **k: spice.subprocess.CompletedProcess(a, 0))
+    spice.run_deck("* kit devices only\n.end\n", tmp_path / "run", None)
     text = (tmp_path / "run" / "deck.sp").read_text()
     assert ".include" not in text, text
 
@@ -102,20 +103,20 @@ def test_decision_refuses_a_seed(tmp_path, capsys):
 def test_failed_control_command_fails(tmp_path, monkeypatch, line):
     def fake_run(command, cwd, stdout, **options):
         stdout.write(f"Circuit: * bench\n{line}\nNote: Simulation executed from .control section\n")
-        return runner.subprocess.CompletedProcess(command, 0)
+        return spice.subprocess.CompletedProcess(command, 0)
 
-    monkeypatch.setattr(runner.subprocess, "run", fake_run)
-    with pytest.raises(runner.RunError, match="ngspice reported"):
-        runner.run_deck("* bench\n.end\n", tmp_path / "run", None)
+    monkeypatch.setattr(spice.subprocess, "run", fake_run)
+    with pytest.raises(spice.RunError, match="ngspice reported"):
+        spice.run_deck("* bench\n.end\n", tmp_path / "run", None)
 
 
 def test_clean_log_passes(tmp_path, monkeypatch):
     def fake_run(command, cwd, stdout, **options):
         stdout.write("Circuit: * bench\nDoing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
-        return runner.subprocess.CompletedProcess(command, 0)
+        return spice.subprocess.CompletedProcess(command, 0)
 
-    monkeypatch.setattr(runner.subprocess, "run", fake_run)
-    log = runner.run_deck("* bench\n.end\n", tmp_path / "run", None)
+    monkeypatch.setattr(spice.subprocess, "run", fake_run)
+    log = spice.run_deck("* bench\n.end\n", tmp_path / "run", None)
     assert log.is_file()
 
 
@@ -124,7 +125,7 @@ PATTERN = r"^slice_current\s*=\s*(\S+)"
 
 
 def test_printed_number_reads_one_meas_line():
-    assert runner.printed_number(f"header\n{LINE}\nNote: done\n", PATTERN, "slice current") == 2.183701e-05
+    assert spice.printed_number(f"header\n{LINE}\nNote: done\n", PATTERN, "slice current") == 2.183701e-05
 
 
 @pytest.mark.parametrize("text, message", [
@@ -137,4 +138,4 @@ def test_printed_number_reads_one_meas_line():
 ], ids=["absent", "doubled", "word", "nan", "inf", "indented"])
 def test_printed_number_refuses_a_bad_log(text, message):
     with pytest.raises(ValueError, match=message.replace("(", r"\(")):
-        runner.printed_number(text, PATTERN, "slice current")
+        spice.printed_number(text, PATTERN, "slice current")

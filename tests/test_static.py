@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from athwartflash.benches import runner
+from athwartflash import spice
+
 from athwartflash.benches.dut import BIAS_A
 from athwartflash.benches.ladder import midpoint, thevenin
 from athwartflash.benches.static import OVERDRIVE, SETTLE, StaticError, deck, main, read_current
@@ -141,8 +142,8 @@ def test_static_current_is_both_tails(tmp_path, schematic_netlist):
     text = deck().replace(".endc", f"meas tran delay_level find v(xdut.delay) at={SETTLE * 1e9:g}n\n.endc", 1)
     print(f"running the static bench at tt in {tmp_path}", flush=True)
     try:
-        log = runner.run_deck(text, tmp_path, schematic_netlist)
-    except runner.RunError as error:
+        log = spice.run_deck(text, tmp_path, schematic_netlist)
+    except spice.RunError as error:
         pytest.fail(str(error))
     current = read_current(log)
     found = re.findall(r"^delay_level\s*=\s*(\S+)", log.read_text(errors="replace"), re.MULTILINE)

@@ -4,7 +4,8 @@ import argparse
 
 import pytest
 
-from athwartflash.benches import decision, probe, runner, study, wells
+from athwartflash import spice
+from athwartflash.benches import decision, probe, study, wells
 from athwartflash.benches.dut import BIAS_A
 from athwartflash.benches.ladder import thevenin
 from athwartflash.benches.study import (
@@ -248,9 +249,9 @@ def test_runs_take_the_shift_bias_and_segment(tmp_path, monkeypatch, bench):
 
     def stopped(text, *arguments, **options):
         decks.append(text)
-        raise runner.RunError("stopped before ngspice")
+        raise spice.RunError("stopped before ngspice")
 
-    monkeypatch.setattr(runner, "run_deck", stopped)
+    monkeypatch.setattr(spice, "run_deck", stopped)
     job = Job(bench, str(tmp_path / "n.spice"), str(tmp_path / "run"), "tt", 1, None, 35.0, -0.05, 5e-6, "toggle")
     returned, value = study._run(job)
     assert returned == job and isinstance(value, StudyError)

@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from athwartflash.benches import runner, study, swapper
+from athwartflash import spice
+from athwartflash.benches import study, swapper
 from athwartflash.benches.decision import CLOCK_TO_Q, EDGE, PERIOD
 from athwartflash.benches.dut import bias_lines
 from athwartflash.benches.dut import instance as dut_instance
@@ -283,7 +284,7 @@ def test_variant_refused(name, text, message):
 
 
 def test_sweep_refuses_missing_netlist(tmp_path):
-    with pytest.raises(runner.RunError, match="no netlist"):
+    with pytest.raises(spice.RunError, match="no netlist"):
         swapper.sweep(tmp_path / "none.spice", tmp_path / "sweep", "cold")
 
 
@@ -324,7 +325,7 @@ def test_sweep_with_a_missing_run_fails(tmp_path, monkeypatch):
 def test_sweep_refuses_unknown_corner(tmp_path):
     netlist = tmp_path / "flash_slice.spice"
     netlist.write_text(NETLIST)
-    with pytest.raises(runner.RunError, match="unknown corner"):
+    with pytest.raises(spice.RunError, match="unknown corner"):
         swapper.sweep(netlist, tmp_path / "sweep", "nokit")
 
 # compare with an RC estimate
@@ -372,7 +373,7 @@ def dc_resistance(folder, voltage, corner):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "empty.spice"
     netlist.write_text("* no subcircuit\n")
-    log = runner.run_deck(text, folder, netlist, process, resistors, vdd, temp).read_text()
+    log = spice.run_deck(text, folder, netlist, process, resistors, vdd, temp).read_text()
     found = re.findall(r"^gate_current\s*=\s*(\S+)", log, re.MULTILINE)
     assert len(found) == 1, f"no current in the DC run:\n{log[-1500:]}"
     return 1e-3 / float(found[0])
@@ -416,7 +417,7 @@ def ac_capacitances(folder, netlist, corner):
         ".endc",
         ".end",
     ]) + "\n"
-    log = runner.run_deck(text, folder, probed, process, resistors, vdd, temp).read_text()
+    log = spice.run_deck(text, folder, probed, process, resistors, vdd, temp).read_text()
     found = [re.findall(rf"^{name}_load\s*=\s*(\S+)", log, re.MULTILINE) for name in ("gate", "pin")]
     assert all(len(values) == 1 for values in found), f"no capacitances in the AC run:\n{log[-1500:]}"
     return tuple(float(values[0]) for values in found)
@@ -436,8 +437,8 @@ def test_residue_matches_rc_estimate(tmp_path, timing):
     # run the bench at tt
     print(f"running the swapper bench in {tmp_path / 'bench'}", flush=True)
     try:
-        runner.run_deck(deck(RC_TAP, RC_LEVEL), tmp_path / "bench", netlist, *swapper.CORNERS["tt"])
-    except runner.RunError as error:
+        spice.run_deck(deck(RC_TAP, RC_LEVEL), tmp_path / "bench", netlist, *swapper.CORNERS["tt"])
+    except spice.RunError as error:
         pytest.fail(str(error))
     path = tmp_path / "bench" / WAVES
     measured = by_gate(measure(path, RC_TAP, RC_LEVEL)[0])[RC_GATE].value

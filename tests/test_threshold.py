@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from athwartflash.benches import runner, study
+from athwartflash import spice
+from athwartflash.benches import study
 from athwartflash.benches.decision import EDGE, PERIOD, SOURCE_CAP, SOURCE_OHM
 from athwartflash.benches.dut import bias_lines, instance
 from athwartflash.benches.ladder import midpoint
@@ -382,11 +383,11 @@ def test_bench_matches_open_loop_ramp(tmp_path):
     # run the bench and the open-loop ramp
     print(f"running the threshold bench in {tmp_path / 'bench'}")
     try:
-        runner.run_deck(deck(), tmp_path / "bench", netlist, vdd=SUPPLY)
+        spice.run_deck(deck(), tmp_path / "bench", netlist, vdd=SUPPLY)
         measured = measure(tmp_path / "bench" / WAVES).static["pp"]
         print(f"running the open-loop ramp in {tmp_path / 'open_loop'}")
-        log = runner.run_deck(open_loop_deck(), tmp_path / "open_loop", netlist, vdd=SUPPLY).read_text()
-    except runner.RunError as error:
+        log = spice.run_deck(open_loop_deck(), tmp_path / "open_loop", netlist, vdd=SUPPLY).read_text()
+    except spice.RunError as error:
         pytest.fail(str(error))
 
     # read the first edge with y high

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from athwartflash.benches import runner
+from athwartflash import spice
+
 from athwartflash.benches.decision import EDGE, PERIOD
 
 SUPPLY = 1.2
@@ -37,14 +38,14 @@ def replace_field(column, text):
 def run_or_fail(text, folder, netlist, **options):
     """Log text of one ngspice run; the test fails on an ngspice error."""
     try:
-        return runner.run_deck(text, folder, netlist, **options).read_text()
-    except runner.RunError as error:
+        return spice.run_deck(text, folder, netlist, **options).read_text()
+    except spice.RunError as error:
         pytest.fail(str(error))
 
 
 def printed_or_fail(log, pattern, label):
     """The one number of an ngspice meas or print line; the test fails without exactly one finite value."""
     try:
-        return runner.printed_number(log, pattern, label)
+        return spice.printed_number(log, pattern, label)
     except ValueError as error:
         pytest.fail(f"{error}:\n{log[-2000:]}")

@@ -10,6 +10,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from athwartflash import spice
 from athwartflash.benches import runner, wells
 from athwartflash.benches.dut import BIAS_A, bias_lines, instance
 from athwartflash.benches.decision import CLOCK_TO_Q, EDGE, FULL_SCALE, PERIOD, SOURCE_CAP, SOURCE_OHM, clock_lines
@@ -483,8 +484,8 @@ def gate_capacitance(design_path, folder, low, high, process="tt", vdd=1.2, temp
     if not high > low:
         raise KickError(f"the load curve runs from low to high, not {low:.3f} V to {high:.3f} V")
     levels, depths = _levels(low, high, points), _levels(0.0, high - low, points)
-    log = runner.run_deck(load_deck(design, levels, depths, (low + high) / 2), folder, None, process, "typ",
-                          vdd, temp)
+    log = spice.run_deck(load_deck(design, levels, depths, (low + high) / 2), folder, None, process, "typ",
+                         vdd, temp)
     names = [f"input{index}" for index in range(points)] + [f"node{index}" for index in range(points)]
     names += [f"c{state}_{name}_{index}" for index in range(points) for name in SWAPPER_DEVICES[:2]
               for state in ("on", "off")]
@@ -558,11 +559,11 @@ def main(argv=None):
                   f"{args.cycles} edges read after {WARMUP}, in {args.dir}", flush=True)
             print(f"kick: running ngspice for {stop_time(args.cycles) * 1e9:.2f} ns of {SLICES} slices", flush=True)
             started = clock.time()
-            runner.run_deck(deck(segment, args.cycles), args.dir, args.netlist, args.process, args.resistors,
-                            args.vdd, args.temp)
+            spice.run_deck(deck(segment, args.cycles), args.dir, args.netlist, args.process, args.resistors,
+                           args.vdd, args.temp)
             print(f"kick: ngspice finished in {clock.time() - started:.0f} s", flush=True)
         passed = report(measure(args.dir, args.cycles))
-    except (ValueError, MeasureError, runner.RunError) as error:
+    except (ValueError, MeasureError, spice.RunError) as error:
         print(f"kick: {error}", file=sys.stderr)
         return 2
     # a missed limit fails the command, after its figure is printed

@@ -8,7 +8,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from athwartflash.benches import probe, runner
+from athwartflash import spice
+from athwartflash.benches import probe
 from athwartflash.benches.dut import bias_lines
 from athwartflash.benches.ladder import thevenin
 from athwartflash.benches.waves import MeasureError
@@ -144,7 +145,7 @@ def load_deck(design, samples=LOAD_SAMPLES):
 
 def read_load(log):
     try:
-        value = runner.printed_number(log, r"^spread\s*=\s*(\S+)\s*$", "spread")
+        value = spice.printed_number(log, r"^spread\s*=\s*(\S+)\s*$", "spread")
     except ValueError as error:
         raise OffsetError(f"load Monte Carlo: {error}") from None
     if value <= 0:
@@ -190,7 +191,7 @@ def estimate(design, bias, coefficients, load_spread, gain):
 def preamplifier_gain(netlist, folder):
     """Median of the preamplifier's gain at the rising edge over the decision bench's cases at tt,
     from its node probes."""
-    runner.run_deck(probe.deck(1), folder, netlist)
+    spice.run_deck(probe.deck(1), folder, netlist)
     gains = sorted(found.gain for found in probe.measure(Path(folder) / probe.WAVES, 1) if found.gain is not None)
     if not gains:
         raise OffsetError("the probe found no case to read the preamplifier's gain from")
@@ -201,9 +202,9 @@ def hand_estimate(design_path, folder, pelgrom, netlist, slice_index=1):
     design = load(design_path)
     coefficients = fitted_mismatch(pelgrom)
     folder = Path(folder)
-    log = runner.run_deck(bias_deck(design, slice_index), folder / "bias", None)
+    log = spice.run_deck(bias_deck(design, slice_index), folder / "bias", None)
     bias = read_bias(Path(log).read_text())
-    log = runner.run_deck(load_deck(design), folder / "load", None, seed=1)
+    log = spice.run_deck(load_deck(design), folder / "load", None, seed=1)
     spread = read_load(Path(log).read_text())
     gain = preamplifier_gain(netlist, folder / "gain")
     return estimate(design, bias, coefficients, spread, gain)
@@ -247,7 +248,7 @@ def main(argv=None):
     try:
         measured = signed_off_sigma(args.values)
         hand = hand_estimate(args.design, args.dir, args.pelgrom, args.netlist)
-    except (OffsetError, TableError, runner.RunError, MeasureError, DesignError, KitError) as error:
+    except (OffsetError, TableError, spice.RunError, MeasureError, DesignError, KitError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
     ratio, inside = compare(measured, hand)

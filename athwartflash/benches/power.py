@@ -7,6 +7,7 @@ import time as clock
 from dataclasses import dataclass
 from pathlib import Path
 
+from athwartflash import spice
 from athwartflash.benches import kick, runner
 from athwartflash.benches.decision import EDGE
 from athwartflash.benches.waves import MeasureError, crossings, read_columns, value_at
@@ -117,11 +118,11 @@ def main(argv=None):
             print(f"power: {args.process}, res {args.resistors}, {args.vdd:g} V, {args.temp:g} C, r {args.pattern}, "
                   f"{args.cycles} cycles, in {args.dir}", flush=True)
             started = clock.time()
-            runner.run_deck(deck(cycles=args.cycles, pattern=args.pattern, seed=args.seed), args.dir, args.netlist,
-                            args.process, args.resistors, args.vdd, args.temp)
+            spice.run_deck(deck(cycles=args.cycles, pattern=args.pattern, seed=args.seed), args.dir, args.netlist,
+                           args.process, args.resistors, args.vdd, args.temp)
             print(f"power: ngspice finished in {clock.time() - started:.0f} s", flush=True)
         report(measure(args.dir, args.cycles))
-    except (ValueError, MeasureError, runner.RunError) as error:
+    except (ValueError, MeasureError, spice.RunError) as error:
         print(f"power: {error}", file=sys.stderr)
         return 1
     return 0

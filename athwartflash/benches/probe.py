@@ -6,6 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from athwartflash import spice
 from athwartflash.benches import decision, runner
 from athwartflash.benches.decision import EDGE, PERIOD
 from athwartflash.benches.waves import MeasureError, crossings, read_columns, value_at
@@ -130,9 +131,9 @@ def main(argv=None):
     print(f"probe: decision bench at {args.process}, res {args.resistors}, {args.vdd:g} V, {args.temp:g} C, "
           f"slice {args.slice}, in {args.dir}", flush=True)
     try:
-        runner.run_deck(deck(args.slice), args.dir, args.netlist, args.process, args.resistors, args.vdd, args.temp)
+        spice.run_deck(deck(args.slice), args.dir, args.netlist, args.process, args.resistors, args.vdd, args.temp)
         report(measure(Path(args.dir) / WAVES, args.slice))
-    except (runner.RunError, MeasureError) as error:
+    except (spice.RunError, MeasureError) as error:
         print(f"probe: {error}", file=sys.stderr)
         return 1
     return 0

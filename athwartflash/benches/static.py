@@ -4,6 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from athwartflash import spice
 from athwartflash.benches import runner
 from athwartflash.benches.dut import BIAS_A, bias_lines, instance
 from athwartflash.benches.ladder import NOMINAL, midpoint, thevenin
@@ -55,13 +56,13 @@ def read_current(log):
         raise StaticError(f"{log}: no log")
     # ngspice's meas line goes on with the window after the value
     try:
-        return runner.printed_number(log.read_text(errors="replace"), r"^slice_current\s*=\s*(\S+)", "slice current")
+        return spice.printed_number(log.read_text(errors="replace"), r"^slice_current\s*=\s*(\S+)", "slice current")
     except ValueError as error:
         raise StaticError(f"{log}: {error}") from None
 
 
 def run(netlist, folder, process="tt", resistors="typ", vdd=1.2, temp=27.0):
-    log = runner.run_deck(deck(), folder, netlist, process, resistors, vdd, temp)
+    log = spice.run_deck(deck(), folder, netlist, process, resistors, vdd, temp)
     return read_current(log)
 
 
@@ -71,7 +72,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         current = run(args.netlist, args.dir, args.process, args.resistors, args.vdd, args.temp)
-    except (runner.RunError, StaticError, ValueError) as error:
+    except (spice.RunError, StaticError, ValueError) as error:
         print(f"static: {error}", file=sys.stderr)
         return 1
     print(f"static: {args.process}, res {args.resistors}, {args.vdd:g} V, {args.temp:g} C, clock low")

@@ -8,7 +8,8 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from athwartflash.benches import decision, kick, power, probe, runner, static, threshold, wells
+from athwartflash import spice
+from athwartflash.benches import decision, kick, power, probe, static, threshold, wells
 from athwartflash.benches.ladder import Segment
 from athwartflash.benches.dut import BIAS_A
 from athwartflash.benches.waves import MeasureError
@@ -194,30 +195,30 @@ def _run(job):
     try:
         if job.bench == "decision":
             text = decision.deck(job.slice_index, segment=segment, shift=job.shift, bias=job.bias)
-            runner.run_deck(text, job.folder, job.netlist, process, resistors, vdd, temp)
+            spice.run_deck(text, job.folder, job.netlist, process, resistors, vdd, temp)
             results, _ = decision.measure(Path(job.folder) / decision.WAVES)
             return job, [value for _, value in results]
         if job.bench == "threshold":
             text = threshold.deck(job.slice_index, segment=segment, shift=job.shift, bias=job.bias)
-            runner.run_deck(text, job.folder, job.netlist, process, resistors, vdd, temp, job.seed)
+            spice.run_deck(text, job.folder, job.netlist, process, resistors, vdd, temp, job.seed)
             result = threshold.measure(Path(job.folder) / threshold.WAVES)
             return job, (result.vos_mv, result.dem_mean_mv)
         if job.bench == "kick":
             text = kick.deck(segment, KICK_CYCLES, job.shift, job.bias)
-            runner.run_deck(text, job.folder, job.netlist, process, resistors, vdd, temp)
+            spice.run_deck(text, job.folder, job.netlist, process, resistors, vdd, temp)
             return job, kick.measure(job.folder, KICK_CYCLES).kick_mv
         if job.bench == "power":
             text = power.deck(segment, pattern=job.pattern, shift=job.shift, bias=job.bias)
-            runner.run_deck(text, job.folder, job.netlist, process, resistors, vdd, temp)
+            spice.run_deck(text, job.folder, job.netlist, process, resistors, vdd, temp)
             return job, power.measure(job.folder).power_mw
         if job.bench == "probe":
             text = probe.deck(job.slice_index, segment=segment, shift=job.shift, bias=job.bias)
-            runner.run_deck(text, job.folder, job.netlist, process, resistors, vdd, temp)
+            spice.run_deck(text, job.folder, job.netlist, process, resistors, vdd, temp)
             return job, probe.measure(Path(job.folder) / probe.WAVES, job.slice_index)
-        log = runner.run_deck(static.deck(segment=segment, shift=job.shift, bias=job.bias), job.folder, job.netlist,
-                              process, resistors, vdd, temp)
+        log = spice.run_deck(static.deck(segment=segment, shift=job.shift, bias=job.bias), job.folder, job.netlist,
+                             process, resistors, vdd, temp)
         return job, static.read_current(log)
-    except (runner.RunError, MeasureError, kick.KickError, static.StaticError) as error:
+    except (spice.RunError, MeasureError, kick.KickError, static.StaticError) as error:
         return job, StudyError(f"{job.bench} {job.condition} slice {job.slice_index}: {error}")
 
 

@@ -14,7 +14,7 @@ from athwartflash.benches import dut
 from athwartflash.benches.dut import bias_lines
 from athwartflash.benches.decision import CLOCK_TO_Q, EDGE, PERIOD, SOURCE_CAP, SOURCE_OHM
 from athwartflash.benches.ladder import SEGMENTS, TAP_CAP_F, VREFN, VREFP, midpoint, thevenin
-from athwartflash.benches.runner import RunError, run_deck
+from athwartflash.spice import RunError, run_deck
 from athwartflash.benches.waves import MeasureError, crossings, pwl, read_columns, step, value_at
 from athwartflash.kit import KitError
 

@@ -4,7 +4,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from athwartflash.compiler.topology import NMOS, PMOS, RPPD, slice_devices
+from athwartflash.compiler.topology import RPPD, slice_devices
 from athwartflash.kit import kit_root
 
 # Kit limits for sg13_lv devices, in um

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy
 
-from athwartflash.benches.runner import RunError
+from athwartflash.spice import RunError
 from athwartflash.kit import KitError
 from athwartflash.tables import crosscheck, mismatch, switch, sweep
 from athwartflash.tables.columns import TableError

@@ -4,7 +4,7 @@ import math
 import re
 from pathlib import Path
 
-from athwartflash.benches import runner
+from athwartflash import spice
 from athwartflash.tables.columns import ACCURACY, TableError
 from athwartflash.tables.sweep import DEVICES
 
@@ -90,8 +90,8 @@ def compare(table_values, second_values, tolerance=TOLERANCE):
 
 def check(table, folder, point=POINT):
     """Run the second simulation of table's device and compare it with the table."""
-    log = runner.run_deck(deck(table.device, point), folder, None, process=point["corner"],
-                          temp=float(point["temp"]))
+    log = spice.run_deck(deck(table.device, point), folder, None, process=point["corner"],
+                         temp=float(point["temp"]))
     bias = {key: point[key] for key in ("corner", "temp", "l", "vds", "vsb")}
     values = {name: table.look(name, vgs=point["vgs"], **bias) for name in CHECKED}
     return compare(values, read(log))

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy
 
-from athwartflash.benches.runner import PROCESS_CORNERS, RunError, run_deck
+from athwartflash.spice import PROCESS_CORNERS, RunError, run_deck
 from athwartflash.kit import KitError, kit_root
 from athwartflash.tables.columns import ACCURACY, TableError, check_scale, grid, read_named
 from athwartflash.tables.columns import probe as instance_probe

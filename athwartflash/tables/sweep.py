@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy
 
-from athwartflash.benches import runner
+from athwartflash import spice
 from athwartflash.tables.columns import ACCURACY, TableError, check_scale, grid, probe, read_named
 
 DEVICES = {"sg13_lv_nmos": 1, "sg13_lv_pmos": -1}
@@ -77,7 +77,7 @@ def read(device, path):
 
 
 def run(device, process, temp, folder):
-    runner.run_deck(deck(device), folder, None, process=process, temp=float(temp))
+    spice.run_deck(deck(device), folder, None, process=process, temp=float(temp))
     return read(device, Path(folder) / WAVES)
 
 

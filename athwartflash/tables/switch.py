@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy
 
-from athwartflash.benches.runner import RunError, run_deck
+from athwartflash.spice import RunError, run_deck
 from athwartflash.kit import KitError
 from athwartflash.tables.columns import ACCURACY, TableError, check_scale, grid, read_named
 
