@@ -7,9 +7,10 @@ from pathlib import Path
 import numpy
 import pytest
 
+from athwartflash.kit import kit_root
 from athwartflash.tables import build, crosscheck, sweep
 from athwartflash.tables.columns import TableError, read_named
-from athwartflash.tables.lookup import OutsideTable, Table, load
+from athwartflash.tables.lookup import OutsideTable, Table, junction_cap, junction_parts, load
 
 CASES = Path(__file__).resolve().parent / "cases" / "tables"
 NEEDS_NGSPICE = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
@@ -18,6 +19,11 @@ NEEDS_NGSPICE = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngsp
 @pytest.fixture(scope="module")
 def nmos():
     return load(CASES, "sg13_lv_nmos")
+
+
+def saved_arrays():
+    with numpy.load(CASES / "sg13_lv_nmos.npz") as data:
+        return {key: data[key] for key in data.files}
 
 
 # sweep deck and its output
@@ -133,8 +139,7 @@ def test_missing_and_garbled_tables_fail(tmp_path):
     (tmp_path / "garbled.npz").write_text("not a table\n")
     with pytest.raises(TableError, match="not a table"):
         Table(tmp_path / "garbled.npz")
-    with numpy.load(CASES / "sg13_lv_nmos.npz") as data:
-        arrays = {key: data[key] for key in data.files}
+    arrays = saved_arrays()
     arrays["gm"] = arrays["gm"][..., :-1]
     numpy.savez(tmp_path / "short.npz", **arrays)
     with pytest.raises(TableError, match="gm has shape"):
@@ -143,6 +148,157 @@ def test_missing_and_garbled_tables_fail(tmp_path):
     numpy.savez(tmp_path / "nogm.npz", **arrays)
     with pytest.raises(TableError, match="no gm"):
         Table(tmp_path / "nogm.npz")
+
+
+# kit diffusion geometry
+def test_geometry_from_the_kit():
+    found = sweep.geometry("sg13_lv_pmos")
+    print(found)
+    assert found["spacing"] == {"z1": 0.34e-6, "z2": 0.38e-6, "wmin": 0.15e-6}
+
+    # one finger has both diffusions z1 long; four fingers share two z2 drains between three sources
+    one = sweep.diffusion(found, 1.0, 1)
+    assert one["ad"] == pytest.approx(1e-6 * 0.34e-6) and one["pd"] == pytest.approx(2 * (1e-6 + 0.34e-6))
+    four = sweep.diffusion(found, 8.0, 4)
+    assert four["ad"] == pytest.approx(4 * 2e-6 * 0.38e-6 / 2) and four["pd"] == pytest.approx(4 * (2e-6 + 0.38e-6))
+    assert four["as"] == pytest.approx(2e-6 * (2 * 0.34e-6 + 0.38e-6))
+    assert four["ps"] == pytest.approx(2 * (3 * 2e-6 + 2 * 0.34e-6 + 0.38e-6))
+
+    # a finger narrower than wmin is drawn wmin wide
+    assert sweep.diffusion(found, 0.2, 2)["ad"] == pytest.approx(2 * 0.15e-6 * 0.38e-6 / 2)
+
+
+def kit_copy(tmp_path, change):
+    text = (kit_root("ihp-sg13g2") / sweep.MODELS).read_text()
+    path = tmp_path / "models.lib"
+    path.write_text(change(text))
+    return path
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace(".subckt sg13_lv_nmos", ".subckt nokit_nmos"), "no subcircuit sg13_lv_nmos"),
+    (lambda text: text.replace("z2=0.38e-6", "z2=wide", 1), "gives no number for z2"),
+    (lambda text: text.replace("wmin=0.15e-6", "", 1), "gives no number for wmin"),
+    (lambda text: text.replace("        .else", "        .elsewhere", 1), "no finger-count test"),
+    (lambda text: text.replace("        .endif", "", 1), "no finger-count test"),
+    (lambda text: text.replace("+ pd='(max(w/ng,wmin)+z2)*ng'", "+ pd=0", 1), "gives no pd expression"),
+    (lambda text: text.replace("ad='max(w/ng,wmin)*(z1", "ad='exp(w/ng,wmin)*(z1", 1), "cannot evaluate 'exp"),
+    (lambda text: text.replace("ad='max(w/ng,wmin)*(z1", "ad='max(w/ng,wmin)*((z1", 1), "does not parse"),
+    (lambda text: text.replace("ad='max(w/ng,wmin)*(z1", "ad='max(w/ng,wmin)*(-z1-z1", 1), "a diffusion of"),
+], ids=["subcircuit", "spacing", "wmin", "else", "endif", "expression", "function", "syntax", "negative"])
+def test_garbled_kit_geometry_fails(tmp_path, change, message):
+    with pytest.raises(TableError, match=message):
+        sweep.geometry("sg13_lv_nmos", kit_copy(tmp_path, change))
+
+
+def test_missing_kit_file_fails(tmp_path):
+    with pytest.raises(TableError, match="cannot read"):
+        sweep.geometry("sg13_lv_nmos", tmp_path / "models.lib")
+
+
+@pytest.mark.parametrize("expression", ["__import__('os').getcwd()", "w.real", "[w]", "max(w, key=abs)",
+                                        "w if ng else z1"])
+def test_kit_expression_refuses_anything_else(expression):
+    with pytest.raises(TableError, match="cannot evaluate"):
+        sweep.evaluate(expression, {"w": 1e-6, "ng": 1, "z1": 0.34e-6})
+
+
+# junction capacitance
+def test_unit_device_is_the_model_value(nmos):
+    # vsb 0 and vds 0.6 V put 0.6 V across the drain junction
+    raw = sum(nmos.raw[f"cjd{part}"][0, 0, 0, 0, 1, 0] for part in ("bot", "sti", "gat"))
+    assert junction_cap(nmos, "tt", 27, 1.0, 1, 0.6) == pytest.approx(raw, rel=1e-12)
+    source = sum(nmos.raw[f"cjs{part}"][0, 0, 0, 0, 1, 0] for part in ("bot", "sti", "gat"))
+    assert junction_cap(nmos, "tt", 27, 1.0, 1, 0.0, "source") == pytest.approx(source, rel=1e-12)
+
+
+def test_four_fingers_by_hand(nmos):
+    # unit parts at 0.6 V, scaled by the drain's area, STI edge and gate edge
+    bottom, sti, gate = (nmos.raw[f"cjd{part}"][0, 0, 0, 0, 1, 0] for part in ("bot", "sti", "gat"))
+    offset = nmos.raw["weff"][0, 0, 0, 0, 0, 0] * 1e6 - 1.0
+    area = 4 * 2.0 * 0.38 / 2 / (1.0 * 0.34)
+    edges = 8.0 + 4 * offset
+    stis = (4 * (2.0 + 0.38) - edges) / (2 * (1.0 + 0.34) - (1.0 + offset))
+    parts = junction_parts(nmos, "tt", 27, 8.0, 4, 0.6)
+    print(parts, offset)
+    assert parts["bot"] == pytest.approx(bottom * area, rel=1e-9)
+    assert parts["gat"] == pytest.approx(gate * edges / (1.0 + offset), rel=1e-9)
+    assert parts["sti"] == pytest.approx(sti * stis, rel=1e-9)
+
+
+@pytest.mark.parametrize("fingers", [1, 3])
+def test_odd_fingers_give_equal_terminals(nmos, fingers):
+    drain, source = (junction_cap(nmos, "tt", 27, 3.0, fingers, 0.5, side) for side in ("drain", "source"))
+    assert drain == pytest.approx(source, rel=1e-12)
+
+
+def test_even_fingers_give_the_source_the_outer_diffusions(nmos):
+    drain, source = (junction_cap(nmos, "tt", 27, 8.0, 4, 0.6, side) for side in ("drain", "source"))
+    assert source > 1.3 * drain
+
+
+def test_junction_between_bias_points_is_linear(nmos):
+    low, high = (junction_cap(nmos, "tt", 27, 2.0, 2, v) for v in (0.7, 0.9))
+    assert junction_cap(nmos, "tt", 27, 2.0, 2, 0.8) == pytest.approx((low + high) / 2, rel=1e-12)
+    assert low > high
+
+
+@pytest.mark.parametrize("change, error, message", [
+    (dict(v_reverse=-0.0001), OutsideTable, "reverse bias -0.0001 V is outside the table \\(0 to 1.8 V\\)"),
+    (dict(v_reverse=1.8001), OutsideTable, "reverse bias 1.8001 V is outside"),
+    (dict(corner="ff"), OutsideTable, "corner 'ff' is not in the table"),
+    (dict(temp=125), OutsideTable, "temperature 125 C is not in the table"),
+    (dict(w_um=0.0), TableError, "width 0.0 um is not a width"),
+    (dict(w_um=-1.0), TableError, "width -1.0 um is not a width"),
+    (dict(w_um=math.inf), TableError, "width inf um is not a width"),
+    (dict(ng=0), TableError, "0 is not a number of fingers"),
+    (dict(ng=2.5), TableError, "2.5 is not a number of fingers"),
+    (dict(ng=True), TableError, "True is not a number of fingers"),
+    (dict(terminal="gate"), TableError, "unknown terminal 'gate'"),
+], ids=["below", "above", "corner", "temp", "zero_width", "negative_width", "infinite_width", "no_fingers",
+        "half_finger", "bool_fingers", "terminal"])
+def test_junction_outside_is_refused(nmos, change, error, message):
+    arguments = {"corner": "tt", "temp": 27, "w_um": 8.0, "ng": 4, "v_reverse": 0.6, "terminal": "drain", **change}
+    with pytest.raises(error, match=message):
+        junction_cap(nmos, **arguments)
+
+
+def test_junction_ends_are_inside(nmos):
+    assert junction_cap(nmos, "tt", 27, 8.0, 4, 0.0) > junction_cap(nmos, "tt", 27, 8.0, 4, 1.8) > 0
+
+
+def test_table_without_or_with_garbled_geometry_fails(tmp_path):
+    arrays = saved_arrays()
+    arrays["geometry"] = numpy.array("{not json")
+    numpy.savez(tmp_path / "garbled.npz", **arrays)
+    with pytest.raises(TableError, match="geometry is not the kit's diffusion expressions"):
+        Table(tmp_path / "garbled.npz")
+    del arrays["geometry"]
+    numpy.savez(tmp_path / "none.npz", **arrays)
+    with pytest.raises(TableError, match="no geometry"):
+        Table(tmp_path / "none.npz")
+
+
+def test_table_with_an_unreadable_expression_fails(tmp_path):
+    arrays = saved_arrays()
+    arrays["geometry"] = numpy.array(str(arrays["geometry"]).replace("max(w/ng,wmin)", "max(w/ng,wide)"))
+    numpy.savez(tmp_path / "unknown.npz", **arrays)
+    with pytest.raises(TableError, match="cannot evaluate 'wide'"):
+        Table(tmp_path / "unknown.npz")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda arrays: arrays["cjsbot"][:, :, :, 2].__imul__(1.001), "junctions at 0.6 V reverse bias disagree"),
+    (lambda arrays: arrays["cjdsti"][:, :, 1].__imul__(1.001), "cjdsti changes with length or gate voltage"),
+    (lambda arrays: arrays["cjdgat"][..., -1].__imul__(1.001), "cjdgat changes with length or gate voltage"),
+], ids=["source_and_drain", "length", "gate"])
+def test_inconsistent_junctions_fail(tmp_path, change, message):
+    arrays = saved_arrays()
+    change(arrays)
+    numpy.savez(tmp_path / "sg13_lv_nmos.npz", **arrays)
+    table = Table(tmp_path / "sg13_lv_nmos.npz")
+    with pytest.raises(TableError, match=message):
+        junction_cap(table, "tt", 27, 8.0, 4, 0.6)
 
 
 # second simulation
@@ -191,6 +347,47 @@ def test_compare_refuses_missing_or_negative():
         crosscheck.compare(values, {**values, "cgg_total": -1.0})
 
 
+JUNCTION_LOG = "cjd_ac = 1.48e-15\ncjs_ac = 2.07e-15\n"
+
+
+def test_junction_deck_holds_the_device_off():
+    text = crosscheck.junction_deck("sg13_lv_pmos")
+    print(text)
+    assert "x1 d g s b sg13_lv_pmos w=8u l=0.13u ng=4" in text
+    assert "vd d 0 dc -0.6" in text and "vs s 0 dc -0.6" in text and "vb b 0 dc 0 ac 1" in text
+    with pytest.raises(TableError, match="unknown device 'nokit_pmos'"):
+        crosscheck.junction_deck("nokit_pmos")
+
+
+def test_junction_log(tmp_path):
+    values = crosscheck.read(second_log(tmp_path, JUNCTION_LOG), crosscheck.JUNCTION_PRINTED)
+    assert values == {"cjd_w8_ng4": 1.48e-15, "cjs_w8_ng4": 2.07e-15}
+
+
+@pytest.mark.parametrize("text, message", [
+    (JUNCTION_LOG.replace("cjs_ac = 2.07e-15\n", ""), "no cjs_ac"),
+    (JUNCTION_LOG.replace("1.48e-15", "1.48e-15f"), "cjd_ac is '1.48e-15f'"),
+    ("", "no cjd_ac, cjs_ac"),
+], ids=["missing", "garbled", "empty"])
+def test_junction_bad_log(tmp_path, text, message):
+    with pytest.raises(TableError, match=message):
+        crosscheck.read(second_log(tmp_path, text), crosscheck.JUNCTION_PRINTED)
+
+
+@pytest.mark.parametrize("table, passes", [
+    ((1.48e-15, 2.07e-15), (True, True)),
+    ((2 * 1.48e-15, 2.07e-15), (False, True)),
+    ((1.48e-15, 2.07e-15 / 2), (True, False)),
+    ((2.07e-15, 1.48e-15), (False, False)),
+    ((1.0201 * 1.48e-15, 0.9799 * 2.07e-15), (False, False)),
+    ((1.0199 * 1.48e-15, 0.9801 * 2.07e-15), (True, True)),
+], ids=["equal", "drain_doubled", "source_halved", "swapped", "just_past", "just_inside"])
+def test_junction_compare(table, passes):
+    second = {"cjd_w8_ng4": 1.48e-15, "cjs_w8_ng4": 2.07e-15}
+    rows = crosscheck.compare(dict(zip(crosscheck.JUNCTION_CHECKED, table)), second, names=crosscheck.JUNCTION_CHECKED)
+    assert tuple(row["pass"] for row in rows) == passes
+
+
 @pytest.mark.slow
 @NEEDS_NGSPICE
 @pytest.mark.parametrize("device", list(sweep.DEVICES))
@@ -203,12 +400,23 @@ def test_second_simulation_agrees(device, tmp_path):
 
 @pytest.mark.slow
 @NEEDS_NGSPICE
+@pytest.mark.parametrize("v_reverse", [0.2, 1.05])
+def test_junction_between_bias_points_agrees(v_reverse, tmp_path):
+    junction = {**crosscheck.JUNCTION, "v_reverse": v_reverse}
+    rows = crosscheck.check(load(CASES, "sg13_lv_pmos"), tmp_path, junction=junction)[-2:]
+    for row in rows:
+        print(v_reverse, row)
+    assert all(row["pass"] for row in rows)
+
+
+@pytest.mark.slow
+@NEEDS_NGSPICE
 def test_committed_subset_matches_a_fresh_sweep(tmp_path):
     fresh = sweep.run("sg13_lv_nmos", "tt", 27, tmp_path)
     table = load(CASES, "sg13_lv_nmos")
     lengths = [sweep.LENGTHS_UM.index(value) for value in table.axes["lengths_um"]]
     gates = [int(round(value / sweep.VGS_STEP)) for value in table.axes["vgs"]]
-    for output in ("ids", "gm", "cgg", "vth"):
+    for output in ("ids", "gm", "cgg", "vth", "cjdbot", "cjssti", "cjsgat", "weff"):
         expected = fresh[output][numpy.ix_(lengths, range(3), range(3), gates)]
         assert numpy.allclose(table.raw[output][0, 0], expected, rtol=1e-6, atol=0), output
 

@@ -1,4 +1,4 @@
-"""Build the gm/ID, switch and mismatch tables."""
+"""Build the gm/ID, switch, mismatch and passive tables."""
 
 import argparse
 import json
@@ -14,7 +14,7 @@ import numpy
 
 from athwartflash.spice import RunError
 from athwartflash.kit import KitError
-from athwartflash.tables import crosscheck, mismatch, switch, sweep
+from athwartflash.tables import crosscheck, mismatch, passive, switch, sweep
 from athwartflash.tables.columns import TableError
 from athwartflash.tables.lookup import load
 
@@ -28,9 +28,9 @@ def build(root, jobs):
     root = Path(root)
     root.mkdir(parents=True, exist_ok=True)
     (root / SUMMARY).unlink(missing_ok=True)
-    with ThreadPoolExecutor(jobs) as pool, ThreadPoolExecutor(3) as steps:
+    with ThreadPoolExecutor(jobs) as pool, ThreadPoolExecutor(4) as steps:
         parts = {name: steps.submit(part.build, root, pool)
-                 for name, part in (("sweep", sweep), ("switch", switch), ("mismatch", mismatch))}
+                 for name, part in (("sweep", sweep), ("switch", switch), ("mismatch", mismatch), ("passive", passive))}
         results = {name: future.result() for name, future in parts.items()}
 
     # fitted coefficients against one size's own samples
@@ -54,7 +54,8 @@ def build(root, jobs):
     if failing:
         raise TableError(f"the tables disagree with the second simulation by more than "
                          f"{100 * crosscheck.TOLERANCE:g} %: {', '.join(failing)}")
-    (root / SUMMARY).write_text(json.dumps({"crosscheck": checks, "pelgrom": pelgrom}, indent=1) + "\n")
+    summary = {"crosscheck": checks, "pelgrom": pelgrom, "passive": results["passive"]}
+    (root / SUMMARY).write_text(json.dumps(summary, indent=1) + "\n")
     return results
 
 
@@ -88,7 +89,7 @@ def subset(root, out):
         temps = [list(arrays["temps"]).index(value) for value in SUBSET["temps"]]
         lengths = [list(arrays["lengths_um"]).index(value) for value in SUBSET["lengths_um"]]
         gates = numpy.arange(0, len(arrays["vgs"]), SUBSET["vgs_every"])
-        picked = {key: arrays[key] for key in ("vsb", "vds", "width_um")}
+        picked = {key: arrays[key] for key in ("vsb", "vds", "width_um", "geometry")}
         picked.update(corners=arrays["corners"][corners], temps=arrays["temps"][temps],
                       lengths_um=arrays["lengths_um"][lengths], vgs=arrays["vgs"][gates])
         for output in sweep.OUTPUTS:
@@ -97,6 +98,13 @@ def subset(root, out):
         picked["generator"] = numpy.array("python3 -m athwartflash.tables.build --subset")
         numpy.savez_compressed(out / f"{device}.npz", **picked)
         print(f"tables: wrote {out / f'{device}.npz'}")
+
+    # copy the passive tables whole, since they are small
+    for name in (passive.RPPD_TABLE, passive.WELL_TABLE):
+        data = passive.read_json(Path(root) / name, "passive table")
+        data["generator"] = "python3 -m athwartflash.tables.build --subset"
+        (out / name).write_text(json.dumps(data, indent=1) + "\n")
+        print(f"tables: wrote {out / name}")
 
 
 def main(argv=None):

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from athwartflash import spice
 from athwartflash.tables.columns import ACCURACY, TableError
+from athwartflash.tables.lookup import junction_cap
 from athwartflash.tables.sweep import DEVICES
 
 # the bias point; vgs and vds lie on the table's grid so that no interpolation enters
@@ -14,6 +15,12 @@ DELTA_V = 0.005
 FREQUENCY_HZ = 1e6
 TOLERANCE = 0.02
 CHECKED = ("ids", "gm", "gds", "cgg_total", "cgd_total")
+PRINTED = {"id_dc": "ids", "gm_fd": "gm", "gds_fd": "gds", "cgg_ac": "cgg_total", "cgd_ac": "cgd_total"}
+
+# a multi-finger device whose drain and source differ, both at one reverse bias
+JUNCTION = {"w_um": 8.0, "ng": 4, "v_reverse": 0.6}
+JUNCTION_CHECKED = ("cjd_w8_ng4", "cjs_w8_ng4")
+JUNCTION_PRINTED = {"cjd_ac": "cjd_w8_ng4", "cjs_ac": "cjs_w8_ng4"}
 
 
 def deck(device, point=POINT):
@@ -53,12 +60,38 @@ def deck(device, point=POINT):
     ]) + "\n"
 
 
-def read(log):
+def junction_deck(device, point=POINT, junction=JUNCTION):
+    """Drain and source junction capacitance of a multi-finger device from the currents of an AC signal
+    on its bulk, with the device off and both terminals at the reverse bias."""
+    if device not in DEVICES:
+        raise TableError(f"unknown device '{device}'")
+    sign = DEVICES[device]
+    return "\n".join([
+        f"* junction second simulation of {device}, {junction['w_um']:g} um in {junction['ng']} fingers",
+        f"vd d 0 dc {sign * junction['v_reverse']:g}",
+        f"vs s 0 dc {sign * junction['v_reverse']:g}",
+        "vg g 0 dc 0",
+        "vb b 0 dc 0 ac 1",
+        f"x1 d g s b {device} w={junction['w_um']:g}u l={point['l']:g}u ng={junction['ng']}",
+        ACCURACY,
+        ".control",
+        "set num_threads=1",
+        f"ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}",
+        f"let cjd_ac = imag(i(vd)) / (2 * pi * {FREQUENCY_HZ:g})",
+        f"let cjs_ac = imag(i(vs)) / (2 * pi * {FREQUENCY_HZ:g})",
+        "print cjd_ac",
+        "print cjs_ac",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def read(log, printed=PRINTED):
     """The figures of a second simulation from its ngspice log."""
-    names = {"id_dc": "ids", "gm_fd": "gm", "gds_fd": "gds", "cgg_ac": "cgg_total", "cgd_ac": "cgd_total"}
+    pattern = re.compile(rf"^\s*({'|'.join(map(re.escape, printed))})\s*=\s*(\S+)\s*$")
     found = {}
     for line in Path(log).read_text(errors="replace").splitlines():
-        match = re.match(r"^\s*(id_dc|gm_fd|gds_fd|cgg_ac|cgd_ac)\s*=\s*(\S+)\s*$", line)
+        match = pattern.match(line)
         if match:
             try:
                 value = float(match.group(2))
@@ -66,17 +99,17 @@ def read(log):
                 raise TableError(f"{log}: {match.group(1)} is '{match.group(2)}'") from None
             if not math.isfinite(value):
                 raise TableError(f"{log}: {match.group(1)} is not a finite number")
-            found[names[match.group(1)]] = value
-    missing = [name for name in names if names[name] not in found]
+            found[printed[match.group(1)]] = value
+    missing = [name for name in printed if printed[name] not in found]
     if missing:
         raise TableError(f"{log}: no {', '.join(missing)} in the ngspice log")
     return found
 
 
-def compare(table_values, second_values, tolerance=TOLERANCE):
+def compare(table_values, second_values, tolerance=TOLERANCE, names=CHECKED):
     """Relative difference of each figure; any outside the tolerance is listed as failing."""
     rows = []
-    for name in CHECKED:
+    for name in names:
         if name not in table_values or name not in second_values:
             raise TableError(f"no {name} to compare")
         table, second = table_values[name], second_values[name]
@@ -88,10 +121,19 @@ def compare(table_values, second_values, tolerance=TOLERANCE):
     return rows
 
 
-def check(table, folder, point=POINT):
-    """Run the second simulation of table's device and compare it with the table."""
+def check(table, folder, point=POINT, junction=JUNCTION):
+    """Run the second simulations of table's device and compare them with the table."""
+    folder = Path(folder)
     log = spice.run_deck(deck(table.device, point), folder, None, process=point["corner"],
                          temp=float(point["temp"]))
     bias = {key: point[key] for key in ("corner", "temp", "l", "vds", "vsb")}
     values = {name: table.look(name, vgs=point["vgs"], **bias) for name in CHECKED}
-    return compare(values, read(log))
+    rows = compare(values, read(log))
+
+    # scale the swept junctions to the multi-finger device
+    log = spice.run_deck(junction_deck(table.device, point, junction), folder / "junction", None,
+                         process=point["corner"], temp=float(point["temp"]))
+    sizes = (point["corner"], point["temp"], junction["w_um"], junction["ng"], junction["v_reverse"])
+    values = {name: junction_cap(table, *sizes, terminal)
+              for name, terminal in zip(JUNCTION_CHECKED, ("drain", "source"))}
+    return rows + compare(values, read(log, JUNCTION_PRINTED), names=JUNCTION_CHECKED)

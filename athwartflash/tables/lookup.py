@@ -1,12 +1,14 @@
 """Interpolating lookup in the gm/ID tables."""
 
+import json
 import math
+import numbers
 from pathlib import Path
 
 import numpy
 
 from athwartflash.tables.columns import TableError
-from athwartflash.tables.sweep import OUTPUTS
+from athwartflash.tables.sweep import OUTPUTS, diffusion
 
 AXES = ("lengths_um", "vsb", "vds", "vgs")
 DERIVED = {
@@ -19,6 +21,9 @@ DERIVED = {
     "cgs_total": "gate-source capacitance with overlap, F",
     "cgd_total": "gate-drain capacitance with overlap, F",
 }
+TERMINALS = {"drain": ("ad", "pd"), "source": ("as", "ps")}
+PARTS = ("bot", "sti", "gat")
+SAME = 1e-6  # relative, for junction samples that must agree
 
 
 class OutsideTable(TableError):
@@ -49,7 +54,7 @@ class Table:
                 arrays = {key: data[key] for key in data.files}
         except (OSError, ValueError) as error:
             raise TableError(f"{path}: not a table ({error})") from None
-        missing = [key for key in ("corners", "temps", "width_um", *AXES, *OUTPUTS) if key not in arrays]
+        missing = [key for key in ("corners", "temps", "width_um", "geometry", *AXES, *OUTPUTS) if key not in arrays]
         if missing:
             raise TableError(f"{path}: no {', '.join(missing)}")
         self.path = path
@@ -68,6 +73,16 @@ class Table:
             if numpy.any(numpy.diff(self.axes[axis]) <= 0):
                 raise TableError(f"{path}: {axis} does not increase")
         self.raw = {output: arrays[output] for output in OUTPUTS}
+
+        # read the kit's diffusion expressions and try them on the swept device
+        try:
+            self.geometry = json.loads(str(arrays["geometry"]))
+            diffusion(self.geometry, self.width_um, 1)
+        except (ValueError, TypeError, KeyError, IndexError) as error:
+            raise TableError(f"{path}: geometry is not the kit's diffusion expressions ({error})") from None
+        except TableError as error:
+            raise TableError(f"{path}: {error}") from None
+        self._junctions = {}
 
     # quantities on the grid
     def grid(self, name):
@@ -101,6 +116,45 @@ class Table:
             raise OutsideTable(f"temperature {temp:g} C is not in the table "
                                f"({', '.join(f'{value:g}' for value in self.temps)})")
         return self.corners.index(corner), matches[0]
+
+    def junction_curves(self, corner, temp):
+        """Reverse bias and the swept device's junction capacitance per bottom area, STI-edge length and
+        gate-edge length (F/m2, F/m, F/m), with the gate-edge length of a finger less its drawn width (m)."""
+        slot = self.slot(corner, temp)
+        if slot in self._junctions:
+            return self._junctions[slot]
+        unit = diffusion(self.geometry, self.width_um, 1)
+        offset = float(self.raw["weff"][slot][0, 0, 0, 0]) - self.width_um * 1e-6
+
+        # require every length and gate voltage to give the same junctions
+        for output in ("weff", *(f"cj{side}{part}" for side in "ds" for part in PARTS)):
+            values = self.raw[output][slot]
+            first = values[:1, :, :, :1]
+            if not numpy.all(numpy.abs(values - first) <= SAME * numpy.abs(first)):
+                raise TableError(f"{self.path}: {output} changes with length or gate voltage at {corner} {temp:g} C")
+
+        # gather the drain at vds + vsb and the source at vsb
+        edge = self.width_um * 1e-6 + offset
+        samples = {}
+        for side, (area, perimeter) in (("d", TERMINALS["drain"]), ("s", TERMINALS["source"])):
+            lengths = (unit[area], unit[perimeter] - edge, edge)
+            for j, vsb in enumerate(self.axes["vsb"]):
+                for k, vds in enumerate(self.axes["vds"]):
+                    reverse = round(vsb + vds if side == "d" else vsb, 9)
+                    parts = [self.raw[f"cj{side}{part}"][slot][0, j, k, 0] / size for part, size in zip(PARTS, lengths)]
+                    samples.setdefault(reverse, []).append(parts)
+
+        # merge the samples at one reverse bias, which must agree
+        voltages = numpy.array(sorted(samples))
+        densities = numpy.empty((len(PARTS), len(voltages)))
+        for index, reverse in enumerate(voltages):
+            group = numpy.array(samples[reverse])
+            if numpy.any(numpy.abs(group - group[0]) > SAME * numpy.abs(group[0])):
+                raise TableError(f"{self.path}: junctions at {reverse:g} V reverse bias disagree "
+                                 f"at {corner} {temp:g} C")
+            densities[:, index] = group[0]
+        self._junctions[slot] = (voltages, densities, offset)
+        return self._junctions[slot]
 
     def curve(self, name, corner="tt", temp=27, l=0.13, vds=0.6, vsb=0.0):
         """A quantity against the gate voltage, interpolated in length (on log L), drain and bulk bias."""
@@ -152,3 +206,33 @@ class Table:
 
 def load(root, device):
     return Table(Path(root) / f"{device}.npz")
+
+
+def junction_parts(table, corner, temp, w_um, ng, v_reverse, terminal="drain"):
+    """Bottom, STI-edge and gate-edge junction capacitance (F) of one terminal of a device of w_um in ng
+    fingers at a reverse bias, scaled from the swept device by the kit's diffusion geometry."""
+    if terminal not in TERMINALS:
+        raise TableError(f"unknown terminal '{terminal}'; known: {', '.join(TERMINALS)}")
+    if isinstance(w_um, bool) or not isinstance(w_um, numbers.Real) or not math.isfinite(w_um) or w_um <= 0:
+        raise TableError(f"width {w_um!r} um is not a width")
+    if isinstance(ng, bool) or not isinstance(ng, numbers.Real) or not math.isfinite(ng) or ng < 1 or ng != int(ng):
+        raise TableError(f"{ng!r} is not a number of fingers")
+    voltages, densities, offset = table.junction_curves(corner, temp)
+    index, fraction = bracket(voltages, v_reverse, "reverse bias", " V")
+    upper = min(index + 1, len(voltages) - 1)
+    density = densities[:, index] + fraction * (densities[:, upper] - densities[:, index])
+
+    # take the gate edges as the model does, every finger's width plus the swept finger's offset
+    found = diffusion(table.geometry, w_um, int(ng))
+    area, perimeter = (found[name] for name in TERMINALS[terminal])
+    gate_edge = w_um * 1e-6 + int(ng) * offset
+    sti_edge = perimeter - gate_edge
+    if sti_edge < 0:
+        raise TableError(f"w {w_um:g} um in {int(ng)} fingers leaves the {terminal} a negative STI edge")
+    return dict(zip(PARTS, (float(value) for value in density * (area, sti_edge, gate_edge))))
+
+
+def junction_cap(table, corner, temp, w_um, ng, v_reverse, terminal="drain"):
+    """Junction capacitance (F) of the drain or source of a device of w_um in ng fingers and any length, at a
+    reverse bias between that terminal and the bulk."""
+    return sum(junction_parts(table, corner, temp, w_um, ng, v_reverse, terminal).values())
