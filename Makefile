@@ -3,17 +3,39 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 
 DESIGN := designs/flash_slice.toml
+DRAWING := designs/slice_drawing.toml
+LIMITS := signoff/flash17.limits.toml
+PROPOSAL := designs/flash_slice_sized.toml
+SIZED := build/sizer/flash_slice_sized.toml
+PREDICTIONS := build/sizer/predictions.json
+SIZER_SOURCES := $(shell find athwartflash/sizer -name '*.py')
 NETLIST := build/flash_slice.spice
 GDS := build/gds/flash_slice.gds
 SOURCES := $(shell find athwartflash -name '*.py')
 TABLES := build/tables/summary.json
-TABLE_SOURCES := $(shell find athwartflash/tables athwartflash/spice.py -name '*.py') signoff/flash17.limits.toml
+TABLE_SOURCES := $(shell find athwartflash/tables athwartflash/spice.py -name '*.py') athwartflash/compiler/netlist.py $(LIMITS)
 
-.PHONY: all build tables tables-bench tables-report benches signoff offset extracted-wells test clean
+.PHONY: all build sized sizer-bench band tables tables-bench tables-report benches signoff offset extracted-wells test clean
 
 all: signoff
 
 build: $(NETLIST) $(GDS)
+
+# The sizer's slice from the specification, the tables and the drawing file; the committed copy must
+# be exactly its output
+sized: $(SIZED)
+
+$(SIZED): $(TABLES) $(DRAWING) $(LIMITS) $(SIZER_SOURCES)
+	$(PYTHON) -m athwartflash.sizer --out $@ --predictions build/sizer/proposal.json
+	@cmp -s $@ $(PROPOSAL) || { echo "$(PROPOSAL) differs from the sizer's $@; copy it over and commit it"; exit 1; }
+
+# The sizer's predictions for the signed-off slice
+$(PREDICTIONS): $(TABLES) $(DRAWING) $(LIMITS) $(SIZER_SOURCES) $(DESIGN)
+	$(PYTHON) -m athwartflash.sizer --design $(DESIGN) --predictions $@
+
+# Time the sizing from built tables
+sizer-bench: $(TABLES)
+	$(PYTHON) -m athwartflash.sizer --out build/sizer/bench.toml --predictions build/sizer/bench.json --bench
 
 $(NETLIST): $(DESIGN) $(SOURCES)
 	$(PYTHON) -m athwartflash.cli netlist --design $(DESIGN) --out $@
@@ -44,7 +66,7 @@ benches:
 
 signoff: build tables
 	$(SIGNOFF) run signoff/flash17.toml
-	$(MAKE) offset
+	$(MAKE) offset band
 
 # Extracted slice with the n-well diodes of its drawn gate-node wells, which Magic leaves out
 EXTRACTED := build/signoff/flash17/netlists/flash_slice.spice
@@ -55,10 +77,14 @@ extracted-wells: $(GDS)
 offset: tables $(NETLIST)
 	$(PYTHON) -m athwartflash.benches.offset --values build/signoff/flash17/spec/values.csv
 
-test: build tables
+# Hold the sizer's predictions against the extracted slice
+band: $(PREDICTIONS) extracted-wells
+	$(PYTHON) -m athwartflash.sizer.band --predictions $(PREDICTIONS)
+
+test: build tables sized
 	$(PYTHON) -m pytest tests
 	$(SIGNOFF) run signoff/flash17.toml
-	$(MAKE) offset
+	$(MAKE) offset band
 
 clean:
 	rm -rf build

@@ -56,6 +56,27 @@ Sign-off runs the threshold bench 40 times at tt at each of slices 1 and 8, abou
 core-minutes on the preamplifier slice, against the 21 that the plan gives the bench with two
 corners.
 
+Sizer and band
+--------------
+
+``make sizer-bench`` sized the slice from built tables in 2.83 s on the idle machine, against the
+5 s that the sizer is allowed. ``make band`` runs five ngspice runs on the extracted slice, two at a
+time. Each was timed alone on one core of the idle machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Time on one core
+   * - Decision bench at the cold crossing
+     - 46.5 s
+   * - Swapper bench at the cold crossing, with the wells
+     - 23.5 s
+   * - Static bench at tt, ss_hot and ff_cold
+     - 2.5, 2.4 and 2.3 s
+
+The whole command took 41 s wall on this landing.
+
 Kick bench
 ----------
 

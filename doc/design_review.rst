@@ -382,6 +382,42 @@ it.
      - ``flash17:spec:decision_time``, and the study driver with ``--benches decision
        --conditions tt,ss_hot --slices 1,8`` on each extraction
 
+Findings of the equation sizer
+------------------------------
+
+These came from drawing, extracting and signing off the slices that the equation sizer proposed
+(Equation sizer, The sizer's slice).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 27 27
+
+   * - Case
+     - Failing case
+     - Outcome
+     - Covered by
+   * - S1
+     - The clock's falling edge pulls the bias line down through about 15 fF of coupling in the
+       drawing. With 2 µm tails and a 4 µm delay source the line fell by 150 mV at tt, the delay
+       source nearly stopped and the equalizer never let go: offset sigma 60.5 mV after extraction.
+     - The release equation runs the delay source on the kicked bias and its recovery through the
+       bench's diode, and the drawing file holds the coupling. The array's bias cell and the compact
+       drawing must keep the clock off the bias line.
+     - Equation sizer (attempt 1), the bias cell of the array compiler, the compact drawing
+   * - S2
+     - Slices with pairs of 11 µm and 12 µm and an earlier release than the verified slice lose the
+       DEM mean after extraction (no crossing under r toggling in 15 to 24 of 40 samples), and their
+       offset sigma exceeds the sizer's prediction by 15 % and 41 %.
+     - The design file keeps the verified slice. The sizer's settling criteria must hold at the
+       sign-off corners before its slice can replace it.
+     - ``build:step:sizer`` and its band misses
+   * - S3
+     - The release equation places the verified slice's release at 0.82 ns after the falling edge at
+       tt, and its extraction releases at about 0.55 ns. Its offset prediction is 0.68 times the
+       measured sigma because of it.
+     - Open. The kick's size on the verified drawing was not probed.
+     - ``build:step:sizer`` (offset sigma band)
+
 Review of the preamplifier slice
 --------------------------------
 

@@ -80,6 +80,10 @@ tap either. The reset phase kicks every gate up by 0.2 V to 0.3 V at the falling
 at the cold crossing the twin of a 0.55 V tap is still 54 mV above it at the sampling edge.
 That offset repeats in every cycle and is not part of the residue.
 
+The bench also reads every gate at the equalizer's release, where eqb of the swapping copy rises
+through half the supply in the reset phase after the swap. That is the preamplifier's real
+deadline (Design review R18), and the report gives both reads.
+
 A deck simulates 11.35 ns (three cycles before the swap and two rising edges after it) and
 takes about 12 s for the schematic and 26 s for the extracted slice on one core. The bench
 also integrates the charge that the falling swap draws from ri and pushes into the refp or

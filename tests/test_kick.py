@@ -1,5 +1,6 @@
 """Kickback bench tests."""
 
+import dataclasses
 import re
 import time as clock
 from pathlib import Path
@@ -590,7 +591,7 @@ def test_gate_load_refuses_a_missing_device(name):
     design = load_design(DESIGN)
     sizes = {key: size for key, size in design.sizes.items() if key != name}
     with pytest.raises(kick.KickError, match=f"no device '{name}'"):
-        kick.load_deck(type(design)(design.path, design.kit, design.cell, design.pitch, sizes),
+        kick.load_deck(dataclasses.replace(design, sizes=sizes),
                        [0.6, 1.0], [0.0, 0.4], 0.8)
 
 

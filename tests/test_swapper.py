@@ -19,11 +19,13 @@ from athwartflash.benches.swapper import (
     BUDGET,
     PROBES,
     RESET_END,
+    SWAPPING,
     WAVES,
     MeasureError,
     Residue,
     columns,
     deck,
+    lowest_gate,
     main,
     measure,
     read_edges,
@@ -32,6 +34,7 @@ from athwartflash.benches.swapper import (
     variant,
     within_budget,
     worst,
+    worst_at_release,
 )
 from waveforms import clock_points, edit_line
 
@@ -40,6 +43,7 @@ TAP = 0.65
 LEVEL = VREFP
 TAU = 0.5e-9
 GRID = 5e-12
+RELEASE = 0.5e-9  # eqb starts to rise this long after each falling clock edge
 
 
 # build synthetic waveforms
@@ -48,17 +52,44 @@ def sampling_times():
     return [nominal + RESET_END * EDGE for nominal in read_edges()]
 
 
-def write_waves(path, targets, stop=None, clock_runs=True):
+def eqb_points(stop, moves=None):
+    """PWL points of one slice's eqb: low just after each falling clock edge, high again RELEASE after it.
+    moves replaces the reset phase of the swap with its own (time after the falling edge, level) steps."""
+    points = [(0.0, SUPPLY)]
+    fall = PERIOD
+    while fall < stop:
+        steps = moves if moves is not None and abs(fall - swap_time(0.0)) < 1e-15 else ((EDGE, 0.0), (RELEASE, SUPPLY))
+        for delay, level in steps:
+            points += [(fall + delay, points[-1][1]), (fall + delay + EDGE, level)]
+        fall += PERIOD
+    return points
+
+
+def release_times(moves=None):
+    """Where a straight eqb crosses half of the supply on its first rise in the reset phase of the swap."""
+    steps = moves or ((EDGE, 0.0), (RELEASE, SUPPLY))
+    delay = next(delay for delay, level in steps if level > SUPPLY / 2)
+    return swap_time(0.0) + delay + EDGE / 2
+
+
+def write_waves(path, targets, stop=None, clock_runs=True, eqb=None, inverted=()):
     """Write a wrdata file in which each swapped gate decays towards its twin exponentially and
-    lies exactly targets[gate] volts from it at the sampling edge."""
+    lies exactly targets[gate] volts from it at the sampling edge. eqb maps a swapping slice to its own
+    moves in the reset phase of the swap, and a slice in inverted writes eq in place of eqb."""
     stop = stop_time() if stop is None else stop
+    eqb = eqb or {}
+    releases = {name: eqb_points(stop, eqb.get(name)) for name in SWAPPING}
     times = np.array(sorted({round(t * 1e15) for t in np.arange(0.0, stop, GRID)}
                             | {round(t * 1e15) for t, _ in clock_points(stop) if t <= stop}
+                            | {round(t * 1e15) for points in releases.values() for t, _ in points if t <= stop}
                             | {round(stop * 1e15)})) * 1e-15
     clk = np.interp(times, *zip(*clock_points(stop))) if clock_runs else np.zeros_like(times)
     swap, sample = swap_time(), sampling_times()[0]
 
     waves = {"v(clk)": clk, "v(vdd)": np.full_like(times, SUPPLY)}
+    for name, points in releases.items():
+        wave = np.interp(times, *zip(*points))
+        waves[f"v(x{name}.eqb)"] = SUPPLY - wave if name in inverted else wave
     for probe in PROBES:
         settled = np.full_like(times, TAP)
         amplitude = targets.get(probe.gate, 0.0) * math.exp((sample - swap) / TAU)
@@ -73,8 +104,8 @@ def write_waves(path, targets, stop=None, clock_runs=True):
     return path
 
 
-def residue(gate, value):
-    return Residue(gate, "A", TAP, LEVEL, (value, 0.0))
+def residue(gate, value, release=0.0, tap=TAP):
+    return Residue(gate, "A", tap, LEVEL, (value, 0.0), release)
 
 
 def by_gate(residues):
@@ -140,6 +171,77 @@ def test_either_side_of_budget(tmp_path, built, inside):
     print(f"built {built * 1e3:+.4f} mV, measured {largest.value * 1e3:+.6f} mV, budget {BUDGET * 1e3} mV")
     assert largest.gate == "ga1"
     assert within_budget(largest) == inside, f"{largest.value} V on the wrong side of {BUDGET} V"
+
+
+# read the equalizer's release
+def at_release(target, release):
+    """Residue at the release of a gate built to lie target from its twin at the sampling edge."""
+    return target * math.exp((sampling_times()[0] - release) / TAU)
+
+
+def test_release_and_edge_read_apart(tmp_path):
+    # The slices release at different times, so a read swapped between the edge and the release,
+    # or between the two slices' eqb, lands on another value.
+    eqb = {"fall": ((EDGE, 0.0), (0.35e-9, SUPPLY)), "rise": ((EDGE, 0.0), (0.8e-9, SUPPLY))}
+    targets = {"ga1": 0.4e-3, "gb2": -0.2e-3, "ga2": 0.3e-3, "gb1": -0.1e-3}
+    path = write_waves(tmp_path / WAVES, targets, eqb=eqb)
+
+    found = by_gate(measure(path, TAP, LEVEL)[0])
+    for probe in PROBES:
+        built = at_release(targets[probe.gate], release_times(eqb[probe.swapped]))
+        item = found[probe.gate]
+        print(f"{probe.gate}: built {targets[probe.gate] * 1e3:+.5f} mV at the edge and {built * 1e3:+.5f} mV "
+              f"at the release, measured {item.value * 1e3:+.5f} and {item.release * 1e3:+.5f} mV")
+        assert abs(item.release - built) < 1e-8, f"{probe.gate} read {item.release} V at the release, built {built}"
+        assert abs(item.value - targets[probe.gate]) < 1e-8
+        assert abs(built) > 2 * abs(targets[probe.gate])
+
+
+@pytest.mark.parametrize("slice_name, moves, inverted, message", [
+    ("fall", ((EDGE, 0.0), (PERIOD / 2 + EDGE, SUPPLY)), (), "eqb rises 0 times"),
+    ("rise", ((EDGE, 0.0), (PERIOD / 2 + EDGE, SUPPLY)), (), "eqb rises 0 times"),
+    ("fall", ((EDGE, 0.0), (RELEASE, SUPPLY), (RELEASE + 0.2e-9, 0.0), (RELEASE + 0.4e-9, SUPPLY)), (),
+     "eqb rises 2 times"),
+    ("rise", ((EDGE, 0.0), (RELEASE, SUPPLY), (RELEASE + 0.3e-9, 0.0)), (), "eqb falls again"),
+    ("fall", None, ("fall",), "eqb falls again"),
+], ids=["missing_fall", "missing_rise", "doubled", "falls_again", "eq_in_place_of_eqb"])
+def test_bad_release_fails(tmp_path, slice_name, moves, inverted, message):
+    path = write_waves(tmp_path / WAVES, {"ga1": 1e-3}, eqb={slice_name: moves}, inverted=inverted)
+
+    with pytest.raises(MeasureError, match=message) as error:
+        measure(path, TAP, LEVEL)
+    print(error.value)
+
+
+@pytest.mark.parametrize("order", [("ga1", "gb1"), ("gb1", "ga1")], ids=["small_first", "large_first"])
+def test_worst_at_release_in_either_order(order):
+    values = {"ga1": 0.15e-3, "gb1": -0.31e-3}
+    picked = worst_at_release([residue(gate, 0.0, values[gate]) for gate in order])
+    print(f"order {order}: worst at the release {picked.gate} {picked.release * 1e3:+.3f} mV")
+    assert picked.gate == "gb1", f"picked {picked.gate} from {order}"
+
+
+@pytest.mark.parametrize("order", [("ga1", "ga2", "gb1"), ("gb1", "ga2", "ga1")], ids=["low_first", "high_first"])
+def test_lowest_gate_in_either_order(order):
+    # the largest residue sits on the high tap, so the lowest gate is not the worst of all
+    built = {"ga1": residue("ga1", 0.0, 0.2e-3, tap=0.6235), "ga2": residue("ga2", 0.0, -0.5e-3, tap=0.6235),
+             "gb1": residue("gb1", 0.0, 3e-3, tap=0.9765)}
+    picked = lowest_gate([built[gate] for gate in order])
+    print(f"order {order}: lowest gate {picked.gate} at {picked.tap} V, {picked.release * 1e3:+.3f} mV")
+    assert picked.gate == "ga2", f"picked {picked.gate} from {order}"
+    with pytest.raises(MeasureError, match="no residues"):
+        lowest_gate([])
+
+
+def test_post_prints_release(tmp_path, capsys):
+    write_waves(tmp_path / WAVES, {"ga1": 0.05e-3, "gb2": -0.3e-3})
+
+    assert main(["post", "--dir", str(tmp_path), "--tap", str(TAP), "--level", str(LEVEL)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    built = at_release(-0.3e-3, release_times())
+    assert f"release_mv = {built * 1e3:.4f}" in lines
+    assert any(line.startswith("swapper: worst at the release gb2 ") for line in lines)
 
 
 # reject bad input
@@ -469,6 +571,52 @@ def test_residue_matches_rc_estimate(tmp_path, timing):
     print(f"gate {gate_ohm / 1e3:.2f} kohm at {voltage:.4f} V and {gate_farad * 1e15:.1f} fF, "
           f"pin {pin_farad * 1e15:.1f} fF with the tap capacitor, tap {tap_ohm:.0f} ohm, tau {tau * 1e9:.3f} ns")
     print(f"{RC_GATE}: {before * 1e3:.4f} mV {RC_ANCHOR * 1e9:g} ns before the edge, predicted "
+          f"{predicted * 1e3:.4f} mV, measured {measured * 1e3:.4f} mV, in {clock.time() - started:.1f} s")
+    assert measured > 0.1e-3, f"residue {measured} V is too small to compare"
+    assert abs(measured / predicted - 1) < RC_TOLERANCE, f"measured {measured} V, RC estimate {predicted} V"
+
+
+@pytest.mark.slow
+def test_release_residue_matches_rc_estimate(tmp_path):
+    started = clock.time()
+    netlist = study.netlist(RC_SWAPPERS["schematic_timing"], tmp_path / "swap_narrow.spice")
+
+    # run the bench at tt
+    print(f"running the swapper bench in {tmp_path / 'bench'}", flush=True)
+    try:
+        spice.run_deck(deck(RC_TAP, RC_LEVEL), tmp_path / "bench", netlist, *swapper.CORNERS["tt"])
+    except spice.RunError as error:
+        pytest.fail(str(error))
+    path = tmp_path / "bench" / WAVES
+    measured = by_gate(measure(path, RC_TAP, RC_LEVEL)[0])[RC_GATE].release
+
+    # find the release after ri moves straight from the swapping slice's eqb
+    time, vectors = read_columns(path, len(columns()))
+    waves = dict(zip(columns(), vectors))
+    probe = next(probe for probe in PROBES if probe.gate == RC_GATE)
+    ri_moves = moves(pwl_of(deck(RC_TAP, RC_LEVEL), f"vrin_{probe.swapped}"))[0][0]
+    eqb, supply = waves[f"v(x{probe.swapped}.eqb)"], waves["v(vdd)"][0]
+    release = next(t for t in crossings(time, eqb, supply / 2, ri_moves, ri_moves + PERIOD / 2)
+                   if value_at(time, eqb, t + EDGE) > supply / 2)
+    print(f"ri moves at {ri_moves * 1e9:.3f} ns, the equalizer releases at {release * 1e9:.4f} ns")
+
+    # read the gate and its twin straight from the waveform
+    swapped, settled = waves[f"v(x{probe.swapped}.{RC_GATE})"], waves[f"v(x{probe.twin}.{RC_GATE})"]
+    anchor = release - RC_ANCHOR
+    assert anchor > ri_moves + EDGE, f"the release at {release * 1e9:.3f} ns leaves no room for the anchor"
+    before = value_at(time, swapped, anchor) - value_at(time, settled, anchor)
+    voltage = value_at(time, settled, anchor)
+
+    # build the Elmore time constant from the tap source to the gate
+    print("running the DC and AC runs for the RC estimate", flush=True)
+    gate_ohm = dc_resistance(tmp_path / "dc", voltage, "tt")
+    gate_farad, pin_farad = ac_capacitances(tmp_path / "ac", netlist, "tt")
+    tap_ohm = swapper.tap_resistance(RC_TAP)
+    tau = tap_ohm * (pin_farad + gate_farad) + gate_ohm * gate_farad
+    predicted = before * math.exp(-RC_ANCHOR / tau)
+    print(f"gate {gate_ohm / 1e3:.2f} kohm at {voltage:.4f} V and {gate_farad * 1e15:.1f} fF, "
+          f"pin {pin_farad * 1e15:.1f} fF with the tap capacitor, tap {tap_ohm:.0f} ohm, tau {tau * 1e9:.3f} ns")
+    print(f"{RC_GATE}: {before * 1e3:.4f} mV {RC_ANCHOR * 1e9:g} ns before the release, predicted "
           f"{predicted * 1e3:.4f} mV, measured {measured * 1e3:.4f} mV, in {clock.time() - started:.1f} s")
     assert measured > 0.1e-3, f"residue {measured} V is too small to compare"
     assert abs(measured / predicted - 1) < RC_TOLERANCE, f"measured {measured} V, RC estimate {predicted} V"

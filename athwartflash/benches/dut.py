@@ -6,7 +6,8 @@ from athwartflash.compiler.design import load
 from athwartflash.compiler.topology import PORTS
 
 DESIGN = Path(__file__).resolve().parents[2] / "designs" / "flash_slice.toml"
-BIAS_A = 10e-6  # into the bench's diode, mirrored 1:1 into each preamplifier tail
+# into the bench's diode, mirrored 1:1 into each preamplifier tail
+BIAS_A = load(DESIGN).tail_current_ua * 1e-6
 MIRROR = "tail_a"
 
 

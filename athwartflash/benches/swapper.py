@@ -1,6 +1,7 @@
 """Input swapper settling bench."""
 
 import argparse
+import bisect
 import datetime
 import json
 import os
@@ -26,6 +27,9 @@ READS = 2  # rising edges read after the swap
 # The gates are read as the clock passes 10 % of vdd, before the tails conduct, so the
 # comparator's own kick at the rising edge is not counted as residue.
 RESET_END = 0.1
+# The preamplifier's real deadline is the equalizer's release, where eqb rises through half of vdd
+# in the reset phase of the swap, so each gate is read there as well.
+RELEASE_LEVEL = 0.5
 STEP = 5e-12
 JOBS = 4
 WAVES = "swapper.txt"
@@ -50,6 +54,7 @@ class Instance:
 # Each slice that swaps has a twin that holds its final ri from the start, so the twin's gate
 # voltage at the same edge is the settled value with the same inputs, clock and kickback.
 INSTANCES = (Instance("fall", 1, 0), Instance("low", 0, 0), Instance("rise", 0, 1), Instance("high", 1, 1))
+SWAPPING = tuple(instance.name for instance in INSTANCES if instance.before != instance.after)
 
 
 @dataclass(frozen=True)
@@ -72,6 +77,7 @@ class Residue:
     tap: float    # the gate's own tap, V
     level: float  # the gate's input before the swap, V
     edges: tuple  # gate less its twin at each rising edge after the swap, V
+    release: float  # gate less its twin at the release of its slice's equalizer, V
 
     @property
     def value(self):
@@ -117,6 +123,7 @@ def columns(extra=()):
     names = ["v(clk)", "v(vdd)"]
     for probe in PROBES:
         names += [f"v(x{probe.swapped}.{probe.gate})", f"v(x{probe.twin}.{probe.gate})"]
+    names += [f"v(x{name}.eqb)" for name in SWAPPING]
     for instance in INSTANCES:
         names += [f"i(vri_{instance.name})", f"i(vtapp_{instance.name})", f"i(vtapn_{instance.name})"]
     for net in extra:
@@ -198,6 +205,19 @@ def sampling_edge(time, clk, vdd, nominal):
     return found[0]
 
 
+def release_time(time, eqb, vdd, start, end):
+    """The equalizer's release in the reset phase from start to the sampling edge at end: the one
+    upward crossing of eqb through half of vdd, with eqb still high at end."""
+    level = RELEASE_LEVEL * value_at(time, vdd, end)
+    rising = [t for t in crossings(time, eqb, level, start, end) if eqb[bisect.bisect_left(time, t) - 1] < level]
+    if len(rising) != 1:
+        raise MeasureError(f"eqb rises {len(rising)} times between {start * 1e9:.3f} and {end * 1e9:.3f} ns, "
+                           f"not once")
+    if value_at(time, eqb, end) <= level:
+        raise MeasureError(f"eqb falls again after the release at {rising[0] * 1e9:.3f} ns")
+    return rising[0]
+
+
 def integral(time, values, start, end):
     """Trapezoidal integral of values over [start, end], which must lie inside the waveform."""
     points = [(start, value_at(time, values, start))]
@@ -207,12 +227,17 @@ def integral(time, values, start, end):
 
 
 def measure(path, tap, level, delay=CLOCK_TO_Q):
-    """Residue of every probed gate at each read edge, and the charge of one swap."""
+    """Residue of every probed gate at each read edge and at its equalizer's release, and the charge
+    of one swap."""
     count = len(columns())
     time, vectors = read_columns(path, count)
     clk, vdd = vectors[0], vectors[1]
     waves = dict(zip(columns(), vectors))
     edges = [sampling_edge(time, clk, vdd, nominal) for nominal in read_edges()]
+
+    # find each swapping slice's release, from the falling edge of the swap to the sampling edge
+    releases = {name: release_time(time, waves[f"v(x{name}.eqb)"], vdd, swap_time(0.0), edges[0])
+                for name in SWAPPING}
 
     # read each gate against its twin
     residues = []
@@ -220,7 +245,10 @@ def measure(path, tap, level, delay=CLOCK_TO_Q):
         swapped = waves[f"v(x{probe.swapped}.{probe.gate})"]
         settled = waves[f"v(x{probe.twin}.{probe.gate})"]
         values = tuple(value_at(time, swapped, t) - value_at(time, settled, t) for t in edges)
-        residues.append(Residue(probe.gate, probe.pair, own_tap(probe.pair, tap), own_level(probe.pair, level), values))
+        released = releases[probe.swapped]
+        at_release = value_at(time, swapped, released) - value_at(time, settled, released)
+        residues.append(Residue(probe.gate, probe.pair, own_tap(probe.pair, tap), own_level(probe.pair, level),
+                                values, at_release))
 
     # integrate the charge of the falling swap against its twin
     start = swap_time(delay) - EDGE
@@ -236,6 +264,21 @@ def worst(residues):
     if not residues:
         raise MeasureError("no residues to compare")
     return max(residues, key=lambda residue: abs(residue.value))
+
+
+def worst_at_release(residues):
+    """The residue of largest magnitude at the equalizer's release."""
+    if not residues:
+        raise MeasureError("no residues to compare")
+    return max(residues, key=lambda residue: abs(residue.release))
+
+
+def lowest_gate(residues):
+    """The worst residue at the release among the gates that settle to the lowest tap."""
+    if not residues:
+        raise MeasureError("no residues to compare")
+    lowest = min(residue.tap for residue in residues)
+    return worst_at_release([residue for residue in residues if abs(residue.tap - lowest) < 1e-9])
 
 
 def within_budget(residue):
@@ -313,6 +356,14 @@ def sweep(netlist, folder, corner, name="", delay=CLOCK_TO_Q, taps=TAPS, levels=
     return collect(folder)
 
 
+def run_one(netlist, folder, corner, tap, level, delay=CLOCK_TO_Q):
+    """One run of the bench at one corner, tap and level, measured."""
+    if corner not in CORNERS:
+        raise RunError(f"unknown corner '{corner}'")
+    run_deck(deck(tap, level, delay), folder, netlist, *CORNERS[corner])
+    return measure(Path(folder) / WAVES, tap, level, delay)
+
+
 def collect(folder):
     """Measure every run of a sweep folder and write its residues beside them."""
     folder = Path(folder)
@@ -334,7 +385,7 @@ def collect(folder):
     return residues, charges
 
 
-def table(residues):
+def table(residues, pick=worst, read=lambda residue: residue.value):
     """Rows of tap, the worst residue for each pair and input level, and the worst of the row."""
     keys = [(pair, level) for pair in "AB" for level in LEVELS]
     rows = []
@@ -343,17 +394,25 @@ def table(residues):
         cells = []
         for pair, level in keys:
             group = [residue for residue in mine if residue.pair == pair and abs(residue.level - level) < 1e-9]
-            cells.append(worst(group).value if group else None)
-        rows.append((tap, cells, worst(mine).value))
+            cells.append(read(pick(group)) if group else None)
+        rows.append((tap, cells, read(pick(mine))))
     return keys, rows
 
 
-def report(residues, charges=()):
-    keys, rows = table(residues)
-    print("swapper: tap V | " + " | ".join(f"{pair} from {level:g} V" for pair, level in keys) + " | worst, mV")
+def print_table(title, keys, rows):
+    print(f"swapper: {title}, tap V | " + " | ".join(f"{pair} from {level:g} V" for pair, level in keys)
+          + " | worst, mV")
     for tap, cells, largest in rows:
         text = " | ".join("-" if cell is None else f"{cell * 1e3:+.4f}" for cell in cells)
         print(f"swapper: {tap:.2f} | {text} | {largest * 1e3:+.4f}")
+
+
+def report(residues, charges=()):
+    print_table("at the sampling edge", *table(residues))
+    print_table("at the release", *table(residues, worst_at_release, lambda residue: residue.release))
+    released = worst_at_release(residues)
+    print(f"swapper: worst at the release {released.gate} at tap {released.tap:.2f} V after {released.level:.2f} V, "
+          f"{released.release * 1e3:+.4f} mV")
     largest = worst(residues)
     verdict = "within" if within_budget(largest) else "over"
     print(f"swapper: worst {largest.gate} at tap {largest.tap:.2f} V after {largest.level:.2f} V, "
@@ -361,6 +420,7 @@ def report(residues, charges=()):
     if charges:
         print(f"swapper: largest charge per swap {max(abs(c.ri) for c in charges) * 1e15:.2f} fC from ri, "
               f"{max(abs(c.ladder) for c in charges) * 1e15:.2f} fC into a tap")
+    print(f"release_mv = {released.release * 1e3:.4f}")
     print(f"residue_mv = {largest.value * 1e3:.4f}")
 
 
@@ -379,6 +439,7 @@ def main(argv=None):
     run.add_argument("--variant", default="", help="wells, wide<N>, or both joined by '+' (schematic only)")
     run.add_argument("--delay", type=float, default=CLOCK_TO_Q * 1e9, help="ri after the falling edge, ns")
     run.add_argument("--taps", type=float, nargs="+", default=list(TAPS))
+    run.add_argument("--levels", type=float, nargs="+", default=list(LEVELS), help="input before the swap, V")
     run.add_argument("--jobs", type=int, default=JOBS)
     read = commands.add_parser("post", help="print the residues of one run folder")
     read.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
@@ -399,7 +460,7 @@ def main(argv=None):
             print(f"swapper: {args.corner} {CORNERS[args.corner]}, {args.netlist}, variant '{args.variant}', "
                   f"ri {args.delay:g} ns after the falling edge, in {args.dir}", flush=True)
             residues, charges = sweep(args.netlist, args.dir, args.corner, args.variant, args.delay * 1e-9,
-                                      tuple(args.taps), LEVELS, args.jobs)
+                                      tuple(args.taps), tuple(args.levels), args.jobs)
         elif args.command == "collect":
             residues, charges = collect(args.dir)
         else:

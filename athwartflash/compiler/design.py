@@ -34,6 +34,7 @@ class SliceDesign:
     kit: str
     cell: str
     pitch: float
+    tail_current_ua: float
     sizes: dict
 
 
@@ -91,10 +92,10 @@ def load(path="designs/flash_slice.toml"):
     except tomllib.TOMLDecodeError as error:
         raise DesignError(path, "(syntax)", str(error)) from None
 
-    for key in ("kit", "cell", "pitch_um", "devices"):
+    for key in ("kit", "cell", "pitch_um", "tail_current_ua", "devices"):
         if key not in data:
             raise DesignError(path, key, "missing")
-    extra = set(data) - {"kit", "cell", "pitch_um", "devices"}
+    extra = set(data) - {"kit", "cell", "pitch_um", "tail_current_ua", "devices"}
     if extra:
         raise DesignError(path, sorted(extra)[0], "unknown key")
     kit = data["kit"]
@@ -105,6 +106,7 @@ def load(path="designs/flash_slice.toml"):
     if data["cell"] != "flash_slice":
         raise DesignError(path, "cell", f"expected 'flash_slice', found {data['cell']!r}")
     pitch = _number(path, "pitch_um", data["pitch_um"], 2.0, 100.0)
+    current = _number(path, "tail_current_ua", data["tail_current_ua"], 1.0, 100.0)
 
     tables = data["devices"]
     if not isinstance(tables, dict):
@@ -118,4 +120,4 @@ def load(path="designs/flash_slice.toml"):
         if name not in tables:
             raise DesignError(path, f"devices.{name}", "missing")
         sizes[name] = _size(path, name, tables[name], device.kind)
-    return SliceDesign(path, kit, data["cell"], pitch, sizes)
+    return SliceDesign(path, kit, data["cell"], pitch, current, sizes)

@@ -1,0 +1,1 @@
+"""Equation sizer of the slice."""

@@ -12,8 +12,11 @@ On a fresh machine of this kind, from a clone:
 | Command | What it does |
 |---|---|
 | `make` | builds the slice netlist and GDS and the device tables, and signs off the 17-level quantizer |
-| `make test` | builds, runs the unit tests, signs off and holds the offset sigma to its hand calculation; this is what CI runs |
-| `make tables` | sweeps the gm/ID, transmission-gate and mismatch tables into `build/tables` and fits the Pelgrom coefficients |
+| `make test` | builds, sizes, runs the unit tests, signs off, holds the offset sigma to its hand calculation and the sizer's predictions to their agreement band; this is what CI runs |
+| `make sized` | runs the equation sizer into `build/sizer` and checks that `designs/flash_slice_sized.toml` is its output |
+| `make sizer-bench` | sizes the slice from built tables and prints the time |
+| `make band` | holds the sizer's predictions for the signed-off slice against sign-off and ngspice runs on the extracted slice |
+| `make tables` | sweeps the gm/ID (with junction capacitance), switch, mismatch, rppd and n-well tables into `build/tables` and fits the Pelgrom coefficients |
 | `make tables-bench` | builds the tables afresh and prints the time |
 | `make tables-report` | redraws the plots of the tables report and the unit-test cut of the tables; it needs `pip install -e ".[doc]"` for matplotlib |
 | `make extracted-wells` | adds the drawn gate-node wells to the netlist that `signoff run` extracted, as `build/flash_slice_extracted_wells.spice` |
@@ -37,10 +40,12 @@ everything that failed is listed in `signoff/pending`, with the reason and the b
 
 | Folder | Contents |
 |---|---|
-| `athwartflash/tables` | gm/ID sweeps and lookup, the transmission-gate table, the mismatch Monte Carlo and Pelgrom fit |
+| `athwartflash/spice.py` | the run of one ngspice deck with the kit's model lines, used by the tables and the benches |
+| `athwartflash/tables` | gm/ID sweeps and lookup, the switch table, the mismatch Monte Carlo and Pelgrom fit, the rppd and n-well tables |
+| `athwartflash/sizer` | the equation sizer, its predictions and their agreement band with ngspice |
 | `athwartflash/compiler` | slice circuit, netlister and drawing |
 | `athwartflash/benches` | bench writers and the measurements that read their waveforms |
-| `designs` | the sized slice, `flash_slice.toml` |
+| `designs` | the verified slice `flash_slice.toml`, the sizer's slice `flash_slice_sized.toml` (generated) and the hand-written drawing file `slice_drawing.toml` that the sizer reads |
 | `benches` | ngspice decks that `signoff` runs; they are generated, so you edit the generator |
 | `signoff` | `flash17.toml`, the locked specification and the list of open items |
 | `tests` | unit tests, own inputs in `tests/cases`, planted faults in `tests/faults` |
@@ -64,7 +69,8 @@ use the runner on the extracted netlist, one folder for each run:
 signed-off offset sigma with the hand calculation of `athwartflash.benches.offset`, which takes
 its mismatch coefficients from the Pelgrom fit of `make tables`.
 
-Every bench drives the slice's bias pin from an NMOS of the tail's size fed by 10 µA, and puts
+Every bench drives the slice's bias pin from an NMOS of the tail's size fed by the design file's
+`tail_current_ua` (10 µA), and puts
 the input common mode at 0.80 V with the ladders from 0.60 V to 1.00 V.
 
 The kick bench puts sixteen schematic slices on both ladders, drives a full-scale input that
@@ -98,3 +104,12 @@ refused, never extrapolated:
     nmos.look("id_w", corner="tt", temp=27, l=0.3, vds=0.6, gm_id=15)
 
 The report on the tables, the fit and its cross-checks is `doc/tables.rst`.
+
+## Equation sizer
+
+`python3 -m athwartflash.sizer` sizes the slice from the specification, the tables and
+`designs/slice_drawing.toml`, prints its predictions and writes `designs/flash_slice_sized.toml`.
+A specification that it cannot meet ends with an error that names the row, and nothing is written.
+`--design designs/flash_slice.toml` predicts the figures of an existing design file instead. The
+equations, the design figures, the attempts with the sizer's slice and the agreement band are described
+in Equation sizer.
