@@ -4,7 +4,6 @@ import math
 from dataclasses import dataclass, field
 
 from athwartflash.compiler.topology import NMOS, PMOS
-from athwartflash.sizer.inputs import SizerError
 
 # Reference ladders: the input common mode is their mean, 0.80 V (Design review R15)
 VREFP = 1.00
@@ -193,16 +192,6 @@ class Equations:
         latch = self.latch(condition, bias.output)
         kick = capacitance / (capacitance + latch.cgd * latch.integration)
         return reached * kick
-
-    def window_for(self, condition, bias, gain):
-        """The window that reaches gain, or None if the settled gain falls short."""
-        capacitance = self.output_capacitance(condition, bias)
-        latch = self.latch(condition, bias.output)
-        kick = capacitance / (capacitance + latch.cgd * latch.integration)
-        settled = (bias.a[2] + bias.b[2]) / 2 * bias.resistance * kick
-        if gain >= settled:
-            return None
-        return -bias.resistance * capacitance * math.log(1 - gain / settled)
 
     # offset
     def offset(self, condition, slice_index, window):
@@ -404,13 +393,13 @@ class Equations:
         c += self.kit.well_cap(condition, self.s.well_area, self.s.well_perimeter, level)
         return c + self.s.wire("ga1")
 
-    def residue(self, condition, slice_index=1, deadline=None):
+    def residue(self, condition, slice_index=1):
         """Gate of pair A at slice k less its tap when the equalizer lets go, after it held the full-scale
         input in the cycle before, V."""
         final = tap("p", slice_index)
         voltage = VREFP
         start = self.swap(condition)
-        end = self.release(condition) if deadline is None else deadline
+        end = self.release(condition)
         capacitance = self.gate_node(condition, final)
         wn, wp = self.s["swap_a1_direct_n"].w, self.s["swap_a1_direct_p"].w
         source = tap_resistance(slice_index)
@@ -493,9 +482,3 @@ class Decision:
     logic: float
     gain: float
     tau: float
-
-
-def check_positive(name, value):
-    if not (math.isfinite(value) and value > 0):
-        raise SizerError(f"{name} is {value}")
-    return value
