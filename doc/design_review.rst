@@ -405,17 +405,17 @@ These came from drawing, extracting and signing off the slices that the equation
        drawing must keep the clock off the bias line.
      - Equation sizer (attempt 1), the bias cell of the array compiler, the compact drawing
    * - S2
-     - Slices with pairs of 11 µm and 12 µm and an earlier release than the verified slice lose the
+     - Slices with pairs of 11 µm and 12 µm and an earlier release than the hand-sized slice lose the
        DEM mean after extraction (no crossing under r toggling in 15 to 24 of 40 samples), and their
        offset sigma exceeds the sizer's prediction by 15 % and 41 %.
-     - The design file keeps the verified slice. The sizer's settling criteria must hold at the
+     - The design file keeps the hand-sized slice. The sizer's settling criteria must hold at the
        sign-off corners before its slice can replace it.
      - ``build:step:sizer`` and its band misses
    * - S3
-     - The release equation places the verified slice's release at 0.82 ns after the falling edge at
+     - The release equation places the hand-sized slice's release at 0.82 ns after the falling edge at
        tt, and its extraction releases at about 0.55 ns. Its offset prediction is 0.68 times the
        measured sigma because of it.
-     - Open. The kick's size on the verified drawing was not probed.
+     - Open. The kick's size on the hand-sized slice's drawing was not probed.
      - ``build:step:sizer`` (offset sigma band)
 
 Review of the preamplifier slice

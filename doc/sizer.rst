@@ -24,8 +24,8 @@ The sizer reads three inputs:
    * - Drawing file (``designs/slice_drawing.toml``, written by hand)
      - What the drawing decides: the pitch, the largest finger of each row, the devices split about
        the mirror axis, the lengths, the wiring of every net from the extracted drawing, the
-       coupling of the bias line to the clock, the logic gates' sizes, and the sizes of the slice
-       that the circuit study verified.
+       coupling of the bias line to the clock, the logic gates' sizes, and the sizes of the circuit study's
+       hand-sized slice.
 
 You run it with ``make sized``, which writes ``build/sizer/flash_slice_sized.toml`` and fails unless
 the committed ``designs/flash_slice_sized.toml`` is exactly that file. ``python3 -m
@@ -122,7 +122,7 @@ time, and the loads drop 0.2 V. The swapper's pmos is the narrowest that settles
 the release, the latch the narrowest that decides a settled 1 mV within its share, and the
 equalizer the narrowest that clears a full load drop to 0.2 mV while it is on. The output swapper
 is the narrowest that is no slower than the NAND latch stage that drives it. Where a settling
-criterion cannot be met, the sizer keeps the verified slice's current or swapper width and prints
+criterion cannot be met, the sizer keeps the hand-sized slice's current or swapper width and prints
 the miss. The passes repeat until nothing changes. If the preamplifier cannot meet the offset figure
 within its power share the latch widens, and two passes that undo each other settle on the larger
 of each size.
@@ -157,8 +157,8 @@ an 8 µm swapper, a 7 µm latch and 3 µm equalizer halves. It predicts an offse
 and no swapper settles by the release (21 mV left at the cold crossing).
 
 This slice does not stand in ``designs/flash_slice.toml``. Each of the three attempts below was
-drawn, extracted and signed off, and each lost rows that the verified slice passes, so the design
-file keeps the verified slice until the equations and the drawing agree.
+drawn, extracted and signed off, and each lost rows that the hand-sized slice passes, so the design
+file keeps the hand-sized slice until the equations and the drawing agree.
 
 .. list-table::
    :header-rows: 1
@@ -181,7 +181,7 @@ file keeps the verified slice until the equations and the drawing agree.
        0.414 ns after the fall (0.483 ns predicted) and the common source recovers 1.231 ns after
        it (1.231 ns predicted).
    * - 3
-     - The verified swapper where its residue cannot be met, window of 0.55: 4 µm tails, 17 µm
+     - The hand-sized slice's swapper where its residue cannot be met, window of 0.55: 4 µm tails, 17 µm
        delay source, 12 µm pairs, 8 µm swapper, 24 µm pitch
      - Offset sigma 10.91 mV and 10.81 mV against 7.75 mV and 7.94 mV predicted, no DEM crossing in
        15 and 17 of 40 samples.
@@ -189,7 +189,7 @@ file keeps the verified slice until the equations and the drawing agree.
 The sizer places the release by its window share and grows the pairs until its offset equation
 meets 8 mV. Wider pairs load the gate nodes, and an earlier release leaves less time to settle, so
 each attempt traded the settling that the DEM mean needs for a gain that the extracted slice did
-not deliver. The verified slice releases later, with 6 µm pairs, and passes both rows.
+not deliver. The hand-sized slice releases later, with 6 µm pairs, and passes both rows.
 
 Agreement band
 --------------
@@ -277,9 +277,9 @@ Every missed figure is named in the ``build:step:sizer`` row of ``signoff/pendin
 misses:``, because the locked pending list takes no new keys. The command fails if a missed figure is
 not named there or a named figure has no miss. The band is never widened to take a miss.
 
-The figures above are from ``make band`` after ``signoff run`` of the verified slice on this landing
+The figures above are from ``make band`` after ``signoff run`` of the hand-sized slice on this landing
 (the band's runs in ``build/band``). Only the static current lies in its band. The offset and the
-residue miss mainly through the release equation, which puts the verified slice's release 0.82 ns
+residue miss mainly through the release equation, which puts the hand-sized slice's release 0.82 ns
 after the falling edge at tt where its extraction lets go at about 0.55 ns (Design review S3). The
 offset equation itself agreed within the band for the sizer's second slice (8.93 mV measured against
 7.77 mV predicted, whose release it placed within 17 %), and the recovery of the common source

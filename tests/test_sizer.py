@@ -108,11 +108,17 @@ def test_missing_tables_fail(tmp_path):
         Kit(tmp_path)
 
 
-@needs_tables
-def test_garbled_table_fails(tmp_path):
+def copied_tables(tmp_path):
+    """The built tables without their runs."""
     root = tmp_path / "tables"
     shutil.copytree(TABLES, root, ignore=shutil.ignore_patterns("sweeps", "mismatch", "switch", "crosscheck",
                                                                   "passive"))
+    return root
+
+
+@needs_tables
+def test_garbled_table_fails(tmp_path):
+    root = copied_tables(tmp_path)
     (root / "sg13_lv_pmos.npz").write_bytes(b"not a table")
     with pytest.raises(SizerError, match="not a table"):
         Kit(root)
@@ -120,9 +126,7 @@ def test_garbled_table_fails(tmp_path):
 
 @needs_tables
 def test_garbled_switch_table_fails(tmp_path):
-    root = tmp_path / "tables"
-    shutil.copytree(TABLES, root, ignore=shutil.ignore_patterns("sweeps", "mismatch", "switch", "crosscheck",
-                                                                  "passive"))
+    root = copied_tables(tmp_path)
     text = (root / "switch.csv").read_text().splitlines()
     text[5] = text[5].rsplit(",", 1)[0] + ",x"
     (root / "switch.csv").write_text("\n".join(text) + "\n")

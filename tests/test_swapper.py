@@ -525,6 +525,42 @@ def ac_capacitances(folder, netlist, corner):
     return tuple(float(values[0]) for values in found)
 
 
+def run_rc_bench(tmp_path, netlist):
+    """The swapper bench at tt on netlist: its residues, the waveforms, RC_GATE's probe and when ri moves."""
+    print(f"running the swapper bench in {tmp_path / 'bench'}", flush=True)
+    try:
+        spice.run_deck(deck(RC_TAP, RC_LEVEL), tmp_path / "bench", netlist, *swapper.CORNERS["tt"])
+    except spice.RunError as error:
+        pytest.fail(str(error))
+    path = tmp_path / "bench" / WAVES
+    residues = by_gate(measure(path, RC_TAP, RC_LEVEL)[0])
+    time, vectors = read_columns(path, len(columns()))
+    probe = next(probe for probe in PROBES if probe.gate == RC_GATE)
+    ri_moves = moves(pwl_of(deck(RC_TAP, RC_LEVEL), f"vrin_{probe.swapped}"))[0][0]
+    return residues[RC_GATE], time, dict(zip(columns(), vectors)), probe, ri_moves
+
+
+def check_rc_estimate(tmp_path, netlist, time, waves, probe, anchor, measured, read, started):
+    """Hold a residue read RC_ANCHOR after anchor against the Elmore estimate from the gate's value there."""
+    swapped, settled = waves[f"v(x{probe.swapped}.{RC_GATE})"], waves[f"v(x{probe.twin}.{RC_GATE})"]
+    before = value_at(time, swapped, anchor) - value_at(time, settled, anchor)
+    voltage = value_at(time, settled, anchor)
+
+    # build the Elmore time constant from the tap source to the gate
+    print("running the DC and AC runs for the RC estimate", flush=True)
+    gate_ohm = dc_resistance(tmp_path / "dc", voltage, "tt")
+    gate_farad, pin_farad = ac_capacitances(tmp_path / "ac", netlist, "tt")
+    tap_ohm = swapper.tap_resistance(RC_TAP)
+    tau = tap_ohm * (pin_farad + gate_farad) + gate_ohm * gate_farad
+    predicted = before * math.exp(-RC_ANCHOR / tau)
+    print(f"gate {gate_ohm / 1e3:.2f} kohm at {voltage:.4f} V and {gate_farad * 1e15:.1f} fF, "
+          f"pin {pin_farad * 1e15:.1f} fF with the tap capacitor, tap {tap_ohm:.0f} ohm, tau {tau * 1e9:.3f} ns")
+    print(f"{RC_GATE}: {before * 1e3:.4f} mV {RC_ANCHOR * 1e9:g} ns before the {read}, predicted "
+          f"{predicted * 1e3:.4f} mV, measured {measured * 1e3:.4f} mV, in {clock.time() - started:.1f} s")
+    assert measured > 0.1e-3, f"residue {measured} V is too small to compare"
+    assert abs(measured / predicted - 1) < RC_TOLERANCE, f"measured {measured} V, RC estimate {predicted} V"
+
+
 @pytest.mark.slow
 @pytest.mark.parametrize("timing", [
     pytest.param("design", marks=pytest.mark.xfail(strict=False, reason=(
@@ -535,88 +571,27 @@ def ac_capacitances(folder, netlist, corner):
 def test_residue_matches_rc_estimate(tmp_path, timing):
     started = clock.time()
     netlist = study.netlist(RC_SWAPPERS[timing], tmp_path / "swap_narrow.spice")
-
-    # run the bench at tt
-    print(f"running the swapper bench in {tmp_path / 'bench'}", flush=True)
-    try:
-        spice.run_deck(deck(RC_TAP, RC_LEVEL), tmp_path / "bench", netlist, *swapper.CORNERS["tt"])
-    except spice.RunError as error:
-        pytest.fail(str(error))
-    path = tmp_path / "bench" / WAVES
-    measured = by_gate(measure(path, RC_TAP, RC_LEVEL)[0])[RC_GATE].value
+    residue, time, waves, probe, ri_moves = run_rc_bench(tmp_path, netlist)
 
     # find the first rising edge after ri moves from the deck and the clock alone
-    time, vectors = read_columns(path, len(columns()))
-    waves = dict(zip(columns(), vectors))
-    probe = next(probe for probe in PROBES if probe.gate == RC_GATE)
-    ri_moves = moves(pwl_of(deck(RC_TAP, RC_LEVEL), f"vrin_{probe.swapped}"))[0][0]
     clk, supply = waves["v(clk)"], waves["v(vdd)"][0]
     edge = next(t for t in crossings(time, clk, 0.1 * supply, ri_moves, ri_moves + PERIOD)
                 if value_at(time, clk, t + EDGE) > supply / 2)
     print(f"ri moves at {ri_moves * 1e9:.3f} ns, the clock rises at {edge * 1e9:.4f} ns")
-
-    # read the gate and its twin straight from the waveform
-    swapped, settled = waves[f"v(x{probe.swapped}.{RC_GATE})"], waves[f"v(x{probe.twin}.{RC_GATE})"]
-    anchor = edge - RC_ANCHOR
-    before = value_at(time, swapped, anchor) - value_at(time, settled, anchor)
-    voltage = value_at(time, settled, anchor)
-
-    # build the Elmore time constant from the tap source to the gate
-    print("running the DC and AC runs for the RC estimate", flush=True)
-    gate_ohm = dc_resistance(tmp_path / "dc", voltage, "tt")
-    gate_farad, pin_farad = ac_capacitances(tmp_path / "ac", netlist, "tt")
-    tap_ohm = swapper.tap_resistance(RC_TAP)
-    tau = tap_ohm * (pin_farad + gate_farad) + gate_ohm * gate_farad
-    predicted = before * math.exp(-RC_ANCHOR / tau)
-    print(f"gate {gate_ohm / 1e3:.2f} kohm at {voltage:.4f} V and {gate_farad * 1e15:.1f} fF, "
-          f"pin {pin_farad * 1e15:.1f} fF with the tap capacitor, tap {tap_ohm:.0f} ohm, tau {tau * 1e9:.3f} ns")
-    print(f"{RC_GATE}: {before * 1e3:.4f} mV {RC_ANCHOR * 1e9:g} ns before the edge, predicted "
-          f"{predicted * 1e3:.4f} mV, measured {measured * 1e3:.4f} mV, in {clock.time() - started:.1f} s")
-    assert measured > 0.1e-3, f"residue {measured} V is too small to compare"
-    assert abs(measured / predicted - 1) < RC_TOLERANCE, f"measured {measured} V, RC estimate {predicted} V"
+    check_rc_estimate(tmp_path, netlist, time, waves, probe, edge - RC_ANCHOR, residue.value, "edge", started)
 
 
 @pytest.mark.slow
 def test_release_residue_matches_rc_estimate(tmp_path):
     started = clock.time()
     netlist = study.netlist(RC_SWAPPERS["schematic_timing"], tmp_path / "swap_narrow.spice")
-
-    # run the bench at tt
-    print(f"running the swapper bench in {tmp_path / 'bench'}", flush=True)
-    try:
-        spice.run_deck(deck(RC_TAP, RC_LEVEL), tmp_path / "bench", netlist, *swapper.CORNERS["tt"])
-    except spice.RunError as error:
-        pytest.fail(str(error))
-    path = tmp_path / "bench" / WAVES
-    measured = by_gate(measure(path, RC_TAP, RC_LEVEL)[0])[RC_GATE].release
+    residue, time, waves, probe, ri_moves = run_rc_bench(tmp_path, netlist)
 
     # find the release after ri moves straight from the swapping slice's eqb
-    time, vectors = read_columns(path, len(columns()))
-    waves = dict(zip(columns(), vectors))
-    probe = next(probe for probe in PROBES if probe.gate == RC_GATE)
-    ri_moves = moves(pwl_of(deck(RC_TAP, RC_LEVEL), f"vrin_{probe.swapped}"))[0][0]
     eqb, supply = waves[f"v(x{probe.swapped}.eqb)"], waves["v(vdd)"][0]
     release = next(t for t in crossings(time, eqb, supply / 2, ri_moves, ri_moves + PERIOD / 2)
                    if value_at(time, eqb, t + EDGE) > supply / 2)
     print(f"ri moves at {ri_moves * 1e9:.3f} ns, the equalizer releases at {release * 1e9:.4f} ns")
-
-    # read the gate and its twin straight from the waveform
-    swapped, settled = waves[f"v(x{probe.swapped}.{RC_GATE})"], waves[f"v(x{probe.twin}.{RC_GATE})"]
     anchor = release - RC_ANCHOR
     assert anchor > ri_moves + EDGE, f"the release at {release * 1e9:.3f} ns leaves no room for the anchor"
-    before = value_at(time, swapped, anchor) - value_at(time, settled, anchor)
-    voltage = value_at(time, settled, anchor)
-
-    # build the Elmore time constant from the tap source to the gate
-    print("running the DC and AC runs for the RC estimate", flush=True)
-    gate_ohm = dc_resistance(tmp_path / "dc", voltage, "tt")
-    gate_farad, pin_farad = ac_capacitances(tmp_path / "ac", netlist, "tt")
-    tap_ohm = swapper.tap_resistance(RC_TAP)
-    tau = tap_ohm * (pin_farad + gate_farad) + gate_ohm * gate_farad
-    predicted = before * math.exp(-RC_ANCHOR / tau)
-    print(f"gate {gate_ohm / 1e3:.2f} kohm at {voltage:.4f} V and {gate_farad * 1e15:.1f} fF, "
-          f"pin {pin_farad * 1e15:.1f} fF with the tap capacitor, tap {tap_ohm:.0f} ohm, tau {tau * 1e9:.3f} ns")
-    print(f"{RC_GATE}: {before * 1e3:.4f} mV {RC_ANCHOR * 1e9:g} ns before the release, predicted "
-          f"{predicted * 1e3:.4f} mV, measured {measured * 1e3:.4f} mV, in {clock.time() - started:.1f} s")
-    assert measured > 0.1e-3, f"residue {measured} V is too small to compare"
-    assert abs(measured / predicted - 1) < RC_TOLERANCE, f"measured {measured} V, RC estimate {predicted} V"
+    check_rc_estimate(tmp_path, netlist, time, waves, probe, anchor, residue.release, "release", started)

@@ -74,11 +74,15 @@ def predict(sizer, path, out):
     window, predictions = sizer.predict(sizer.from_design(design))
     print(f"sizer: predictions for {path}, window {window * 1e9:.3f} ns at tt")
     report_figures(predictions)
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps({"generator": GENERATOR, "design": str(path), **predictions}, indent=1) + "\n")
+    write_predictions(out, path, predictions)
     print(f"sizer: wrote {out}")
     return 0
+
+
+def write_predictions(out, design, predictions):
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps({"generator": GENERATOR, "design": str(design), **predictions}, indent=1) + "\n")
 
 
 def main(argv=None):
@@ -112,11 +116,8 @@ def main(argv=None):
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(design_text(result, (args.limits, args.tables, args.drawing)))
-    predictions = Path(args.predictions)
-    predictions.parent.mkdir(parents=True, exist_ok=True)
-    predictions.write_text(json.dumps({"generator": GENERATOR, "design": str(out), **result.predictions},
-                                      indent=1) + "\n")
-    print(f"sizer: wrote {out} and {predictions}")
+    write_predictions(args.predictions, out, result.predictions)
+    print(f"sizer: wrote {out} and {args.predictions}")
     if args.bench:
         print(f"sizer: sized from the tables in {elapsed:.2f} s, limit 5 s")
     return 0

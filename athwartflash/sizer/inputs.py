@@ -6,6 +6,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from athwartflash.compiler.topology import NMOS, PMOS, slice_devices
+from athwartflash.tables import switch
+from athwartflash.tables.columns import TableError
 
 
 class SizerError(Exception):
@@ -73,27 +75,20 @@ def read_spec(path):
         if found[field] <= 0:
             raise SizerError(f"{path}: row {row} max is {found[field]:g}, not above zero")
 
-    # read the corners and their clock
-    corners = {entry.get("name"): entry for entry in data.get("corner", []) if isinstance(entry, dict)}
-    conditions = {}
-    for name in SIGNOFF:
-        if name not in corners:
-            raise SizerError(f"{path}: no [[corner]] named {name}")
-        entry = corners[name]
-        process = entry.get("process")
-        if not isinstance(process, str):
-            raise SizerError(f"{path}: corner {name} has no process")
-        conditions[name] = Condition(name, process, entry.get("res", "typ"),
-                                     _number(path, f"corner {name} vdd", entry.get("vdd")),
-                                     _number(path, f"corner {name} temp", entry.get("temp")))
-    params = corners["tt"].get("params", {})
+    # take the corners and the cold crossing as the switch table does, with each corner's resistors
+    try:
+        corners = switch.corners(path)
+    except TableError as error:
+        raise SizerError(str(error)) from None
+    entries = {entry.get("name"): entry for entry in data["corner"]}
+    resistors = {name: entries[name].get("res", "typ") for name in SIGNOFF}
+    resistors["ss_cold"] = resistors["ss_hot"]
+    conditions = {name: Condition(name, corners[name].process, resistors[name], corners[name].vdd,
+                                  corners[name].temp) for name in (*SIGNOFF, "ss_cold")}
+    params = entries["tt"].get("params", {})
     if not isinstance(params, dict):
         raise SizerError(f"{path}: corner tt has no params table")
     clock = {key: _number(path, f"tt params {key}", params.get(key)) for key in ("f_clk", "lsb", "full_scale")}
-
-    # cross the slow corner's supply and resistors with the cold temperature
-    slow, fast = conditions["ss_hot"], conditions["ff_cold"]
-    conditions["ss_cold"] = Condition("ss_cold", slow.process, slow.resistors, slow.vdd, fast.temp)
     return Spec(path, conditions=conditions, **found, **clock)
 
 
@@ -110,8 +105,8 @@ class Drawing:
     wiring: dict         # net -> F
     fixed: dict          # device -> (w_um, fingers), at the switch length
     switch_nmos_um: float
-    verified_switch_um: float
-    verified_current: float  # A
+    hand_switch_um: float
+    hand_current: float  # A
 
 
 LENGTHS = ("pair_um", "tail_um", "delay_source_um", "latch_um", "switch_um")
@@ -127,7 +122,7 @@ def _names(path, where, value):
 def read_drawing(path):
     """The hand-written file of sizes that the drawing decides."""
     path, data = _read_toml(path, "drawing file")
-    known = {"kit", "pitch_um", "fingers", "lengths", "wiring_ff", "coupling_ff", "logic", "switch", "verified"}
+    known = {"kit", "pitch_um", "fingers", "lengths", "wiring_ff", "coupling_ff", "logic", "switch", "hand_sized"}
     extra = set(data) - known
     if extra:
         raise SizerError(f"{path}: unknown key {sorted(extra)[0]}")
@@ -161,5 +156,5 @@ def read_drawing(path):
                    _number(path, "fingers.pair_max_um", fingers.get("pair_max_um")),
                    _names(path, "fingers.even", fingers.get("even")),
                    lengths, wiring, fixed, _number(path, "switch.nmos_um", switch.get("nmos_um")),
-                   _number(path, "verified.switch_pmos_um", data["verified"].get("switch_pmos_um")),
-                   _number(path, "verified.tail_current_ua", data["verified"].get("tail_current_ua")) * 1e-6)
+                   _number(path, "hand_sized.switch_pmos_um", data["hand_sized"].get("switch_pmos_um")),
+                   _number(path, "hand_sized.tail_current_ua", data["hand_sized"].get("tail_current_ua")) * 1e-6)

@@ -165,7 +165,7 @@ class Sizer:
     def size_preamplifier(self, choice, notes):
         """The smallest tail current whose common source recovers before the release at every condition,
         with the narrowest pair that meets the offset figure in the window the release leaves. If none
-        recovers within the preamplifiers' share of the power row, the verified slice's current, or the
+        recovers within the preamplifiers' share of the power row, the hand-sized slice's current, or the
         largest inside the share below it, with the miss noted."""
         limit = self.spec.offset_mv * 1e-3 * OFFSET_SHARE
         power_limit = self.spec.power_mw * 1e-3 * PREAMP_POWER_SHARE
@@ -183,7 +183,7 @@ class Sizer:
                                      f"at tt, past {power_limit * 1e3:.3f} mW, the preamplifiers' share of the "
                                      f"{self.spec.power_mw:g} mW row")
                 break
-            if current <= self.drawing.verified_current + 1e-12:
+            if current <= self.drawing.hand_current + 1e-12:
                 last = trial
             if all(equations.recovery(condition)[0] <= equations.release(condition)
                    for condition in self.conditions.values()):
@@ -258,17 +258,17 @@ class Sizer:
 
     def size_switch(self, choice, notes):
         """Narrowest swapper pmos whose residue at the release stays within RESIDUE at every condition;
-        failing that, the verified slice's width, with the miss noted."""
+        failing that, the hand-sized slice's width, with the miss noted."""
         for width in SWITCH_WIDTHS:
             choice["switch"] = width
             equations = Equations(self.kit, self.assemble(choice))
             if all(abs(equations.residue(condition)) <= RESIDUE for condition in self.conditions.values()):
                 return
-        choice["switch"] = self.drawing.verified_switch_um
+        choice["switch"] = self.drawing.hand_switch_um
         equations = Equations(self.kit, self.assemble(choice))
         worst = max(abs(equations.residue(condition)) for condition in self.conditions.values())
         notes.append(f"miss: no swapper up to {SWITCH_WIDTHS[-1]:g} um settles within {RESIDUE * 1e3:g} mV by "
-                     f"the release; the verified {choice['switch']:g} um leaves {worst * 1e3:.2f} mV")
+                     f"the release; the hand-sized slice's {choice['switch']:g} um leaves {worst * 1e3:.2f} mV")
 
     def size_latch(self, choice, floor):
         """Narrowest latch from floor up that decides a settled 1 mV within its share of the row."""

@@ -45,7 +45,7 @@ everything that failed is listed in `signoff/pending`, with the reason and the b
 | `athwartflash/sizer` | the equation sizer, its predictions and their agreement band with ngspice |
 | `athwartflash/compiler` | slice circuit, netlister and drawing |
 | `athwartflash/benches` | bench writers and the measurements that read their waveforms |
-| `designs` | the verified slice `flash_slice.toml`, the sizer's slice `flash_slice_sized.toml` (generated) and the hand-written drawing file `slice_drawing.toml` that the sizer reads |
+| `designs` | the hand-sized slice `flash_slice.toml`, the sizer's slice `flash_slice_sized.toml` (generated) and the hand-written drawing file `slice_drawing.toml` that the sizer reads |
 | `benches` | ngspice decks that `signoff` runs; they are generated, so you edit the generator |
 | `signoff` | `flash17.toml`, the locked specification and the list of open items |
 | `tests` | unit tests, own inputs in `tests/cases`, planted faults in `tests/faults` |
