@@ -4,6 +4,7 @@ SIGNOFF ?= signoff
 
 DESIGN := designs/flash_slice.toml
 DRAWING := designs/slice_drawing.toml
+FLOORPLAN := designs/flash_slice_floorplan.toml
 LIMITS := signoff/flash17.limits.toml
 PROPOSAL := designs/flash_slice_sized.toml
 SIZED := build/sizer/flash_slice_sized.toml
@@ -40,8 +41,8 @@ sizer-bench: $(TABLES)
 $(NETLIST): $(DESIGN) $(SOURCES)
 	$(PYTHON) -m athwartflash.cli netlist --design $(DESIGN) --out $@
 
-$(GDS): $(DESIGN) $(SOURCES)
-	$(PYTHON) -m athwartflash.cli draw --design $(DESIGN) --out $@
+$(GDS): $(DESIGN) $(FLOORPLAN) $(SOURCES)
+	$(PYTHON) -m athwartflash.cli draw --design $(DESIGN) --floorplan $(FLOORPLAN) --out $@
 
 # gm/ID, switch and mismatch tables with the Pelgrom fit, built and never committed
 tables: $(TABLES)

@@ -4,7 +4,7 @@ import argparse
 import sys
 
 from athwartflash.compiler.design import DesignError, load
-from athwartflash.compiler.layout import LayoutError
+from athwartflash.compiler.compact import LayoutError
 from athwartflash.kit import KitError
 
 
@@ -15,8 +15,8 @@ def _netlist(args):
 
 
 def _draw(args):
-    from athwartflash.compiler.layout import write_slice_gds
-    out = write_slice_gds(load(args.design), args.out)
+    from athwartflash.compiler.compact import write_slice_gds
+    out = write_slice_gds(load(args.design), args.out, args.floorplan)
     print(f"draw: wrote {out}")
 
 
@@ -31,6 +31,7 @@ def main(argv=None):
 
     draw = commands.add_parser("draw", help="draw the slice into GDS")
     draw.add_argument("--design", default="designs/flash_slice.toml")
+    draw.add_argument("--floorplan", default="designs/flash_slice_floorplan.toml")
     draw.add_argument("--out", default="build/gds/flash_slice.gds")
     draw.set_defaults(run=_draw)
 

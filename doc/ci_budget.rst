@@ -10,7 +10,8 @@ Extracted bench runs
 --------------------
 
 Each time is one run of ``python3 -m athwartflash.benches.runner`` on the netlist that
-``signoff run`` extracted, pinned to one core with ``taskset`` on an otherwise idle machine.
+``signoff run`` extracted from the compact drawing, pinned to one core with ``taskset`` on an
+otherwise idle machine.
 
 .. list-table::
    :header-rows: 1
@@ -23,28 +24,27 @@ Each time is one run of ``python3 -m athwartflash.benches.runner`` on the netlis
    * - decision
      - tt
      - 87.5 ns, 16 cases
-     - 34.8 s
+     - 38.5 s
      - 30 s
    * - decision
      - ss_hot
      - 87.5 ns, 16 cases
-     - 41.2 s
+     - 39.0 s
      - 30 s
    * - threshold
      - tt, without mismatch
      - 216 ns, 84 searching edges
-     - 19.8 s
+     - 20.6 s
      - 30 s
    * - threshold
      - tt, mismatch seed 1
      - 216 ns, 84 searching edges
-     - 19.6 s
+     - 19.4 s
      - 30 s
 
-The threshold runs were timed with two other single-thread ngspice runs on the machine.
-
-The decision bench runs 16 cases of two clock cycles each, so it is about 20 % over its
-target. Its three corners take 2.5 core-minutes against the 2 that the plan gives them. The
+The decision bench runs 16 cases of two clock cycles each, so it is about 30 % over its
+target. Its three corners take 1.9 core-minutes against the 2 that the plan gives them
+(``signoff run`` of the compact drawing). The
 cases can be cut to the 8 in which y must change, should the total come close to the limit.
 Its deck limits the time step to 5 ps. The threshold bench limits it to 50 ps, and its
 thresholds agree with a 5 ps run within one resolution step (Threshold bench, section "Accuracy and cost"). The same
@@ -52,8 +52,8 @@ thresholds agree with a 5 ps run within one resolution step (Threshold bench, se
 time from 0.866 ns to 0.855 ns, so the decision bench keeps its 5 ps until that difference is
 understood.
 
-Sign-off runs the threshold bench 40 times at tt at each of slices 1 and 8, about 27
-core-minutes on the preamplifier slice, against the 21 that the plan gives the bench with two
+Sign-off runs the threshold bench 40 times at tt at each of slices 1 and 8, about 26
+core-minutes on the compact drawing, against the 21 that the plan gives the bench with two
 corners.
 
 Sizer and band

@@ -333,9 +333,10 @@ it.
      - With the delay source that times the schematic (4 µm by 1 µm), the extracted slice never
        releases its equalizer, and the threshold bench reads 56.7 mV of offset sigma. The delay
        node carries 9.3 fF of wiring against about 4 fF of devices.
-     - The delay source is 16 µm by 1 µm, which releases the equalizer 0.72 ns before the rising
-       edge after extraction at tt. The schematic then releases too early, so the study also runs
-       it with the 4 µm source (``schematic_timing``). Open for the compact drawing.
+     - The row-and-channel drawing took a 16 µm source, which released the equalizer 0.72 ns before
+       the rising edge after extraction at tt. The compact drawing carries 4.0 fF on the node and
+       takes a 6 µm source, which releases about 0.45 ns before the edge (Comparator slice,
+       Equalizer). The study still runs the schematic with the 4 µm source (``schematic_timing``).
      - Probe bench on the extracted slice, ``flash17:spec:decision_time``
    * - D2
      - The crossovers of pn and of outn put one partner nearer the clk track than the other
@@ -352,7 +353,9 @@ it.
        tt, 0.26 ns after the equalizer's release, because its wiring (7.6 fF) doubles its
        capacitance, and the gate nodes carry 13 fF to 19 fF of wiring. The slice then remembers
        the previous input.
-     - Open. ``flash17:spec:decision_time`` holds the figures.
+     - The compact drawing halves the gate nodes' wiring (7.0 fF to 7.2 fF) and brings sa and sb
+       to 5.4 fF and 4.7 fF, and every decision case is right after extraction. ss_hot still takes
+       1.245 ns (``flash17:spec:decision_time``).
      - Decision and probe benches on the extracted slice in the study
    * - D4
      - Magic's extraction rules for the kit give no capacitance between an n-well and the
@@ -363,7 +366,8 @@ it.
    * - D5
      - The slice is 127 µm tall, 2,159 µm² at a 17 µm pitch, so eighteen slices take
        38,900 µm² against the array's 25,000 µm².
-     - Open for the compact drawing.
+     - The compact drawing is 55.5 µm tall, 943.5 µm², so eighteen slices take 68 % of the area
+       row. The 700 µm² target is not met.
      - ``flash17:spec:area``
    * - D6
      - The spines of pn and pp ran in neighbouring columns over five rows and coupled 12.8 fF,
@@ -381,6 +385,45 @@ it.
        driver costs about 0.25 mW for sixteen slices (3.036 mW against 2.781 mW at tt).
      - ``flash17:spec:decision_time``, and the study driver with ``--benches decision
        --conditions tt,ss_hot --slices 1,8`` on each extraction
+
+Findings of the compact drawing
+-------------------------------
+
+These came from extracting the steps of the compact drawing and running the decision and
+threshold benches on each (Comparator slice, Decision time).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 27 27
+
+   * - Case
+     - Failing case
+     - Outcome
+     - Covered by
+   * - C1
+     - The first routing ran bias beside cp and dn, 7.2 fF and 6.4 fF. Each r toggle moves both
+       controls the same way, so it kicked both tails' current with the sense of the toggle. The
+       pairs' output common mode differed by 150 mV between the two r states, the latch saw a
+       memory of about 8 mV, and sign-off found no DEM crossing in 29 of 40 samples.
+     - Fixed. The router keeps bias off the tracks beside every switching net, which leaves
+       crossings of about 1.6 fF. Sign-off gives every DEM mean within -0.625 mV to +0.375 mV,
+       an offset sigma of 8.56 mV, and no wrong decision case.
+     - ``dem_mean`` and ``decision_time`` in sign-off, and the layout test of the quiet nets
+   * - C2
+     - Crossovers of outn and outp that saw different surroundings (the latch's tail 0.10 fF to
+       0.18 fF nearer one partner, xn and xp 0.09 fF) moved the threshold without mismatch to
+       +1.1 mV to +2.4 mV, and 9 of 16 decision cases went wrong.
+     - Fixed. Both crossovers lie over the StrongARM's pair in a band that every other net keeps
+       out of, on alternate tracks with their spans exchanged. The threshold without mismatch is
+       -0.125 mV.
+     - The slow layout test that compares the partners' coupling to clocked nets and to tail,
+       xn and xp
+   * - C3
+     - At ss_hot the preamplifier brings 0.6 mV to 1.2 mV to the latch at the edge, and the
+       slowest case takes 1.245 ns. An earlier release gives more gain but brings back wrong
+       cases.
+     - Open.
+     - ``flash17:spec:decision_time``, ``build:step:crossings:decision_cold``
 
 Findings of the equation sizer
 ------------------------------

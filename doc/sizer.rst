@@ -150,11 +150,13 @@ On the machine with 8 cores, idle, ``make sizer-bench`` sized the slice in 2.83 
 The sizer's slice
 -----------------
 
-With the wiring of the present drawing the sizer writes ``designs/flash_slice_sized.toml``: 9.5 µA a
-tail, pairs of 12 µm by 0.5 µm, tails of 4 µm by 1 µm, loads of 41.18 µm, a delay source of 17 µm,
-an 8 µm swapper, a 7 µm latch and 3 µm equalizer halves. It predicts an offset sigma of 7.75 mV and
-7.94 mV, and it prints two misses: the common source recovers after the release at every condition,
-and no swapper settles by the release (21 mV left at the cold crossing).
+With the wiring of the compact drawing the sizer writes ``designs/flash_slice_sized.toml``: 9.5 µA a
+tail, pairs of 7 µm by 0.5 µm, tails of 5 µm by 1 µm, loads of 41.18 µm, a delay source of 6 µm,
+an 8 µm swapper, a 5 µm latch and 2 µm equalizer halves. It predicts an offset sigma of 7.77 mV and
+7.89 mV, and it prints two misses: the common source recovers after the release at every condition,
+and no swapper settles by the release (16.5 mV left at the cold crossing). This proposal has not
+been drawn. The three attempts below were made with the wiring of the earlier row-and-channel
+drawing, which gave the sizer larger pairs, tails and delay sources.
 
 This slice does not stand in ``designs/flash_slice.toml``. Each of the three attempts below was
 drawn, extracted and signed off, and each lost rows that the hand-sized slice passes, so the design
@@ -214,50 +216,50 @@ three corners.
      - Verdict
    * - Offset sigma
      - slice 1
-     - 11.84 mV
-     - 8.056 mV
+     - 8.552 mV
+     - 8.560 mV
      - 0.75 to 1.25
-     - miss (0.680)
+     - in (1.001)
    * - Offset sigma
      - slice 8
-     - 12.01 mV
-     - 8.029 mV
+     - 8.645 mV
+     - 8.557 mV
      - 0.75 to 1.25
-     - miss (0.668)
+     - in (0.990)
    * - Decision time
      - tt
-     - 0.326 ns
-     - a case wrong
+     - 0.2622 ns
+     - 0.6327 ns
      - 0.8 to 1.2
-     - miss
+     - miss (2.413)
    * - Decision time
      - ss_hot
-     - a case wrong
-     - a case wrong
+     - 0.5243 ns
+     - 1.245 ns
      - 0.8 to 1.2
-     - miss
+     - miss (2.374)
    * - Decision time
      - ff_cold
-     - 0.207 ns
-     - a case wrong
+     - 0.1606 ns
+     - 0.3829 ns
      - 0.8 to 1.2
-     - miss
+     - miss (2.384)
    * - Decision time
      - cold crossing
      - a case wrong
-     - 4 of 16 wrong
+     - 1.309 ns
      - 0.8 to 1.2
      - miss
    * - Swapper residue at the release
      - cold crossing
-     - 1.386 mV
-     - 35.58 mV
+     - 3.606 mV
+     - 2.997 mV
      - 0.5 to 2
-     - miss (25.7)
+     - in (0.831)
    * - Static current
      - tt
      - 21.88 µA
-     - 21.84 µA
+     - 21.83 µA
      - 0.9 to 1.1
      - in (0.998)
    * - Static current
@@ -269,20 +271,20 @@ three corners.
    * - Static current
      - ff_cold
      - 22.26 µA
-     - 22.28 µA
+     - 22.27 µA
      - 0.9 to 1.1
-     - in (1.001)
+     - in (1.000)
 
 Every missed figure is named in the ``build:step:sizer`` row of ``signoff/pending`` after ``band
 misses:``, because the locked pending list takes no new keys. The command fails if a missed figure is
 not named there or a named figure has no miss. The band is never widened to take a miss.
 
-The figures above are from ``make band`` after ``signoff run`` of the hand-sized slice on this landing
-(the band's runs in ``build/band``). Only the static current lies in its band. The offset and the
-residue miss mainly through the release equation, which puts the hand-sized slice's release 0.82 ns
-after the falling edge at tt where its extraction lets go at about 0.55 ns (Design review S3). The
-offset equation itself agreed within the band for the sizer's second slice (8.93 mV measured against
-7.77 mV predicted, whose release it placed within 17 %), and the recovery of the common source
-agreed exactly there. No decision time can be compared while the extracted slice decides a case
-wrong. The offset's second comparison, sign-off's sigma against the hand calculation of ``make
-offset``, is unchanged.
+The figures above are from ``make band`` after ``signoff run`` of the hand-sized slice in the
+compact drawing on this landing (the band's runs in ``build/band``), with the drawing file's wiring
+from the same extraction. The offset, the residue and the static current lie in their bands. The
+decision time is 2.4 times the prediction at every corner. The extracted slice decides every case
+right, but at ss_hot its preamplifier brings only about 1 mV to the latch at the edge (Comparator
+slice, Decision time), and the reason the equations expect more was not traced. On the
+row-and-channel drawing the offset and the residue missed through the release equation (Design
+review S3). The offset's second comparison, sign-off's sigma against the hand calculation of ``make
+offset``, gives 1.29 on this landing.

@@ -10,12 +10,15 @@ the attempts behind each choice:
 * the swapper has 8 µm PMOS and 1 µm NMOS devices, each node's PMOS in wells of its own,
 * the equalizer is two PMOS and two NMOS halves with drain and source exchanged,
 * the regeneration devices are 0.2 µm long, and
-* the delay source of the equalizer's timing is 16 µm by 1 µm, sized for the drawn delay node.
+* the delay source of the equalizer's timing was 16 µm by 1 µm, sized for the delay node of the
+  row-and-channel drawing.
 
-The last choice does not suit the schematic, which lacks about 9 fF of wiring on that node, so
+The last choice did not suit the schematic, which lacks about 9 fF of wiring on that node, so
 the study runs the schematic twice: as the design file holds it (``chosen``) and with the 4 µm
 by 1 µm source that times the schematic's own node (``schematic_timing``). Every other device
-is the same in both.
+is the same in both. The figures below were run on the 16 µm source and the row-and-channel
+drawing. The compact drawing carries 4 fF on the node and takes a 6 µm source in two fingers,
+and its figures are in Comparator slice.
 
 Runs
 ----

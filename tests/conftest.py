@@ -28,11 +28,7 @@ def timed_netlist(request, tmp_path, schematic_netlist):
     """The slice as the design file holds it, whose delay source is timed for the drawn delay node, and
     the same slice with the delay source that times the schematic's own node."""
     if request.param == "design":
-        request.applymarker(pytest.mark.xfail(strict=False, reason=DESIGN_TIMING_MISS))
         return schematic_netlist
     from athwartflash.benches import study
     return study.netlist(study.VARIANTS["schematic_timing"], tmp_path / "schematic_timing.spice")
 
-
-DESIGN_TIMING_MISS = ("the design file's 16 um delay source is sized for the drawn delay node, so the schematic "
-                      "releases the equalizer 0.2 ns after the falling edge and remembers the previous cycle")

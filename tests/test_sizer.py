@@ -18,6 +18,8 @@ from athwartflash.sizer.size import OFFSET_SHARE, PREAMP_POWER_SHARE, SLICES, Si
 REPOSITORY = Path(__file__).resolve().parents[1]
 LIMITS = REPOSITORY / "signoff" / "flash17.limits.toml"
 DRAWING = REPOSITORY / "designs" / "slice_drawing.toml"
+# the wiring of sa as the drawing file holds it, which follows each new extraction
+SA_LINE = re.search(r"^sa = [0-9.]+$", DRAWING.read_text(), re.MULTILINE).group(0)
 DESIGN = REPOSITORY / "designs" / "flash_slice.toml"
 PROPOSAL = REPOSITORY / "designs" / "flash_slice_sized.toml"
 TABLES = REPOSITORY / "build" / "tables"
@@ -69,8 +71,8 @@ def test_missing_spec_fails(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("sa = 7.39", "sa = -7.39", "sa wiring is negative"),
-    ("sa = 7.39", 'sa = "x"', "wiring_ff.sa is 'x'"),
+    (SA_LINE, "sa = -" + SA_LINE.split("= ")[1], "sa wiring is negative"),
+    (SA_LINE, 'sa = "x"', "wiring_ff.sa is 'x'"),
     ("out_n = [1.0, 1]", "outer = [1.0, 1]", "logic.outer is not a device"),
     ("out_n = [1.0, 1]", "out_n = [1.0]", r"logic.out_n must be \[w_um, fingers\]"),
     ('even = ["latch_tail"', 'even = ["latch_tale"', "fingers.even must list devices"),

@@ -563,9 +563,7 @@ def check_rc_estimate(tmp_path, netlist, time, waves, probe, anchor, measured, r
 
 @pytest.mark.slow
 @pytest.mark.parametrize("timing", [
-    pytest.param("design", marks=pytest.mark.xfail(strict=False, reason=(
-        "the design file's delay source releases the equalizer early in a schematic, and the pair's drain "
-        "then stretches the decay 1.44 times the estimate"))),
+    "design",
     "schematic_timing",
 ])
 def test_residue_matches_rc_estimate(tmp_path, timing):

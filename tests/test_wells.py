@@ -1,19 +1,21 @@
 """Swapper well estimate tests."""
 
 import math
+from pathlib import Path
 import re
 from dataclasses import replace
 
 import pytest
 
 from athwartflash.benches import wells
-from athwartflash.benches.wells import DIODE, Well, WellError, add_to_netlist, estimate, well_lines
+from athwartflash.benches.wells import DIODE, SWITCHES, Well, WellError, add_to_netlist, estimate, well_lines
 from athwartflash.compiler.design import Size, load
 from athwartflash.compiler.topology import GATES, NMOS, PMOS
 from athwartflash.kit import kit_root
 
 DESIGN = "designs/flash_slice.toml"
-CONTACTED_PITCH_UM = 0.38  # contacted diffusion between two gates of a row
+COLUMN_UM = 0.51
+EDGE_UM = 0.15 + 0.31 + 0.15 + 0.24  # active and well past the last strip, the tap and its well before its centre
 
 
 def design_sizes():
@@ -24,8 +26,8 @@ def by_node(found):
     return {well.node: well for well in found}
 
 
-def row_box(size):
-    return wells._row_well(size)
+def node_box(*sizes):
+    return wells._node_well(sizes)
 
 
 # one diode for each gate node
@@ -56,7 +58,7 @@ def test_diode_is_the_kits_well_to_substrate_diode():
     assert re.search(r"^\+l=", body, re.MULTILINE) and re.search(r"^\+w=", body, re.MULTILINE)
 
 
-# size each well from its two pmos rows
+# size each node's well from its two pmos
 def test_well_keeps_the_area_and_edge_of_its_rows():
     boxes = [(4.74, 2.62), (3.21, 1.12)]
     well = Well.of("ga1", boxes)
@@ -75,28 +77,60 @@ def test_single_row_keeps_its_box(box):
     assert (well.w_um, well.l_um) == (pytest.approx(5.0, abs=1e-9), pytest.approx(2.0, abs=1e-9))
 
 
-def test_row_follows_its_fingers():
-    size = Size(PMOS, 8.0, 0.13, 4)
-    width, height = row_box(size)
-    wider, taller = row_box(Size(PMOS, 10.0, 0.13, 5)), row_box(Size(PMOS, 10.0, 0.13, 4))
-    print(f"8 um in 4 fingers: {width:.3f} by {height:.3f} um; 5 fingers {wider}; 2.5 um fingers {taller}")
+@pytest.mark.parametrize("length, columns", [(0.13, 1), (0.14, 2), (0.2, 2), (0.64, 2), (0.65, 3)])
+def test_node_follows_its_fingers(length, columns):
+    four, five = Size(PMOS, 8.0, length, 4), Size(PMOS, 10.0, length, 5)
+    width, height = node_box(four, four)
+    wider, same = node_box(five, four)
+    print(f"{length} um gates: 8 fingers {width:.3f} by {height:.3f} um, 9 fingers {wider:.3f} by {same:.3f} um")
+    assert wider - width == pytest.approx(columns * COLUMN_UM, abs=1e-9)
+    assert width == pytest.approx((2 + 8 * columns) * COLUMN_UM + EDGE_UM, abs=1e-9)
+    assert same == pytest.approx(height, abs=1e-9)
 
-    # a finger adds its gate and one contacted pitch, the well overhangs the finger by 0.31 um each side
-    assert wider[0] - width == pytest.approx(0.13 + CONTACTED_PITCH_UM, abs=1e-9)
-    assert height == pytest.approx(2.0 + 2 * 0.31, abs=1e-9)
-    assert taller == (pytest.approx(width, abs=1e-9), pytest.approx(2.5 + 2 * 0.31, abs=1e-9))
-    assert row_box(Size(PMOS, 8.0, 0.2, 4))[0] - width == pytest.approx(4 * 0.07, abs=1e-9)
+
+# The tap's well reaches 0.29 + 0.24 um below the landing row, 5 nm past the chain's own 0.215 + 0.31 um,
+# so the height is the finger plus 0.625 um and never less than the tap's well of 1.06 um.
+@pytest.mark.parametrize("finger, height", [(2.0, 2.625), (0.44, 1.065), (0.43, 1.06), (0.2, 1.06)])
+def test_node_height_follows_the_finger(finger, height):
+    size = Size(PMOS, 4 * finger, 0.13, 4)
+    found = node_box(size, size)
+    print(f"{finger} um fingers: {found[0]:.3f} by {found[1]:.3f} um")
+    assert found[1] == pytest.approx(height, abs=1e-9)
+
+
+def wider_swapper_floorplan(tmp_path):
+    """The project's floorplan with the ga1 row one column further out, so 0.2 um gates fit its half."""
+    text = Path("designs/flash_slice_floorplan.toml").read_text()
+    moved = text.replace('"-14: tap",\n  "-12: ga1', '"-15: tap",\n  "-13: ga1')
+    assert moved != text, "the ga1 row of the floorplan has moved"
+    path = tmp_path / "floorplan.toml"
+    path.write_text(moved)
+    return path
+
+
+@pytest.mark.parametrize("side", ["direct", "cross"])
+def test_each_finger_keeps_its_own_gate_columns(side, tmp_path):
+    design = load()
+    for name in (f"swap_a1_{side}_p", f"swap_a2_{side}_p"):
+        design.sizes[name] = replace(design.sizes[name], l=0.2)
+    found = by_node(estimate(design.sizes))
+    drawn = by_node(wells.drawn(design, wider_swapper_floorplan(tmp_path)))
+    for node in ("ga1", "ga2"):
+        print(f"{node} with 0.2 um {side} gates: estimate {found[node]}, drawn {drawn[node]}")
+        assert found[node].w_um == pytest.approx((2 + 4 * 2 + 4) * COLUMN_UM + EDGE_UM, abs=1e-6)
+        assert found[node] == drawn[node]
 
 
 def test_design_wells_from_the_swapper_pmos():
     sizes = design_sizes()
     found = by_node(estimate(sizes))
     for node in GATES:
-        rows = [row_box(sizes[f"swap_{node[1:]}_{side}_p"]) for side in ("direct", "cross")]
-        area = sum(w * h for w, h in rows)
-        print(f"{node}: rows {rows}, well {found[node].w_um} by {found[node].l_um} um")
-        assert found[node].area_um2 == pytest.approx(area, rel=1e-3)
-        assert found[node].perimeter_um == pytest.approx(sum(2 * (w + h) for w, h in rows), abs=2e-3)
+        pair = [sizes[f"swap_{node[1:]}_{side}_p"] for side in SWITCHES]
+        box, alone = node_box(*pair), node_box(pair[0])
+        print(f"{node}: both pmos {box}, direct alone {alone}, well {found[node].w_um} by {found[node].l_um} um")
+        assert (found[node].w_um, found[node].l_um) == (pytest.approx(box[0], abs=1e-6),
+                                                         pytest.approx(box[1], abs=1e-6))
+        assert box[0] - alone[0] == pytest.approx(4 * COLUMN_UM, abs=1e-9)
 
 
 def test_other_devices_leave_the_wells_alone():
@@ -107,7 +141,7 @@ def test_other_devices_leave_the_wells_alone():
     assert estimate(sizes) == before
 
 
-@pytest.mark.parametrize("side", ["direct", "cross"])
+@pytest.mark.parametrize("side", SWITCHES)
 def test_each_pmos_reaches_only_its_own_node(side):
     sizes = design_sizes()
     before = by_node(estimate(sizes))
@@ -115,23 +149,26 @@ def test_each_pmos_reaches_only_its_own_node(side):
     sizes[name] = Size(PMOS, 3.0, 0.13, 1)
     after = by_node(estimate(sizes))
     print(f"{name} at 3 um in one finger: gb1 {before['gb1']} to {after['gb1']}")
-    rows = [row_box(sizes[f"swap_b1_{other}_p"]) for other in ("direct", "cross")]
+
+    # four fingers and one, the new 3 um finger sets the height
     assert after["gb1"] != before["gb1"]
-    assert after["gb1"].area_um2 == pytest.approx(sum(w * h for w, h in rows), rel=1e-3)
+    assert after["gb1"].w_um == pytest.approx((2 + 5) * COLUMN_UM + EDGE_UM, abs=1e-6)
+    assert after["gb1"].l_um == pytest.approx(3.0 + 0.625, abs=1e-6)
     assert {node: after[node] for node in GATES if node != "gb1"} == {
         node: before[node] for node in GATES if node != "gb1"}
 
 
-def test_taller_row_counts_in_either_order():
+def test_taller_finger_counts_in_either_order():
     sizes = design_sizes()
     tall, short = Size(PMOS, 6.0, 0.13, 2), Size(PMOS, 4.0, 0.13, 4)
     sizes["swap_a2_direct_p"], sizes["swap_a2_cross_p"] = tall, short
     first = by_node(estimate(sizes))["ga2"]
     sizes["swap_a2_direct_p"], sizes["swap_a2_cross_p"] = short, tall
     second = by_node(estimate(sizes))["ga2"]
-    print(f"tall row first {first}, last {second}")
+    print(f"tall finger first {first}, last {second}")
     assert first == second
-    assert first.area_um2 == pytest.approx(sum(w * h for w, h in (row_box(tall), row_box(short))), rel=1e-3)
+    assert first.w_um == pytest.approx((2 + 6) * COLUMN_UM + EDGE_UM, abs=1e-6)
+    assert first.l_um == pytest.approx(3.0 + 0.625, abs=1e-6)
 
 
 # refuse bad sizes
@@ -197,10 +234,15 @@ def test_estimate_equals_the_drawing():
 
 
 def test_drawn_well_by_hand():
-    # 0.74 um of tap reach, 1.5 um to the device, 4 fingers of 0.51 um and 0.46 um to the edge, 2.62 um tall
-    found = next(well for well in wells.drawn(load()) if well.node == "ga1")
-    assert found.area_um2 == pytest.approx(2 * 4.74 * 2.62, rel=1e-3)
-    assert found.perimeter_um == pytest.approx(4 * (4.74 + 2.62), rel=1e-3)
+    # the tap's well sets the bottom, the 2 um fingers the top above the landing row
+    width = (2 + 8) * 0.51 + 0.15 + 0.31 + 0.15 + 0.24
+    height = (0.29 + 0.24) + (2 - 0.215 + 0.31)
+    found = wells.drawn(load())
+    for well in found:
+        print(f"{well.node}: drawn {well.w_um} by {well.l_um} um, by hand {width:.3f} by {height:.3f} um")
+        assert well.w_um == pytest.approx(width, abs=1e-6)
+        assert well.l_um == pytest.approx(height, abs=1e-6)
+    assert [well.node for well in found] == list(GATES)
 
 
 def test_command_with_a_missing_netlist_fails(tmp_path, capsys):

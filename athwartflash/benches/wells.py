@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from athwartflash.compiler import layers, layout
+from athwartflash.compiler import compact, layers
 from athwartflash.compiler.topology import GATES, PMOS
 
 DIODE = "ddnwpsub"  # the kit's n-well to substrate diode, its capacitance scaled by area and perimeter
@@ -41,15 +41,22 @@ class Well:
         return cls(node, round(half / 2 + root, 3), round(half / 2 - root, 3))
 
 
-def _row_well(size):
-    """Width and height in um of a pmos row's well: its tap at the outer end, then the device."""
-    reach = layout.TAP_REACH + layout.TAP_CLEARANCE["p"]
-    device = size.fingers * (round(size.l * 1000) + 380) + 150 + layers.NWELL_ENCLOSES_P
-    return (reach + device) / 1000, size.w / size.fingers + 2 * layers.NWELL_ENCLOSES_P / 1000
+def _node_well(sizes):
+    """Width and height in um of a gate node's well: its tap, two columns out, then both PMOS in one
+    diffusion chain."""
+    columns = sum(size.fingers * -(-(round(size.l * 1000) + 380) // compact.COLUMN) for size in sizes)
+    width = ((compact.WELL_TAP_COLUMNS + columns) * compact.COLUMN + compact.ACTIV_BEYOND_STRIP
+             + compact.NWELL_BEYOND + compact.TAP_HALF_X + layers.NWELL_ENCLOSES_NTAP)
+    # the tap sits on the chain's lowest landing row, so its well may reach below the chain's
+    finger = max(size.w / size.fingers for size in sizes) * 1000
+    tap = compact.TAP_HALF_Y + layers.NWELL_ENCLOSES_NTAP
+    bottom = max(compact.STRIP_BELOW_PIN + compact.NWELL_BEYOND, tap)
+    top = max(finger - compact.STRIP_BELOW_PIN + compact.NWELL_BEYOND, tap)
+    return width / 1000, (bottom + top) / 1000
 
 
 def estimate(sizes):
-    """Each gate node's wells as the drawing places them, one row for each of its two pmos."""
+    """Each gate node's well as the drawing places it, one chain of its two PMOS."""
     wells = []
     for node in GATES:
         names = [f"swap_{node[1:]}_{side}_p" for side in SWITCHES]
@@ -63,14 +70,16 @@ def estimate(sizes):
             if not (math.isfinite(size.w) and math.isfinite(size.l) and size.w > 0 and size.l > 0
                     and isinstance(size.fingers, int) and size.fingers >= 1):
                 raise WellError(f"{name}: {size.w} um by {size.l} um in {size.fingers} fingers has no well")
-        wells.append(Well.of(node, [_row_well(size) for size in devices]))
+        wells.append(Well.of(node, [_node_well(devices)]))
     return wells
 
 
-def drawn(design):
+def drawn(design, floorplan=compact.FLOORPLAN):
     """Each gate node's wells as drawn, from the slice drawing."""
     boxes = {node: [] for node in GATES}
-    for net, (x1, y1, x2, y2) in layout.SliceDrawing(design).build().wells():
+    drawing = compact.CompactDrawing(design, floorplan)
+    drawing.place()
+    for net, (x1, y1, x2, y2), _ in drawing.wells():
         if net in boxes:
             boxes[net].append(((x2 - x1) / 1000, (y2 - y1) / 1000))
     empty = [node for node, found in boxes.items() if not found]
@@ -107,7 +116,7 @@ def main(argv=None):
     try:
         wells = drawn(load(args.design))
         text = add_to_netlist(Path(args.netlist).read_text(), wells)
-    except (OSError, WellError, layout.LayoutError, DesignError) as error:
+    except (OSError, WellError, compact.LayoutError, DesignError) as error:
         print(f"wells: {error}", file=sys.stderr)
         return 1
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)

@@ -29,7 +29,7 @@ On a fresh machine of this kind, from a clone:
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's benches |
 | ngspice 45 | every bench, with `PDK=ihp-sg13g2` and the kit's `.spiceinit` beside the deck |
-| KLayout 0.30 and its Python module | drawing with the kit's PCells, and the kit's DRC |
+| KLayout 0.30 and its Python module | drawing, the kit's rppd PCell and the kit's DRC |
 | Magic and Netgen | extraction and LVS, called by `signoff` |
 | IHP SG13G2 under `$PDK_ROOT` | models, PCells and rule decks |
 
@@ -45,7 +45,7 @@ everything that failed is listed in `signoff/pending`, with the reason and the b
 | `athwartflash/sizer` | the equation sizer, its predictions and their agreement band with ngspice |
 | `athwartflash/compiler` | slice circuit, netlister and drawing |
 | `athwartflash/benches` | bench writers and the measurements that read their waveforms |
-| `designs` | the hand-sized slice `flash_slice.toml`, the sizer's slice `flash_slice_sized.toml` (generated) and the hand-written drawing file `slice_drawing.toml` that the sizer reads |
+| `designs` | the hand-sized slice `flash_slice.toml`, its floorplan `flash_slice_floorplan.toml`, the sizer's slice `flash_slice_sized.toml` (generated) and the hand-written drawing file `slice_drawing.toml` that the sizer reads |
 | `benches` | ngspice decks that `signoff` runs; they are generated, so you edit the generator |
 | `signoff` | `flash17.toml`, the locked specification and the list of open items |
 | `tests` | unit tests, own inputs in `tests/cases`, planted faults in `tests/faults` |
@@ -53,8 +53,10 @@ everything that failed is listed in `signoff/pending`, with the reason and the b
 
 ## Working on the slice
 
-You change a size in `designs/flash_slice.toml` and rebuild with `make build`. The drawing
-fails with a clear message when a row no longer fits the pitch. `signoff sim signoff/flash17.toml
+You change a size in `designs/flash_slice.toml` and rebuild with `make build`. A device whose
+fingers change must be redrawn in its chain in `designs/flash_slice_floorplan.toml`. The drawing
+fails with a clear message that names the chain, row or net when a chain no longer matches its
+devices, a row does not fit the pitch or a net finds no path. `signoff sim signoff/flash17.toml
 decision --corner tt` runs one bench on the extracted slice and prints its figures, and
 `signoff sim signoff/flash17.toml threshold` runs the threshold bench's 40 mismatch samples.
 After a change to a bench writer, `make benches` rewrites the committed decks.
