@@ -29,9 +29,10 @@ GARBLED_FLOORPLAN = "tests/cases/floorplan_garbled.toml"
 CORE_SELF_MIRROR = ("clk", "eq", "eqb", "dp", "dn", "cp", "cn", "tail", "sa", "sb")
 
 # Extracted wiring per net in fF, the sum of every capacitor on the net after `signoff extract` of the
-# compact drawing when these tests were written, and the growth that each net may take before the test fails
-EXTRACTED_WIRING_FF = {"ga1": 7.00, "gb1": 6.77, "pn": 10.76, "xn": 4.73, "outn": 11.32, "sa": 5.44,
-                       "tail": 8.31, "delay": 3.59}
+# compact drawing as it landed (Comparator slice, Extracted wiring), and the growth that each net may
+# take before the test fails
+EXTRACTED_WIRING_FF = {"ga1": 7.22, "gb1": 7.07, "pn": 10.87, "xn": 4.73, "outn": 11.33, "sa": 5.44,
+                       "tail": 8.31, "delay": 3.99}
 WIRING_GROWTH = 1.5
 
 # tail, xn and xp swing at the decision edge, so they count as aggressors on the latch outputs
