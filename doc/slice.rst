@@ -92,7 +92,7 @@ Drawing
 The slice is drawn by ``athwartflash.compiler.compact`` from the floorplan in
 ``designs/flash_slice_floorplan.toml``, and ``make build`` writes the GDS. Every transistor is
 drawn as a diffusion chain of the project's own shapes. A chain is written as its nets and
-devices from left to right (``"-8: vss delay_source delay_source delay_source vss"``), so
+devices from left to right (``"-7: vss delay_source delay_source delay_source vss"``), so
 neighbouring devices share a drain or source strip. Each strip sits on a routing column of
 0.51 µm, the pitch of a 0.13 µm finger, and longer gates take two or three columns. Gate
 contacts sit on pads above the active, or below it where a lone finger would crowd its
@@ -123,8 +123,8 @@ row or net when a row does not fit or a net finds no path.
 
 Each gate node has one well, 5.95 µm by 2.625 µm, holding its two swapper PMOS in one chain
 with the node's own tap two columns outside. Wells of two nets keep 1.8 µm apart, also across
-the axis, and every well is under 2.99 µm in one direction, so the rule deck grows no buried
-layer beneath it.
+the axis and to the wells of the next slice at one pitch, and every well is under 2.99 µm in one
+direction, so the rule deck grows no buried layer beneath it.
 
 The pitch is 17.0 µm and the slice is 55.5 µm tall, 943.5 µm² in all (``signoff run`` of this
 landing), against the 700 µm² that would leave the array half of its area. The four logic rows
