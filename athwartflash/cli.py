@@ -4,7 +4,7 @@ import argparse
 import sys
 
 from athwartflash.compiler.design import DesignError, load
-from athwartflash.compiler.compact import LayoutError
+from athwartflash.compiler.compact import FLOORPLAN, LayoutError
 from athwartflash.kit import KitError
 
 
@@ -31,7 +31,7 @@ def main(argv=None):
 
     draw = commands.add_parser("draw", help="draw the slice into GDS")
     draw.add_argument("--design", default="designs/flash_slice.toml")
-    draw.add_argument("--floorplan", default="designs/flash_slice_floorplan.toml")
+    draw.add_argument("--floorplan", default=FLOORPLAN)
     draw.add_argument("--out", default="build/gds/flash_slice.gds")
     draw.set_defaults(run=_draw)
 

@@ -417,6 +417,20 @@ def test_narrow_pitch_fails_on_the_part_that_leaves_it(tmp_path):
     print(caught.value)
 
 
+@pytest.mark.parametrize("finger, fails", [(2.0, False), (3.0, True)], ids=["2um", "3um"])
+def test_well_over_the_buried_layer_size_fails(finger, fails):
+    # a 3 um PMOS finger makes its row's well 3.62 um tall, over 2.99 um both ways
+    design = load(DESIGN)
+    for name in ("buf1_p", "buf2_p"):
+        design.sizes[name] = replace(design.sizes[name], w=finger, fingers=1)
+    if fails:
+        with pytest.raises(LayoutError, match="wider than 2.99 um in both directions") as caught:
+            build(design, FLOORPLAN)
+        print(caught.value)
+    else:
+        build(design, FLOORPLAN)
+
+
 def self_mirror_device(design):
     # a device that is its own mirror has no partner to differ from in size
     for device in slice_devices():

@@ -44,7 +44,7 @@ class Well:
 def _node_well(sizes):
     """Width and height in um of a gate node's well: its tap, two columns out, then both PMOS in one
     diffusion chain."""
-    columns = sum(size.fingers * -(-(round(size.l * 1000) + 380) // compact.COLUMN) for size in sizes)
+    columns = sum(size.fingers * compact.finger_columns(round(size.l * 1000)) for size in sizes)
     width = ((compact.WELL_TAP_COLUMNS + columns) * compact.COLUMN + compact.ACTIV_BEYOND_STRIP
              + compact.NWELL_BEYOND + compact.TAP_HALF_X + layers.NWELL_ENCLOSES_NTAP)
     # the tap sits on the chain's lowest landing row, so its well may reach below the chain's

@@ -22,6 +22,8 @@ STRIP_HALF = 105              # Metal1 strip, wide enough for a Via1 landing
 CONT_HALF = 80
 CONT_INSET = 70               # contact to the active edge along the strip
 CONT_PITCH_MIN = 340
+CONT_TO_GATE = 110
+POLY_SPACE = 180
 ENDCAP = 180                  # gate beyond the active
 HEAD_HALF = 150               # poly around a gate contact
 PAD_CLEAR = 285               # active edge to the centre of a gate pad
@@ -113,6 +115,11 @@ class Part:
     core: bool = False
 
 
+def finger_columns(length_nm):
+    """Columns from strip to strip across one gate of this length."""
+    return -(-(length_nm + 2 * CONT_HALF + 2 * CONT_TO_GATE) // COLUMN)
+
+
 def _gap(a, b):
     """Spacing between two boxes, the larger of the two axis gaps (0 when they touch or overlap)."""
     dx = max(b[0] - a[2], a[0] - b[2], 0)
@@ -141,11 +148,11 @@ class Floorplan:
         if not self.rows:
             raise LayoutError(f"{path}: no rows")
         for index, row in enumerate(self.rows):
-            extra = set(row) - {"kind", "mirror", "well", "chains", "lift"}
+            extra = set(row) - {"kind", "mirror", "well", "chains"}
             if extra:
                 raise LayoutError(f"{path}: row {index}: unknown key {sorted(extra)[0]}")
         for index, entry in enumerate(self.crossovers):
-            extra = set(entry) - {"nets", "row", "offset", "gap", "columns", "layer", "swap"}
+            extra = set(entry) - {"nets", "row", "offset", "columns", "swap"}
             missing = {"nets", "row", "columns"} - set(entry)
             if extra or missing:
                 raise LayoutError(f"{path}: crossover {index}: {'unknown' if extra else 'missing'} key "
@@ -220,9 +227,6 @@ class CompactDrawing:
             raise LayoutError(f"chain '{text}': expected 'COLUMN: net device net ...'")
         return int(match.group(1)), match.group(2).split()
 
-    def _finger_columns(self, length_nm):
-        return -(-(length_nm + 2 * CONT_HALF + 2 * 110) // COLUMN)
-
     def chain(self, kind, column, words, base, text, symmetric=False):
         """Draw a diffusion chain 'net device net device ... net' with its first strip at column."""
         if len(words) < 3 or len(words) % 2 == 0:
@@ -248,7 +252,7 @@ class CompactDrawing:
             size = self.design.sizes[name]
             widths.add(round(size.w * 1000) // size.fingers)
             fingers[name] = fingers.get(name, 0) + 1
-            least = self._finger_columns(round(size.l * 1000))
+            least = finger_columns(round(size.l * 1000))
             if spans[index] is not None and spans[index] < least:
                 raise LayoutError(f"chain '{text}': {name} needs {least} columns a finger")
             strips.append(strips[-1] + (spans[index] or least))
@@ -313,7 +317,7 @@ class CompactDrawing:
 
         def crowded(one, other):
             return (max(other[5][0] - one[5][1], one[5][0] - other[5][1]) < L.M1_SPACE
-                    or max(other[6][0] - one[6][1], one[6][0] - other[6][1]) < 180)
+                    or max(other[6][0] - one[6][1], one[6][0] - other[6][1]) < POLY_SPACE)
 
         # pads go above the chain unless they crowd the last pad there; a chain across the axis
         # takes its right half's sides from the left
@@ -393,7 +397,7 @@ class CompactDrawing:
         part = Part("rppd", f"{column}: rppd {name}")
         part.instances.append((cell, ox, oy, "m0" if flip else "r0"))
         terminals = device.terminals
-        for head, net, c in ((first, terminals["plus"], column), (second, terminals["minus"], column + offset // COLUMN)):
+        for net, c in ((terminals["plus"], column), (terminals["minus"], column + offset // COLUMN)):
             # a via pad on each head, on the grid row
             cx = self.x(c)
             part.shapes.append((L.METAL[1], cx - PAD_BEYOND_VIA, self.y(base) - PAD_HALF_Y,
@@ -517,7 +521,7 @@ class CompactDrawing:
         base = 1
         core_low, core_high = None, None
         for index, spec in enumerate(self.plan.rows):
-            start = base + spec.get("lift", 0)
+            start = base
             for trial in range(start, start + 200):
                 parts = self._build_row(spec, trial)
                 if self._fits(parts):
@@ -579,7 +583,8 @@ class CompactDrawing:
 
     # routing
     def place_crossovers(self):
-        """Two partners cross the axis on adjacent Metal3 rows, each dropping on Metal4 at both ends."""
+        """Two partners cross the axis on neighbouring Metal3 rows, each dropping on Metal4 at both
+        ends, and other nets keep out of the rows they take."""
         self.crossover_drops = {}
         self.keepout = {}
         for index, entry in enumerate(self.plan.crossovers):
@@ -587,24 +592,19 @@ class CompactDrawing:
             if mirror_net(lower) != upper:
                 raise LayoutError(f"crossover {index}: {lower} and {upper} are not partners")
             row = self.row_base[entry["row"]] + entry.get("offset", 0)
-            # the partners' tracks lie gap rows apart, the rows between them left empty
-            top = row + 1 + entry.get("gap", 0)
+            top = row + 1
             near, far = entry["columns"]
             if not 0 < near < far <= self.columns:
                 raise LayoutError(f"crossover {index}: columns must satisfy 0 < {near} < {far}")
-            layer = entry.get("layer", 3)
-            if layer not in (3, 5):
-                raise LayoutError(f"crossover {index}: layer {layer} does not run across the slice")
             # the lower net runs from near its left end to far right of the axis, unless the
             # spans are swapped, so two crossovers can balance each other in rows and in spans
             if entry.get("swap", False):
                 spans = {lower: (-far, near), upper: (-near, far)}
             else:
                 spans = {lower: (-near, far), upper: (-far, near)}
-            shapes = {lower: [(layer, c, row) for c in range(spans[lower][0], spans[lower][1] + 1)],
-                      upper: [(layer, c, top) for c in range(spans[upper][0], spans[upper][1] + 1)]}
-            drops = spans
-            for net, (left, right) in drops.items():
+            shapes = {lower: [(3, c, row) for c in range(spans[lower][0], spans[lower][1] + 1)],
+                      upper: [(3, c, top) for c in range(spans[upper][0], spans[upper][1] + 1)]}
+            for net, (left, right) in spans.items():
                 for column in (left, right):
                     shapes[net] += [(4, column, r) for r in range(row, top + 1)]
                 self.crossover_drops.setdefault(net, []).append({(4, left, r) for r in range(row, top + 1)})
@@ -616,7 +616,7 @@ class CompactDrawing:
                     self.routes.setdefault(net, set()).add(node)
             for guard in range(row - 1, top + 2):
                 for c in range(-far - 1, far + 2):
-                    self.occupied.setdefault((layer, c, guard), BLOCKED)
+                    self.occupied.setdefault((3, c, guard), BLOCKED)
             # other nets keep off the crossovers, so both partners see the same surroundings
             for each in (2, 3, 4, 5):
                 for r in range(row, top + 1):
