@@ -406,8 +406,8 @@ threshold benches on each (Comparator slice, Decision time).
        pairs' output common mode differed by 150 mV between the two r states, the latch saw a
        memory of about 8 mV, and sign-off found no DEM crossing in 29 of 40 samples.
      - Fixed. The router keeps bias off the tracks beside every switching net, which leaves
-       crossings of about 1.6 fF. Sign-off gives every DEM mean within -0.625 mV to +0.375 mV,
-       an offset sigma of 8.56 mV, and no wrong decision case.
+       crossings of about 1.6 fF. Sign-off gives every DEM mean at tt within -0.625 mV to
+       +0.375 mV, an offset sigma of 8.56 mV at tt, and no wrong decision case.
      - ``dem_mean`` and ``decision_time`` in sign-off, and the layout test of the quiet nets
    * - C2
      - Crossovers of outn and outp that saw different surroundings (the latch's tail 0.10 fF to

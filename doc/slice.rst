@@ -26,7 +26,10 @@ Pins
      - Sampling clock, rising edge
    * - ri
      - input
-     - DEM bit for the input swapper, changes just after the falling edge
+     - DEM bit for the input swapper. It must change 100 ps after clk falls at this pin, at every
+       corner, as every bench drives it. A later ri, such as one from a flip-flop and buffer on
+       the falling edge at ss_hot, leaves the swapped gate nodes unsettled and fails the DEM mean
+       row.
    * - bias
      - input
      - Gate of the tail mirror, from a diode of the tail's size carrying 10 µA
@@ -63,8 +66,9 @@ Preamplifier
    Pair A (pre_a1, pre_a2 on ga1 and ga2) and pair B (pre_b1, pre_b2 on gb1 and gb2) are 6 µm by
    0.5 µm NMOS devices in 2 fingers, each pair with its own 8 µm by 1 µm tail mirrored from bias,
    10 µA a pair. Their drains are summed on two rppd loads of 0.5 µm by 38 µm (about 20 kΩ),
-   folded into four legs. Because the tails are current sources, the pairs' transconductance does
-   not follow the common mode of their gates, and the common-mode term of the DEM mean vanishes.
+   folded into four legs. The DEM mean follows the input common mode, because away from the
+   middle slices the pairs' gates sit at different common modes and their transconductances
+   differ. The DEM mean row therefore holds with the input common mode within 1 mV of vmid.
    The input devices never switch, so no kick current of the latch flows through the swapper.
 
 Equalizer
@@ -83,8 +87,9 @@ Latch
 The delay node carries 4.0 fF of wiring in the compact drawing against about 4 fF of devices.
 The 6 µm delay source releases the equalizer about 0.8 ns after the falling edge on the
 extracted slice at tt, about 0.45 ns before the rising edge, late enough for the gate nodes and
-the pairs' common sources to settle after an r toggle. A schematic without wiring releases
-earlier, and the study still runs the schematic on a 4 µm source (Slice circuit study).
+the pairs' common sources to settle after an r toggle when ri arrives 100 ps after the falling
+edge. A schematic without wiring releases earlier, and the study still runs the schematic on a
+4 µm source (Slice circuit study).
 
 Drawing
 -------
@@ -285,17 +290,17 @@ diodes, from the estimate of ``athwartflash.benches.wells``, which equals the dr
 Study run ``compact_wells`` ran the decision and threshold benches on this landing's extraction
 with its wells (``python3 -m athwartflash.benches.study chosen --netlist
 build/flash_slice_extracted_wells.spice --benches decision,threshold``). It gives an offset
-sigma of 8.46 mV at slice 1 and 8.44 mV at slice 8 with every DEM mean within ±0.62 mV. Every
-decision case is right at tt, ff_cold and ff at 1.08 V and 125 °C at slices 1, 8 and 16, and 1
-or 2 of 16 go wrong at ss_hot, 1 at the cold crossing at slice 1 and 1 at ss and 27 °C at
-slices 1 and 8.
+sigma of 8.46 mV at slice 1 and 8.44 mV at slice 8 at tt, with every DEM mean at tt within
+±0.62 mV. Every decision case is right at tt, ff_cold and ff at 1.08 V and 125 °C at slices 1, 8
+and 16, and 1 or 2 of 16 go wrong at ss_hot, 1 at the cold crossing at slice 1 and 1 at ss and
+27 °C at slices 1 and 8.
 
 Status
 ------
 
-Sign-off of this landing gives an offset sigma of 8.56 mV at slice 1 and at slice 8, and every
-DEM mean within -0.625 mV and +0.375 mV. Forty fresh mismatch samples (seeds 101 to 140, the
-threshold bench on the extraction) give 8.42 mV at slice 1 with every DEM mean within
--0.625 mV and +0.5 mV, above the 8 mV that the offset row's margin asks for (Design review,
+Sign-off of this landing gives an offset sigma of 8.56 mV at slice 1 and at slice 8 at tt, and
+every DEM mean at tt within -0.625 mV and +0.375 mV. Forty fresh mismatch samples (seeds 101 to
+140, the threshold bench on the extraction at tt) give 8.42 mV at slice 1 with every DEM mean
+within -0.625 mV and +0.5 mV, above the 8 mV that the offset row's margin asks for (Design review,
 R12). The figures of the schematic and of the earlier
 drawing are in Slice circuit study.

@@ -6,7 +6,7 @@ ngspice transient. The slice sits at the taps of slice 1, each driven through th
 Thevenin resistance (94 Ω with the benches' 50 Ω segments) with 30 fF of tap capacitance, and the input comes through 300 Ω and
 200 fF on each side, as in the decision bench. Every threshold is read against the tap
 difference of an operating point of the same netlist with the clock stopped, and the input
-common mode sits 1 mV above or below vmid (0.70 V). The deck is ``benches/threshold.sp``, written
+common mode sits 1 mV above or below vmid (0.80 V). The deck is ``benches/threshold.sp``, written
 by ``python3 -m athwartflash.benches.threshold deck``, and its post script prints the figures
 that ``signoff`` judges.
 
